@@ -1,0 +1,43 @@
+* idle: quiescent supply current of the whole driver (row iq_tt, figure idle.iq_ua)
+* The supply ramps from 0 to vdd in 10 us (the reference starts as in use), then the driver rests 50 us in unity
+* gain at 0.9 V with the SAR's switch closed. iq_ua is the mean current drawn from the driver's own supply over the
+* last 10 us; the SAR's clock buffer has its own supply and is not counted. The figure is printed only when the
+* reference voltage and the tail current lie in their windows (no zero-current state).
+.include ../cells/driver.spice
+.include sar_front.spice
+.param vcm=0.9
+.param rs_w=1 rs_l=1
+
+vsup vsrc 0 pwl(0 0 10u {vdd})
+rsup vsrc vdd 10                           $ supply source resistance
+vin  vin 0 {vcm}
+rin  vin inp 1k                            $ the SAR input's 1 kOhm source
+xdut vdd 0 inp out out tail driver
+vsar vdd_sar 0 {vdd}
+vclk clks 0 {vdd}                          $ track: switch closed
+rclk clks clk 100
+xsar vdd_sar 0 out top clk sar_front
+* Calibration of the degeneration resistor at this corner: the same res_high_po carrying 1 uA.
+xrcal rcal 0 0 sky130_fd_pr__res_high_po w={rs_w} l={rs_l}
+ical 0 rcal dc 1u
+
+.control
+tran 20n 60u 0 100n
+meas tran iavg avg i(vsup) from=50u to=60u
+meas tran vref avg par('v(xdut.xref.ra)-v(xdut.xref.rb)') from=55u to=60u
+meas tran vsa avg v(xdut.xcore.xpair.sa) from=55u to=60u
+meas tran vsb avg v(xdut.xcore.xpair.sb) from=55u to=60u
+meas tran vtl avg v(tail) from=55u to=60u
+meas tran vrc avg v(rcal) from=55u to=60u
+let iq_ua = -iavg*1e6
+let vref_mv = vref*1e3
+let itail_ua = (vsa + vsb - 2*vtl)/vrc
+echo "vref_mv = $&vref_mv"
+echo "itail_ua = $&itail_ua"
+if (vref_mv > 20) & (vref_mv < 200) & (itail_ua > 1) & (itail_ua < 4)
+  echo "iq_ua = $&iq_ua"
+else
+  echo "bias off its window: no figure"
+end
+.endc
+.end

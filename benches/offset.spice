@@ -1,0 +1,40 @@
+* offset: untrimmed input offset in unity gain at 0.9 V, one value a mismatch sample (row offset_sigma; figure
+* offset.vos_mv). The supply ramps over 10 us; the driver then rests with the SAR's switch closed; measure/offset.py
+* takes the mean of v(out) - v(inp) over the last 5 us. The detector is in place, so its share is counted. The file
+* is written only when the reference voltage and the rest tail current lie in their windows.
+.include ../cells/driver.spice
+.include sar_front.spice
+.param vcm=0.9
+.param rs_w=1 rs_l=1
+
+vsup vsrc 0 pwl(0 0 10u {vdd})
+rsup vsrc vdd 10                           $ supply source resistance
+vin  vin 0 {vcm}
+rin  vin inp 1k                            $ the SAR input's 1 kOhm source
+xdut vdd 0 inp out out tail driver
+vsar vdd_sar 0 {vdd}
+vclk clks 0 {vdd}
+rclk clks clk 100
+xsar vdd_sar 0 out top clk sar_front
+xrcal rcal 0 0 sky130_fd_pr__res_high_po w={rs_w} l={rs_l}
+ical 0 rcal dc 1u
+
+.control
+save v(out) v(inp) v(tail) v(rcal) v(xdut.xref.ra) v(xdut.xref.rb) v(xdut.xcore.xpair.sa) v(xdut.xcore.xpair.sb)
+tran 20n 30u 0 100n
+meas tran vref avg par('v(xdut.xref.ra)-v(xdut.xref.rb)') from=25u to=30u
+meas tran vsa avg v(xdut.xcore.xpair.sa) from=25u to=30u
+meas tran vsb avg v(xdut.xcore.xpair.sb) from=25u to=30u
+meas tran vtl avg v(tail) from=25u to=30u
+meas tran vrc avg v(rcal) from=25u to=30u
+let vref_mv = vref*1e3
+let itail_ua = (vsa + vsb - 2*vtl)/vrc
+echo "vref_mv = $&vref_mv"
+echo "itail_ua = $&itail_ua"
+if (vref_mv > 20) & (vref_mv < 200) & (itail_ua > 1) & (itail_ua < 4)
+  wrdata offset.txt v(out) v(inp)
+else
+  echo "bias off its window: no figure"
+end
+.endc
+.end

@@ -1,0 +1,42 @@
+* step: slew rate and settling of the 0.8 V step on the sampling capacitor (rows slew_rise, slew_fall,
+* settle_rise, settle_fall; figures step.slew_*_vus, step.settle_*_us)
+* Unity gain; the input steps from 0.5 to 1.3 V at 20 us and back at 30 us, from a 1 kOhm source with 20 ns edges;
+* the SAR's switch stays closed, so the driver settles the 5 pF through it. The supply ramps over the first 10 us.
+* measure/step.py takes slew (10-90%) and settling to 1 mV on v(top) from step.txt and step.times, which are
+* written only when the reference voltage and the rest tail current lie in their windows just before the step.
+.include ../cells/driver.spice
+.include sar_front.spice
+.param rs_w=1 rs_l=1
+
+vsup vsrc 0 pwl(0 0 10u {vdd})
+rsup vsrc vdd 10                           $ supply source resistance
+vin  vin 0 pwl(0 0.5 20u 0.5 20.02u 1.3 30u 1.3 30.02u 0.5)
+rin  vin inp 1k                            $ the SAR input's 1 kOhm source
+xdut vdd 0 inp out out tail driver
+vsar vdd_sar 0 {vdd}
+vclk clks 0 {vdd}                          $ track: switch closed throughout
+rclk clks clk 100
+xsar vdd_sar 0 out top clk sar_front
+xrcal rcal 0 0 sky130_fd_pr__res_high_po w={rs_w} l={rs_l}
+ical 0 rcal dc 1u
+
+.control
+save v(top) v(inp) v(out) v(tail) v(rcal) v(xdut.xref.ra) v(xdut.xref.rb) v(xdut.xcore.xpair.sa) v(xdut.xcore.xpair.sb)
+tran 10n 40u 0 10n
+meas tran vref avg par('v(xdut.xref.ra)-v(xdut.xref.rb)') from=18u to=19.9u
+meas tran vsa avg v(xdut.xcore.xpair.sa) from=18u to=19.9u
+meas tran vsb avg v(xdut.xcore.xpair.sb) from=18u to=19.9u
+meas tran vtl avg v(tail) from=18u to=19.9u
+meas tran vrc avg v(rcal) from=18u to=19.9u
+let vref_mv = vref*1e3
+let itail_ua = (vsa + vsb - 2*vtl)/vrc
+echo "vref_mv = $&vref_mv"
+echo "itail_ua = $&itail_ua"
+if (vref_mv > 20) & (vref_mv < 200) & (itail_ua > 1) & (itail_ua < 4)
+  wrdata step.txt v(top) v(inp)
+  echo "20e-6 29.99e-6 30e-6 40e-6" > step.times
+else
+  echo "bias off its window: no figure"
+end
+.endc
+.end

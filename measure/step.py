@@ -1,0 +1,91 @@
+"""Slew rate (10% to 90%) and settling to 1 mV of a step, on the sampling capacitor.
+
+The step bench writes step.txt (wrdata: time, v(top), v(inp)) and step.times (the start of the rising and of the
+falling input edge, in seconds, and the end of each window). For each edge:
+- slew: 80% of the step's swing over the time from its 10% to its 90% crossing, in V/us; the swing is taken from
+  the settled levels before and after the edge, so an offset does not move it;
+- settling: from the start of the input edge to the last time the capacitor is more than `tol` (1 mV) away from
+  its settled value (the mean of the last 5% of the window), in us.
+An edge whose output never crosses 10% and 90%, or still moves by more than tol/2 over the last 5% of the window,
+gives no figure.
+"""
+import sys
+
+import numpy as np
+
+from measure import waves
+
+
+def slew(t, v, start, stop, rising):
+    """10-90% slew rate of the edge within [start, stop] in V/us (positive for either edge)."""
+    tw, vw = waves.window(t, v, start, stop)
+    before, after = vw[0], settled(tw, vw)
+    swing = after - before
+    if (swing > 0) != rising or abs(swing) < 1e-3:
+        raise waves.MeasureError(f"the edge from {start:g} s goes {'down' if swing < 0 else 'up'} by {swing:.4g} V, "
+                                 f"expected a {'rising' if rising else 'falling'} step")
+    t10 = _first_crossing(tw, vw, before + 0.1 * swing)
+    t90 = _first_crossing(tw, vw, before + 0.9 * swing)
+    if t90 <= t10:
+        raise waves.MeasureError("the 90% crossing is not after the 10% crossing")
+    return 0.8 * abs(swing) / (t90 - t10) * 1e-6
+
+
+def settled(t, v, share=0.05):
+    """The settled value at the end of a window: the mean of its last `share` of samples."""
+    n = max(2, int(len(v) * share))
+    tail = v[-n:]
+    return float(np.mean(tail))
+
+
+def settle(t, v, start, stop, tol=1e-3):
+    """Time in us from `start` until v stays within tol of its settled value up to `stop`."""
+    tw, vw = waves.window(t, v, start, stop)
+    n = max(2, int(len(vw) * 0.05))
+    final = settled(tw, vw)
+    if np.ptp(vw[-n:]) > tol / 2:
+        raise waves.MeasureError(f"the output still moves by {np.ptp(vw[-n:]) * 1e3:.3g} mV at the end of the window")
+    outside = np.nonzero(np.abs(vw - final) > tol)[0]
+    if len(outside) == 0:
+        return 0.0
+    k = outside[-1]
+    if k + 1 >= len(tw):
+        raise waves.MeasureError("the output is outside the band at the end of the window")
+    # Interpolate the band crossing between the last sample outside and the next one inside.
+    level = final + np.sign(vw[k] - final) * tol
+    when = tw[k] + (tw[k + 1] - tw[k]) * (vw[k] - level) / (vw[k] - vw[k + 1])
+    return (when - start) * 1e6
+
+
+def _first_crossing(t, v, level):
+    times, _ = waves.crossings(t, v, level)
+    if len(times) == 0:
+        raise waves.MeasureError(f"the output never crosses {level:.4g} V")
+    return float(times[0])
+
+
+def read_times(path):
+    try:
+        numbers = [float(word) for word in open(path).read().split()]
+    except (OSError, ValueError) as error:
+        raise waves.MeasureError(f"{path}: {error}") from None
+    if len(numbers) != 4 or not (numbers[0] < numbers[1] <= numbers[2] < numbers[3]):
+        raise waves.MeasureError(f"{path}: expected rise start, rise window end, fall start, fall window end")
+    return numbers
+
+
+def main():
+    folder = waves.run_dir()
+    rise, rise_end, fall, fall_end = read_times(folder / "step.times")
+    t, (top, _inp) = waves.load(folder / "step.txt", 2)
+    waves.figure("slew_rise_vus", slew(t, top, rise, rise_end, True))
+    waves.figure("slew_fall_vus", slew(t, top, fall, fall_end, False))
+    waves.figure("settle_rise_us", settle(t, top, rise, rise_end))
+    waves.figure("settle_fall_us", settle(t, top, fall, fall_end))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except waves.MeasureError as error:
+        sys.exit(f"step: no figure: {error}")

@@ -1,0 +1,254 @@
+"""Tests of the measurements in measure/: signals with known answers, both orders where a worst is picked, and
+inputs that must fail. Each known answer is tight enough to catch a factor of 2, a swapped edge or a wrong sign."""
+import numpy as np
+import pytest
+
+from measure import ac, offset, sample, startup, step, waves
+
+US = 1e-6
+
+
+def write(path, *columns):
+    np.savetxt(path, np.column_stack(columns))
+    return path
+
+
+def edge(t, t0, v0, v1, slew_vus, tau):
+    """A linear slew from v0 toward v1 at slew_vus, then an exponential tail of time constant tau from 90%."""
+    rate = slew_vus * 1e6 * np.sign(v1 - v0)
+    knee = v0 + 0.9 * (v1 - v0)
+    t_knee = t0 + (knee - v0) / rate
+    v = np.where(t < t0, v0, np.where(t < t_knee, v0 + rate * (t - t0), v1 - (v1 - knee) * np.exp(-(t - t_knee) / tau)))
+    return v, t_knee
+
+
+# Step: slew and settling
+
+def test_slew_of_a_known_ramp_both_edges():
+    t = np.linspace(0, 10 * US, 20001)
+    up, _ = edge(t, 1 * US, 0.5, 1.3, 4.0, 0.05 * US)
+    down, _ = edge(t, 1 * US, 1.3, 0.5, 2.5, 0.05 * US)
+    # 10% to 90% lies on the ramp for this shape except the top of it, where the tail starts at 90%.
+    assert step.slew(t, up, 0.5 * US, 10 * US, True) == pytest.approx(4.0, rel=0.02)
+    assert step.slew(t, down, 0.5 * US, 10 * US, False) == pytest.approx(2.5, rel=0.02)
+
+
+def test_slew_refuses_the_wrong_edge():
+    t = np.linspace(0, 10 * US, 2001)
+    up, _ = edge(t, 1 * US, 0.5, 1.3, 4.0, 0.05 * US)
+    with pytest.raises(waves.MeasureError):
+        step.slew(t, up, 0.5 * US, 10 * US, False)
+
+
+def test_settling_of_a_known_tail():
+    t = np.linspace(0, 10 * US, 200001)
+    tau = 0.2 * US
+    up, t_knee = edge(t, 1 * US, 0.5, 1.3, 4.0, tau)
+    # From 80 mV (the 10% left at the knee) to 1 mV: tau ln 80 after the knee.
+    expected = (t_knee + tau * np.log(0.08 / 1e-3) - 1 * US) / US
+    assert step.settle(t, up, 1 * US, 10 * US) == pytest.approx(expected, abs=0.01)
+    down, t_knee = edge(t, 1 * US, 1.3, 0.5, 4.0, tau)
+    assert step.settle(t, down, 1 * US, 10 * US) == pytest.approx(expected, abs=0.01)
+
+
+def test_settling_counts_a_late_excursion():
+    t = np.linspace(0, 10 * US, 100001)
+    v, _ = edge(t, 1 * US, 0.5, 1.3, 4.0, 0.05 * US)
+    v = v + np.where((t > 4 * US) & (t < 4.5 * US), 3e-3, 0.0)  # a 3 mV bump ending at 4.5 us
+    assert step.settle(t, v, 1 * US, 10 * US) == pytest.approx(3.5, abs=0.01)
+
+
+def test_settling_refuses_a_window_that_still_moves():
+    t = np.linspace(0, 10 * US, 2001)
+    v = 0.5 + 0.1 * t / (10 * US)
+    with pytest.raises(waves.MeasureError):
+        step.settle(t, v, 1 * US, 10 * US)
+
+
+def test_step_main_reads_its_files(tmp_path, monkeypatch, capsys):
+    t = np.linspace(0, 20 * US, 40001)
+    up, _ = edge(t, 1 * US, 0.5, 1.3, 4.0, 0.05 * US)
+    down, _ = edge(t, 11 * US, 1.3, 0.5, 2.0, 0.05 * US)
+    v = np.where(t < 11 * US, up, down)
+    write(tmp_path / "step.txt", t, v, t, v)
+    (tmp_path / "step.times").write_text(f"{1e-6} {10.9e-6} {11e-6} {20e-6}\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    step.main()
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(out["slew_rise_vus"]) == pytest.approx(4.0, rel=0.02)
+    assert float(out["slew_fall_vus"]) == pytest.approx(2.0, rel=0.02)
+
+
+def test_step_main_fails_on_missing_and_garbled_input(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(waves.MeasureError):
+        step.main()
+    (tmp_path / "step.times").write_text("1e-6 10e-6 11e-6 20e-6\n")
+    (tmp_path / "step.txt").write_text("0 0.5 0 0.5\n1e-6 nan-ish 1e-6\n")
+    with pytest.raises(waves.MeasureError):
+        step.main()
+    (tmp_path / "step.times").write_text("11e-6 20e-6 1e-6 10e-6\n")
+    with pytest.raises(waves.MeasureError):
+        step.main()
+
+
+# AC: gain and phase margin
+
+def two_pole(f, a0, p1, p2, sign=1):
+    s = 2j * np.pi * f
+    return sign * a0 / ((1 + s / (2 * np.pi * p1)) * (1 + s / (2 * np.pi * p2)))
+
+
+def test_gain_and_phase_margin_of_a_two_pole_loop():
+    f = np.logspace(0, 9, 901)
+    a0, p1, p2 = 10 ** (80 / 20), 160.0, 2.0e6
+    loop = two_pole(f, a0, p1, p2)
+    # Unity gain near GBW = a0 p1 = 1.6 MHz: solve |T| = 1 exactly for the expected margin.
+    mags = np.abs(two_pole(np.logspace(5, 8, 300001), a0, p1, p2))
+    fu = np.logspace(5, 8, 300001)[np.argmin(abs(mags - 1))]
+    expected = 180 - np.degrees(np.arctan(fu / p1) + np.arctan(fu / p2))
+    pm, unity = ac.phase_margin(f, loop)
+    assert ac.gain_db(f, loop) == pytest.approx(80, abs=0.01)
+    assert pm == pytest.approx(expected, abs=0.3)
+    assert unity == pytest.approx(fu, rel=0.01)
+    # A second pole half as far in costs margin: the measurement must see it.
+    assert ac.phase_margin(f, two_pole(f, a0, p1, p2 / 2))[0] < expected - 10
+
+
+def test_phase_margin_refuses_positive_feedback_and_no_crossing():
+    f = np.logspace(0, 9, 901)
+    with pytest.raises(waves.MeasureError):
+        ac.phase_margin(f, two_pole(f, 1e4, 160.0, 2e6, sign=-1))
+    with pytest.raises(waves.MeasureError):
+        ac.phase_margin(f, two_pole(f, 1e4, 1e9, 1e10))
+    with pytest.raises(waves.MeasureError):
+        ac.phase_margin(f, two_pole(f, 0.5, 160.0, 2e6))
+
+
+def test_ac_main_prints_both_switch_states(tmp_path, monkeypatch, capsys):
+    f = np.logspace(0, 9, 901)
+    for name, p2 in (("closed", 4e6), ("open", 1e6)):
+        loop = two_pole(f, 1e4, 160.0, p2)
+        write(tmp_path / f"loop_{name}.txt", f, loop.real, loop.imag)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    ac.main()
+    lines = capsys.readouterr().out.strip().split("\n")
+    pms = [float(line.split(" = ")[1]) for line in lines if line.startswith("pm_deg")]
+    assert len(pms) == 2 and pms[0] > pms[1] + 10
+
+
+def test_ac_load_refuses_a_real_file_as_complex(tmp_path):
+    write(tmp_path / "loop_closed.txt", np.arange(1.0, 5.0), np.ones(4))
+    with pytest.raises(waves.MeasureError):
+        waves.load(tmp_path / "loop_closed.txt", 1, complex_=True)
+
+
+# Start-up: t95 with a floor
+
+def test_t95_of_a_known_rise():
+    t = np.linspace(0, 60 * US, 60001)
+    tau, t0, final = 2 * US, 3 * US, 0.07
+    v = np.where(t < t0, 0.0, final * (1 - np.exp(-(t - t0) / tau)))
+    expected = (t0 + tau * np.log(20)) / US
+    assert startup.t95(t, v) == pytest.approx(expected, abs=0.01)
+
+
+def test_t95_refuses_a_dead_reference():
+    t = np.linspace(0, 60 * US, 601)
+    v = 1e-4 * (1 - np.exp(-t / US))  # a reference at its zero state, leaking
+    with pytest.raises(waves.MeasureError):
+        startup.t95(t, v)
+
+
+def test_t95_counts_a_late_dip():
+    t = np.linspace(0, 60 * US, 60001)
+    v = np.where(t < 5 * US, 0.0, 0.07)
+    v = np.where((t > 30 * US) & (t < 31 * US), 0.05, v)
+    assert startup.t95(t, v) == pytest.approx(31, abs=0.01)
+
+
+# Sample error
+
+def sar_wave(cycles, t, settle_tau, offset=0.0):
+    """The capacitor follows each track's input with time constant settle_tau, and holds between tracks."""
+    top = np.zeros_like(t)
+    held = cycles[0][2] - 0.8
+    inp = np.zeros_like(t)
+    for start, end, level in cycles:
+        inp[t >= start - 2.5e-6] = level
+    for k, (start, end, level) in enumerate(cycles):
+        stop = cycles[k + 1][0] if k + 1 < len(cycles) else t[-1] + 1
+        inside = (t >= start) & (t < end)
+        top[inside] = level + offset + (held - level - offset) * np.exp(-(t[inside] - start) / settle_tau[k])
+        held = level + offset + (held - level - offset) * np.exp(-(end - start) / settle_tau[k])
+        after = (t >= end) & (t < stop)
+        top[after] = held
+    top[t < cycles[0][0]] = cycles[0][2] - 0.8
+    return top, inp
+
+
+def test_sample_error_is_the_worst_cycle_in_both_orders():
+    t = np.linspace(0, 40e-6, 40001)
+    cycles = [(5e-6, 17.5e-6, 1.3), (20e-6, 32.5e-6, 0.5)]
+    # An error of 0.8 V exp(-2.5/tau): tau chosen for 0.3 mV and for 0.8 mV.
+    taus = [2.5e-6 / np.log(800 / 0.3), 2.5e-6 / np.log(800 / 0.8)]
+    for order in (taus, taus[::-1]):
+        top, inp = sar_wave(cycles, t, order)
+        found = sample.errors(t, top, inp, [(s, e) for s, e, _ in cycles])
+        assert max(found) == pytest.approx(0.8, rel=0.02)
+        assert min(found) == pytest.approx(0.3, rel=0.02)
+
+
+def test_sample_refuses_a_capacitor_that_never_tracks():
+    t = np.linspace(0, 40e-6, 4001)
+    cycles = [(5e-6, 17.5e-6), (20e-6, 32.5e-6)]
+    inp = np.where(t < 17.5e-6, 1.3, 0.5)
+    top = np.full_like(t, 0.9)  # an inverted clock: the switch stays open and the held charge reads as settled
+    with pytest.raises(waves.MeasureError):
+        sample.errors(t, top, inp, cycles)
+
+
+def test_sample_refuses_a_track_with_no_step():
+    t = np.linspace(0, 40e-6, 4001)
+    cycles = [(5e-6, 17.5e-6, 1.3), (20e-6, 32.5e-6, 1.3)]
+    top, inp = sar_wave(cycles, t, [0.1e-6, 0.1e-6])
+    with pytest.raises(waves.MeasureError):
+        sample.errors(t, top, inp, [(s, e) for s, e, _ in cycles])
+
+
+def test_sample_cycles_file_must_be_sound(tmp_path):
+    (tmp_path / "sample.times").write_text("5e-6 4e-6\n")
+    with pytest.raises(waves.MeasureError):
+        sample.read_cycles(tmp_path / "sample.times")
+    with pytest.raises(waves.MeasureError):
+        sample.read_cycles(tmp_path / "absent.times")
+
+
+# Offset
+
+def test_offset_sign_and_size():
+    t = np.linspace(0, 10e-6, 101)
+    inp = np.full_like(t, 0.9)
+    assert offset.offset_mv(t, inp + 0.7e-3, inp) == pytest.approx(0.7)
+    assert offset.offset_mv(t, inp - 1.4e-3, inp) == pytest.approx(-1.4)
+
+
+def test_offset_refuses_a_moving_output():
+    t = np.linspace(0, 10e-6, 101)
+    inp = np.full_like(t, 0.9)
+    with pytest.raises(waves.MeasureError):
+        offset.offset_mv(t, inp + 1e-3 * np.sin(t / 1e-6), inp)
+
+
+def test_load_refuses_missing_ragged_and_nonfinite(tmp_path):
+    with pytest.raises(waves.MeasureError):
+        waves.load(tmp_path / "none.txt", 1)
+    (tmp_path / "ragged.txt").write_text("0 1\n1 2 3\n")
+    with pytest.raises(waves.MeasureError):
+        waves.load(tmp_path / "ragged.txt", 1)
+    (tmp_path / "inf.txt").write_text("0 1\n1 inf\n")
+    with pytest.raises(waves.MeasureError):
+        waves.load(tmp_path / "inf.txt", 1)
+    (tmp_path / "back.txt").write_text("0 1\n2 1\n1 1\n")
+    with pytest.raises(waves.MeasureError):
+        waves.load(tmp_path / "back.txt", 1)
