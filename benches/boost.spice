@@ -1,13 +1,16 @@
 * boost: phase margin with the tail forced to its largest boosted current (row pm_boost; figure boost.pm_deg)
 * As the loop bench, with a current forced out of the tail test point so that the pair carries its largest
-* boosted tail (DR-1, DR-13). That largest tail is read in this deck from overdriven copies of the core (their own
-* reference copy, o1 held at a pg level), at vcm 0.5, 0.9 and 1.3 V and both signs: the tail current of each,
-* from the voltages across its two degeneration resistors, and its o1 current. The forced current is the largest
-* copy's tail less the driver's own rest tail. The sources that overdrive and hold the copies are outside the IP.
+* boosted tail (DR-1, DR-13). That largest tail is read in this deck from two overdriven copies of the core (their
+* own reference copy, o1 held at a pg level), one of each sign at this row's vcm: the tail current of each, from
+* the voltages across its two degeneration resistors, and its o1 current. The forced current is the larger copy's
+* tail less the driver's own rest tail. It is taken at the row's own vcm because the tail follows the higher gate:
+* at 0.5 V the boosted tail is what the tail node's headroom lets through there, and forcing the 0.9 V figure
+* would pull the tail node below vss, which no input can do. The sources that overdrive and hold the copies are
+* outside the IP.
 .include ../cells/driver.spice
 .include sar_front.spice
 .param vcm=0.9
-.param rs_w=1 rs_l=1
+.param rs_w=1 rs_l=54                     $ the degeneration resistor Rs of cells/pair.spice
 .param vod=0.25
 
 vsup vdd 0 {vdd}
@@ -25,40 +28,25 @@ xsar vdd_sar 0 out top clk sar_front
 xrcal rcal 0 0 sky130_fd_pr__res_high_po w={rs_w} l={rs_l}
 ical 0 rcal dc 1u
 
-* Overdriven copies: the high gate at each vcm, the other 0.25 V below it.
+* Overdriven copies at this vcm: the high gate at vcm, the other vod below it, each sign. The tail follows the high
+* gate, so each copy carries the largest boosted tail that the core reaches at this common mode.
 xrefc vdd 0 nbc pbc ref
-vg05 g05 0 0.5
-vl05 l05 0 {0.5-vod}
-vg09 g09 0 0.9
-vl09 l09 0 {0.9-vod}
-vg13 g13 0 1.3
-vl13 l13 0 {1.3-vod}
+vghi ghi 0 {vcm}
+vglo glo 0 {vcm-vod}
 vh1 h1 0 {vdd-0.6}
 vh2 h2 0 {vdd-0.6}
-vh3 h3 0 {vdd-0.6}
-vh4 h4 0 {vdd-0.6}
-vh5 h5 0 {vdd-0.6}
-vh6 h6 0 {vdd-0.6}
-xc1 vdd 0 g05 l05 h1 nbc t1 core
-xc2 vdd 0 l05 g05 h2 nbc t2 core
-xc3 vdd 0 g09 l09 h3 nbc t3 core
-xc4 vdd 0 l09 g09 h4 nbc t4 core
-xc5 vdd 0 g13 l13 h5 nbc t5 core
-xc6 vdd 0 l13 g13 h6 nbc t6 core
+xc1 vdd 0 ghi glo h1 nbc t1 core
+xc2 vdd 0 glo ghi h2 nbc t2 core
 
 .control
 op
 let rs = v(rcal)/1e-6
-let itail_rest = (v(xdut.xcore.xpair.sa) + v(xdut.xcore.xpair.sb) - 2*v(tail))/rs
-let k1 = (v(xc1.xpair.sa) + v(xc1.xpair.sb) - 2*v(t1))/rs
-let k2 = (v(xc2.xpair.sa) + v(xc2.xpair.sb) - 2*v(t2))/rs
-let k3 = (v(xc3.xpair.sa) + v(xc3.xpair.sb) - 2*v(t3))/rs
-let k4 = (v(xc4.xpair.sa) + v(xc4.xpair.sb) - 2*v(t4))/rs
-let k5 = (v(xc5.xpair.sa) + v(xc5.xpair.sb) - 2*v(t5))/rs
-let k6 = (v(xc6.xpair.sa) + v(xc6.xpair.sb) - 2*v(t6))/rs
-let itail_max = max(max(max(k1, k2), max(k3, k4)), max(k5, k6))
-let io1_max = max(max(max(abs(i(vh1)), abs(i(vh2))), max(abs(i(vh3)), abs(i(vh4)))), max(abs(i(vh5)), abs(i(vh6))))
-let vref_mv = (v(xdut.xref.ra) - v(xdut.xref.rb))*1e3
+let itail_rest = (v(xdut.xcore.xp.sa) + v(xdut.xcore.xp.sb) - 2*v(tail))/rs
+let k1 = (v(xc1.xp.sa) + v(xc1.xp.sb) - 2*v(t1))/rs
+let k2 = (v(xc2.xp.sa) + v(xc2.xp.sb) - 2*v(t2))/rs
+let itail_max = max(k1, k2)
+let io1_max = max(abs(i(vh1)), abs(i(vh2)))
+let vref_mv = v(xdut.xref.ra)*1e3
 let itail_rest_ua = itail_rest*1e6
 let itail_max_ua = itail_max*1e6
 let io1_max_ua = io1_max*1e6
@@ -72,8 +60,8 @@ set irest = "$&itail_rest_ua"
 alter ifrc dc = $&iforce
 * Switch closed, then open; each state's operating point is checked (reference window, tail at its forced value).
 op
-let vref_mv = (v(xdut.xref.ra) - v(xdut.xref.rb))*1e3
-let itail_ua = (v(xdut.xcore.xpair.sa) + v(xdut.xcore.xpair.sb) - 2*v(tail))/v(rcal)
+let vref_mv = v(xdut.xref.ra)*1e3
+let itail_ua = (v(xdut.xcore.xp.sa) + v(xdut.xcore.xp.sb) - 2*v(tail))/v(rcal)
 echo "itail_ua = $&itail_ua"
 if (vref_mv > 20) & (vref_mv < 200) & (itail_ua > 0.9*$imax) & (itail_ua < 1.1*$imax) & ($imax > 2*$irest)
   ac dec 40 10 1g
@@ -84,8 +72,8 @@ else
 end
 alter vclk dc = 0
 op
-let vref_mv = (v(xdut.xref.ra) - v(xdut.xref.rb))*1e3
-let itail_ua = (v(xdut.xcore.xpair.sa) + v(xdut.xcore.xpair.sb) - 2*v(tail))/v(rcal)
+let vref_mv = v(xdut.xref.ra)*1e3
+let itail_ua = (v(xdut.xcore.xp.sa) + v(xdut.xcore.xp.sb) - 2*v(tail))/v(rcal)
 echo "itail_ua = $&itail_ua"
 if (vref_mv > 20) & (vref_mv < 200) & (itail_ua > 0.9*$imax) & (itail_ua < 1.1*$imax) & ($imax > 2*$irest)
   ac dec 40 10 1g

@@ -6,7 +6,7 @@
 .include ../cells/driver.spice
 .include sar_front.spice
 .param vcm=0.9
-.param rs_w=1 rs_l=1
+.param rs_w=1 rs_l=54                     $ the degeneration resistor Rs of cells/pair.spice
 
 vsup vsrc 0 pwl(0 0 10u {vdd})
 rsup vsrc vdd 10                           $ supply source resistance
@@ -24,9 +24,9 @@ ical 0 rcal dc 1u
 .control
 tran 20n 60u 0 100n
 meas tran iavg avg i(vsup) from=50u to=60u
-meas tran vref avg par('v(xdut.xref.ra)-v(xdut.xref.rb)') from=55u to=60u
-meas tran vsa avg v(xdut.xcore.xpair.sa) from=55u to=60u
-meas tran vsb avg v(xdut.xcore.xpair.sb) from=55u to=60u
+meas tran vref avg v(xdut.xref.ra) from=55u to=60u
+meas tran vsa avg v(xdut.xcore.xp.sa) from=55u to=60u
+meas tran vsb avg v(xdut.xcore.xp.sb) from=55u to=60u
 meas tran vtl avg v(tail) from=55u to=60u
 meas tran vrc avg v(rcal) from=55u to=60u
 let iq_ua = -iavg*1e6

@@ -7,7 +7,7 @@
 .include ../cells/driver.spice
 .include sar_front.spice
 .param vcm=0.9
-.param rs_w=1 rs_l=1
+.param rs_w=1 rs_l=54                     $ the degeneration resistor Rs of cells/pair.spice
 
 vsup vdd 0 {vdd}
 vin  vin 0 {vcm}
@@ -26,8 +26,8 @@ ical 0 rcal dc 1u
 .control
 * Switch closed (clock high), then open (clock low); each state's operating point is checked before its AC run.
 op
-let vref_mv = (v(xdut.xref.ra) - v(xdut.xref.rb))*1e3
-let itail_ua = (v(xdut.xcore.xpair.sa) + v(xdut.xcore.xpair.sb) - 2*v(tail))/v(rcal)
+let vref_mv = v(xdut.xref.ra)*1e3
+let itail_ua = (v(xdut.xcore.xp.sa) + v(xdut.xcore.xp.sb) - 2*v(tail))/v(rcal)
 echo "vref_mv = $&vref_mv"
 echo "itail_ua = $&itail_ua"
 if (vref_mv > 20) & (vref_mv < 200) & (itail_ua > 1) & (itail_ua < 4)
@@ -39,8 +39,8 @@ else
 end
 alter vclk dc = 0
 op
-let vref_mv = (v(xdut.xref.ra) - v(xdut.xref.rb))*1e3
-let itail_ua = (v(xdut.xcore.xpair.sa) + v(xdut.xcore.xpair.sb) - 2*v(tail))/v(rcal)
+let vref_mv = v(xdut.xref.ra)*1e3
+let itail_ua = (v(xdut.xcore.xp.sa) + v(xdut.xcore.xp.sb) - 2*v(tail))/v(rcal)
 echo "vref_mv = $&vref_mv"
 echo "itail_ua = $&itail_ua"
 if (vref_mv > 20) & (vref_mv < 200) & (itail_ua > 1) & (itail_ua < 4)

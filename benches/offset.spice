@@ -5,7 +5,7 @@
 .include ../cells/driver.spice
 .include sar_front.spice
 .param vcm=0.9
-.param rs_w=1 rs_l=1
+.param rs_w=1 rs_l=54                     $ the degeneration resistor Rs of cells/pair.spice
 
 vsup vsrc 0 pwl(0 0 10u {vdd})
 rsup vsrc vdd 10                           $ supply source resistance
@@ -20,11 +20,11 @@ xrcal rcal 0 0 sky130_fd_pr__res_high_po w={rs_w} l={rs_l}
 ical 0 rcal dc 1u
 
 .control
-save v(out) v(inp) v(tail) v(rcal) v(xdut.xref.ra) v(xdut.xref.rb) v(xdut.xcore.xpair.sa) v(xdut.xcore.xpair.sb)
+save v(out) v(inp) v(tail) v(rcal) v(xdut.xref.ra) v(xdut.xcore.xp.sa) v(xdut.xcore.xp.sb)
 tran 20n 30u 0 100n
-meas tran vref avg par('v(xdut.xref.ra)-v(xdut.xref.rb)') from=25u to=30u
-meas tran vsa avg v(xdut.xcore.xpair.sa) from=25u to=30u
-meas tran vsb avg v(xdut.xcore.xpair.sb) from=25u to=30u
+meas tran vref avg v(xdut.xref.ra) from=25u to=30u
+meas tran vsa avg v(xdut.xcore.xp.sa) from=25u to=30u
+meas tran vsb avg v(xdut.xcore.xp.sb) from=25u to=30u
 meas tran vtl avg v(tail) from=25u to=30u
 meas tran vrc avg v(rcal) from=25u to=30u
 let vref_mv = vref*1e3

@@ -1,6 +1,6 @@
 * startup: the reference's start-up in the whole driver (row startup; figure startup.t95_us)
 * The supply ramps from 0 to vdd in 10 us through 10 ohm; the input sits at 0.9 V, unity gain, switch closed. The
-* reference current is read as the voltage across its resistor, v(ra) - v(rb); measure/startup.py gives the time
+* reference current is read as the voltage across its resistor, v(ra) (its low end is vss); measure/startup.py gives the time
 * from the start of the ramp after which it stays at 95% of its final value or more, and no figure when the final
 * value is below an absolute floor (a reference left in its zero-current state, DR-8).
 .include ../cells/driver.spice
@@ -17,9 +17,9 @@ rclk clks clk 100
 xsar vdd_sar 0 out top clk sar_front
 
 .control
-save v(xdut.xref.ra) v(xdut.xref.rb)
+save v(xdut.xref.ra)
 tran 20n 60u 0 50n uic
-let vr = v(xdut.xref.ra) - v(xdut.xref.rb)
+let vr = v(xdut.xref.ra)
 wrdata startup.txt vr
 .endc
 .end

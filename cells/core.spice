@@ -1,0 +1,12 @@
+* core: the driver's first stage, drawn as one leaf: the input pair with its load, sense units and tail (pair.spice)
+* and the slew detector that boosts the tail (det.spice).
+* Ports: vdd vss inp inn o1 nb tail (architecture.md). Rest current 2.77 uA at tt (core_boost_law): tail 2.0
+* (sense units included), detector copies 0.6, the rest in the held o1's systematic imbalance and leakage.
+.include pair.spice
+.include det.spice
+.subckt core vdd vss inp inn o1 nb tail
+xp vdd vss inp inn o1 s1 s2 nb tail pair
+xd vdd vss s1 s2 nb tail det
+Cw_s1 s1 vss 6f $ wire-load estimate: sense drain from the pair's array to the detector
+Cw_s2 s2 vss 6f $ wire-load estimate: sense drain from the pair's array to the detector
+.ends core

@@ -1,0 +1,95 @@
+* det: the slew detector of the driver (dynamic tail biasing). It reads the pair's imbalance through the sense
+* units only (DR-6), forms the two one-sided differences I1s - I2s and I2s - I1s, each less a dead zone Idz, and
+* pulls k times their sum out of the tail node, capped by a clamp mirrored from nb (DR-2).
+* Ports: vdd vss s1 s2 nb tail
+*   s1 s2  drains of the sense units (I1s, I2s: a fifth of each side's current)
+*   nb     gate line of the reference's N unit (IU = 0.25 uA at tt)
+*   tail   the pair's tail node: the boost is drawn from it
+* Law: Iboost = min(k * (max(0, a(I1s - I2s) - Idz) + max(0, a(I2s - I1s) - Idz)), Iclamp), a = 1, k = 120,
+* Idz = IU, Iclamp = 40 IU (10 uA at tt: the tail reaches 8 + 40 IU, about 5.8x rest as simulated). At full
+* overdrive the loop gain k a / 5 is 24, so every corner runs up to the clamp; at rest a|I1s - I2s| is far under
+* Idz, so the rectifier nodes sit near ground and no boost flows. Rest current 0.6 uA (four copy branches).
+* Sizes and reasons: sizing/core.py.
+.subckt det vdd vss s1 s2 nb tail
+* sense diodes, pfet_01v8_lvt at the load's current density (so s1, s2 keep the pair's drain headroom at 1.3 V
+* input): two units of 7.5/2 um a side. 15 um2 a unit: a copy's error about 10 nA at rest (sigma), against Idz.
+XD1a s1 s1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ sense diode 1, unit a
+XD1b s1 s1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ sense diode 1, unit b
+XD2a s2 s2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ sense diode 2, unit a
+XD2b s2 s2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ sense diode 2, unit b
+* rectifier A: I1s in (a = 1: two units), I2s and Idz out; the rest (when positive) into the diode at xa.
+* The sinking copy of I2s goes through an N mirror at half current (one P unit into c2, N 1:2) to save 0.2 uA.
+XPa1a xa s1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ copy of I1s into xa, unit a
+XPa1b xa s1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ copy of I1s into xa, unit b
+XPc2 c2 s2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ copy of I2s/2 to N diode c2
+XNc2 c2 c2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ N diode of I2s/2
+XNa2a xa c2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink of I2s from xa, unit a
+XNa2b xa c2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink of I2s from xa, unit b
+XNza xa nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dead zone Idz = IU (one N unit)
+XNra xa xa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=2.08 ps=2.08 $ rectified current, diode (W/L 1/4)
+XNoa tail xa y vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ boost output, W/L 30: k = 120
+* rectifier B: the mirror image
+XPb2a xb s2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ copy of I2s into xb, unit a
+XPb2b xb s2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ copy of I2s into xb, unit b
+XPc1 c1 s1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ copy of I1s/2 to N diode c1
+XNc1 c1 c1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ N diode of I1s/2
+XNb1a xb c1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink of I1s from xb, unit a
+XNb1b xb c1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink of I1s from xb, unit b
+XNzb xb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dead zone Idz = IU (one N unit)
+XNrb xb xb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=2.08 ps=2.08 $ rectified current, diode (W/L 1/4)
+XNob tail xb y vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ boost output, W/L 30: k = 120
+* clamp (DR-2): forty N units from nb (each as the reference's unit, w=1 l=4, so the ratio holds at every corner)
+* under both boost outputs: 40 IU = 10 uA at tt, following I0; with the rest tail it caps the tail at 6x rest.
+* Below the clamp the outputs' sources sit near ground; at the clamp y rises to about 2.5 Ut.
+XMc1 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 1 of 40
+XMc2 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 2 of 40
+XMc3 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 3 of 40
+XMc4 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 4 of 40
+XMc5 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 5 of 40
+XMc6 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 6 of 40
+XMc7 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 7 of 40
+XMc8 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 8 of 40
+XMc9 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 9 of 40
+XMc10 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 10 of 40
+XMc11 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 11 of 40
+XMc12 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 12 of 40
+XMc13 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 13 of 40
+XMc14 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 14 of 40
+XMc15 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 15 of 40
+XMc16 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 16 of 40
+XMc17 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 17 of 40
+XMc18 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 18 of 40
+XMc19 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 19 of 40
+XMc20 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 20 of 40
+XMc21 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 21 of 40
+XMc22 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 22 of 40
+XMc23 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 23 of 40
+XMc24 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 24 of 40
+XMc25 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 25 of 40
+XMc26 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 26 of 40
+XMc27 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 27 of 40
+XMc28 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 28 of 40
+XMc29 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 29 of 40
+XMc30 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 30 of 40
+XMc31 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 31 of 40
+XMc32 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 32 of 40
+XMc33 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 33 of 40
+XMc34 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 34 of 40
+XMc35 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 35 of 40
+XMc36 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 36 of 40
+XMc37 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 37 of 40
+XMc38 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 38 of 40
+XMc39 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 39 of 40
+XMc40 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 40 of 40
+* the clamp's gate line ncl is nb through a res_high_po and held by a cap_mim_m3_1: when the boost starts, y leaves
+* the clamp's triode region and its channel charge kicks the gates; the capacitor takes that kick (it would
+* otherwise lift nb, and every block on it, by about 40 mV for a microsecond). No DC current flows in XRcl.
+XRcl nb ncl vss sky130_fd_pr__res_high_po w=0.35 l=400 $ about 370 kOhm: keeps the kick off nb
+XCcl ncl vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF (over the clamp row): holds ncl through the kick
+Cw_ncl ncl vss 5f $ wire-load estimate: gate strap along the clamp row
+Cw_xa xa vss 3f $ wire-load estimate: short local net, rectifier A
+Cw_xb xb vss 3f $ wire-load estimate: short local net, rectifier B
+Cw_c1 c1 vss 2f $ wire-load estimate: short local net
+Cw_c2 c2 vss 2f $ wire-load estimate: short local net
+Cw_y y vss 6f $ wire-load estimate: strap from both outputs along the clamp row
+.ends det
