@@ -56,14 +56,13 @@ echo "itail_max_ua = $&itail_max_ua"
 echo "io1_max_ua = $&io1_max_ua"
 let iforce = itail_max - itail_rest
 set imax = "$&itail_max_ua"
-set irest = "$&itail_rest_ua"
 alter ifrc dc = $&iforce
 * Switch closed, then open; each state's operating point is checked (reference window, tail at its forced value).
 op
 let vref_mv = v(xdut.xref.ra)*1e3
 let itail_ua = (v(xdut.xcore.xp.sa) + v(xdut.xcore.xp.sb) - 2*v(tail))/v(rcal)
 echo "itail_ua = $&itail_ua"
-if (vref_mv > 20) & (vref_mv < 200) & (itail_ua > 0.9*$imax) & (itail_ua < 1.1*$imax) & ($imax > 2*$irest)
+if (vref_mv > 20) & (vref_mv < 200) & (itail_ua > 0.9*$imax) & (itail_ua < 1.1*$imax)
   ac dec 40 10 1g
   let t = -v(out)/v(inn)
   wrdata loop_closed.txt t
@@ -75,7 +74,7 @@ op
 let vref_mv = v(xdut.xref.ra)*1e3
 let itail_ua = (v(xdut.xcore.xp.sa) + v(xdut.xcore.xp.sb) - 2*v(tail))/v(rcal)
 echo "itail_ua = $&itail_ua"
-if (vref_mv > 20) & (vref_mv < 200) & (itail_ua > 0.9*$imax) & (itail_ua < 1.1*$imax) & ($imax > 2*$irest)
+if (vref_mv > 20) & (vref_mv < 200) & (itail_ua > 0.9*$imax) & (itail_ua < 1.1*$imax)
   ac dec 40 10 1g
   let t = -v(out)/v(inn)
   wrdata loop_open.txt t

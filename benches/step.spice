@@ -4,6 +4,8 @@
 * the SAR's switch stays closed, so the driver settles the 5 pF through it. The supply ramps over the first 10 us.
 * measure/step.py takes slew (10-90%) and settling to 1 mV on v(top) from step.txt and step.times, which are
 * written only when the reference voltage and the rest tail current lie in their windows just before the step.
+* It also gives the time the NMOS output gate ng takes to come back within 10 mV of its settled value after the
+* rising step (the project's row ng_recover_rise, from the second review of the plan, case 1).
 .include ../cells/driver.spice
 .include sar_front.spice
 .param rs_w=1 rs_l=54                     $ the degeneration resistor Rs of cells/pair.spice
@@ -21,7 +23,7 @@ xrcal rcal 0 0 sky130_fd_pr__res_high_po w={rs_w} l={rs_l}
 ical 0 rcal dc 1u
 
 .control
-save v(top) v(inp) v(out) v(tail) v(rcal) v(xdut.xref.ra) v(xdut.xcore.xp.sa) v(xdut.xcore.xp.sb)
+save v(top) v(inp) v(xdut.ng) v(out) v(tail) v(rcal) v(xdut.xref.ra) v(xdut.xcore.xp.sa) v(xdut.xcore.xp.sb)
 tran 10n 40u 0 10n
 meas tran vref avg v(xdut.xref.ra) from=18u to=19.9u
 meas tran vsa avg v(xdut.xcore.xp.sa) from=18u to=19.9u
@@ -33,7 +35,7 @@ let itail_ua = (vsa + vsb - 2*vtl)/vrc
 echo "vref_mv = $&vref_mv"
 echo "itail_ua = $&itail_ua"
 if (vref_mv > 20) & (vref_mv < 200) & (itail_ua > 1) & (itail_ua < 4)
-  wrdata step.txt v(top) v(inp)
+  wrdata step.txt v(top) v(inp) v(xdut.ng)
   echo "20e-6 29.99e-6 30e-6 40e-6" > step.times
 else
   echo "bias off its window: no figure"

@@ -1,11 +1,13 @@
 """Slew rate (10% to 90%) and settling to 1 mV of a step, on the sampling capacitor.
 
-The step bench writes step.txt (wrdata: time, v(top), v(inp)) and step.times (the start of the rising and of the
+The step bench writes step.txt (wrdata: time, v(top), v(inp), v(ng)) and step.times (the start of the rising and of the
 falling input edge, in seconds, and the end of each window). For each edge:
 - slew: 80% of the step's swing over the time from its 10% to its 90% crossing, in V/us; the swing is taken from
   the settled levels before and after the edge, so an offset does not move it;
 - settling: from the start of the input edge to the last time the capacitor is more than `tol` (1 mV) away from
   its settled value (the mean of the last 5% of the window), in us.
+- ng recovery: the same settling measure on the NMOS output gate ng after the rising edge, to a 10 mV band: the
+  time ng, pushed by the step, takes to come back (second review of the plan, case 1).
 An edge whose output never crosses 10% and 90%, or still moves by more than tol/2 over the last 5% of the window,
 gives no figure.
 """
@@ -77,11 +79,12 @@ def read_times(path):
 def main():
     folder = waves.run_dir()
     rise, rise_end, fall, fall_end = read_times(folder / "step.times")
-    t, (top, _inp) = waves.load(folder / "step.txt", 2)
+    t, (top, _inp, ng) = waves.load(folder / "step.txt", 3)
     waves.figure("slew_rise_vus", slew(t, top, rise, rise_end, True))
     waves.figure("slew_fall_vus", slew(t, top, fall, fall_end, False))
     waves.figure("settle_rise_us", settle(t, top, rise, rise_end))
     waves.figure("settle_fall_us", settle(t, top, fall, fall_end))
+    waves.figure("ng_recover_us", settle(t, ng, rise, rise_end, tol=10e-3))
 
 
 if __name__ == "__main__":

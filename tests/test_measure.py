@@ -70,13 +70,15 @@ def test_step_main_reads_its_files(tmp_path, monkeypatch, capsys):
     up, _ = edge(t, 1 * US, 0.5, 1.3, 4.0, 0.05 * US)
     down, _ = edge(t, 11 * US, 1.3, 0.5, 2.0, 0.05 * US)
     v = np.where(t < 11 * US, up, down)
-    write(tmp_path / "step.txt", t, v, t, v)
+    ng = np.where((t > 1 * US) & (t < 1.6 * US), 0.9, 0.5)  # ng pushed up for 0.6 us by the rising edge
+    write(tmp_path / "step.txt", t, v, t, v, t, ng)
     (tmp_path / "step.times").write_text(f"{1e-6} {10.9e-6} {11e-6} {20e-6}\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     step.main()
     out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(out["slew_rise_vus"]) == pytest.approx(4.0, rel=0.02)
     assert float(out["slew_fall_vus"]) == pytest.approx(2.0, rel=0.02)
+    assert float(out["ng_recover_us"]) == pytest.approx(0.6, abs=0.01)
 
 
 def test_step_main_fails_on_missing_and_garbled_input(tmp_path, monkeypatch):
