@@ -67,7 +67,7 @@ if (vref_mv > 20) & (vref_mv < 200) & (itail_ua > 0.9*$imax) & (itail_ua < 1.1*$
   let t = -v(out)/v(inn)
   wrdata loop_closed.txt t
 else
-  echo "bias off its window: no figure"
+  echo "bias off its window: vref $&vref_mv mV, tail $&itail_ua uA" >> bias.off
 end
 alter vclk dc = 0
 op
@@ -79,7 +79,7 @@ if (vref_mv > 20) & (vref_mv < 200) & (itail_ua > 0.9*$imax) & (itail_ua < 1.1*$
   let t = -v(out)/v(inn)
   wrdata loop_open.txt t
 else
-  echo "bias off its window: no figure"
+  echo "bias off its window: vref $&vref_mv mV, tail $&itail_ua uA" >> bias.off
 end
 .endc
 .end

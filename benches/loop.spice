@@ -35,7 +35,7 @@ if (vref_mv > 20) & (vref_mv < 200) & (itail_ua > 1) & (itail_ua < 4)
   let t = -v(out)/v(inn)
   wrdata loop_closed.txt t
 else
-  echo "bias off its window: no figure"
+  echo "bias off its window: vref $&vref_mv mV, tail $&itail_ua uA" >> bias.off
 end
 alter vclk dc = 0
 op
@@ -48,7 +48,7 @@ if (vref_mv > 20) & (vref_mv < 200) & (itail_ua > 1) & (itail_ua < 4)
   let t = -v(out)/v(inn)
   wrdata loop_open.txt t
 else
-  echo "bias off its window: no figure"
+  echo "bias off its window: vref $&vref_mv mV, tail $&itail_ua uA" >> bias.off
 end
 .endc
 .end

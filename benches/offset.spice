@@ -34,7 +34,7 @@ echo "itail_ua = $&itail_ua"
 if (vref_mv > 20) & (vref_mv < 200) & (itail_ua > 1) & (itail_ua < 4)
   wrdata offset.txt v(out) v(inp)
 else
-  echo "bias off its window: no figure"
+  echo "bias off its window: vref $&vref_mv mV, tail $&itail_ua uA" >> bias.off
 end
 .endc
 .end

@@ -44,7 +44,7 @@ if (vref_mv > 20) & (vref_mv < 200) & (itail_ua > 1) & (itail_ua < 4)
   echo "52.5e-6 65e-6" >> sample.times
   echo "67.5e-6 80e-6" >> sample.times
 else
-  echo "bias off its window: no figure"
+  echo "bias off its window: vref $&vref_mv mV, tail $&itail_ua uA" >> bias.off
 end
 .endc
 .end

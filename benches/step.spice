@@ -38,7 +38,7 @@ if (vref_mv > 20) & (vref_mv < 200) & (itail_ua > 1) & (itail_ua < 4)
   wrdata step.txt v(top) v(inp) v(xdut.ng)
   echo "20e-6 29.99e-6 30e-6 40e-6" > step.times
 else
-  echo "bias off its window: no figure"
+  echo "bias off its window: vref $&vref_mv mV, tail $&itail_ua uA" >> bias.off
 end
 .endc
 .end

@@ -9,8 +9,6 @@ for each switch state: loop_closed.txt and loop_open.txt. At DC T is the open-lo
 A loop whose phase at the lowest frequency is not within 45 degrees of 0 (a feedback of the wrong sign), whose
 |T| never falls through 1, or whose gain at the lowest frequency is below 1, gives no figure.
 """
-import sys
-
 import numpy as np
 
 from measure import waves
@@ -24,12 +22,12 @@ def phase_margin(f, loop):
     mag = np.abs(loop)
     phase = np.degrees(np.unwrap(np.angle(loop)))
     if abs(phase[0]) > 45:
-        raise waves.MeasureError(f"the loop's phase at {f[0]:g} Hz is {phase[0]:.1f} deg, not near 0: wrong sign of feedback")
+        raise waves.NoFigure(f"the loop's phase at {f[0]:g} Hz is {phase[0]:.1f} deg, not near 0: wrong sign of feedback")
     if mag[0] <= 1:
-        raise waves.MeasureError(f"the loop gain at {f[0]:g} Hz is {mag[0]:.3g}, not above 1")
+        raise waves.NoFigure(f"the loop gain at {f[0]:g} Hz is {mag[0]:.3g}, not above 1")
     below = np.nonzero(mag <= 1)[0]
     if len(below) == 0:
-        raise waves.MeasureError(f"the loop gain never falls to 1 up to {f[-1]:g} Hz")
+        raise waves.NoFigure(f"the loop gain never falls to 1 up to {f[-1]:g} Hz")
     k = below[0]
     # Interpolate in log magnitude against log frequency.
     a, b = np.log(mag[k - 1]), np.log(mag[k])
@@ -38,8 +36,7 @@ def phase_margin(f, loop):
     return float(180 + phase_at), float(np.exp(np.log(f[k - 1]) + x * (np.log(f[k]) - np.log(f[k - 1]))))
 
 
-def main(names=("closed", "open")):
-    folder = waves.run_dir()
+def main(folder, names=("closed", "open")):
     for name in names:
         f, (loop,) = waves.load(folder / f"loop_{name}.txt", 1, complex_=True)
         pm, unity = phase_margin(f, loop)
@@ -49,7 +46,4 @@ def main(names=("closed", "open")):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except waves.MeasureError as error:
-        sys.exit(f"ac: no figure: {error}")
+    waves.main("ac", main)

@@ -10,8 +10,6 @@ sample.times, one line a cycle: track start, track end (the switch opens just af
   by 0.8 V, during hold or at the start of track: otherwise the cycle shows no recovery, and gives no figure.
 The figure is the largest error over the cycles, in mV.
 """
-import sys
-
 import numpy as np
 
 from measure import waves
@@ -29,10 +27,10 @@ def errors(t, top, inp, cycles, agree=5e-3, away=0.7):
         held = waves.value_at(t, top, end - BEFORE_END)
         first = waves.value_at(t, top, start)
         if abs(held - target) > agree:
-            raise waves.MeasureError(f"at the end of the track at {end:g} s the capacitor is {held:.4f} V against an input of "
+            raise waves.NoFigure(f"at the end of the track at {end:g} s the capacitor is {held:.4f} V against an input of "
                                      f"{target:.4f} V: it did not track")
         if abs(first - target) < away:
-            raise waves.MeasureError(f"the track at {start:g} s starts only {abs(first - target) * 1e3:.0f} mV from its input: "
+            raise waves.NoFigure(f"the track at {start:g} s starts only {abs(first - target) * 1e3:.0f} mV from its input: "
                                      f"no step to recover from")
         found.append(abs(waves.value_at(t, top, start + SAMPLE_AT) - held) * 1e3)
     if not found:
@@ -50,8 +48,7 @@ def read_cycles(path):
     return rows
 
 
-def main():
-    folder = waves.run_dir()
+def main(folder):
     cycles = read_cycles(folder / "sample.times")
     t, (top, inp) = waves.load(folder / "sample.txt", 2)
     found = errors(t, top, inp, cycles)
@@ -61,7 +58,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except waves.MeasureError as error:
-        sys.exit(f"sample: no figure: {error}")
+    waves.main("sample", main)

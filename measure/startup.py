@@ -6,8 +6,6 @@ voltage stays at or above 95% of the final value, in us. A final value below the
 its zero-current state, or one that never came up) gives no figure: against its own final value a dead
 reference would otherwise reach "95%" at once.
 """
-import sys
-
 import numpy as np
 
 from measure import waves
@@ -19,26 +17,22 @@ def t95(t, v, floor=FLOOR_V):
     n = max(2, int(len(v) * 0.05))
     final = float(np.mean(v[-n:]))
     if final < floor:
-        raise waves.MeasureError(f"the final reference voltage {final * 1e3:.3g} mV is below the floor {floor * 1e3:.3g} mV: no live reference")
+        raise waves.NoFigure(f"the final reference voltage {final * 1e3:.3g} mV is below the floor {floor * 1e3:.3g} mV: no live reference")
     low = np.nonzero(v < 0.95 * final)[0]
     if len(low) == 0:
         return 0.0
     k = low[-1]
     if k + 1 >= len(t):
-        raise waves.MeasureError("the reference is below 95% of its final value at the end of the run")
+        raise waves.NoFigure("the reference is below 95% of its final value at the end of the run")
     level = 0.95 * final
     when = t[k] + (t[k + 1] - t[k]) * (level - v[k]) / (v[k + 1] - v[k])
     return when * 1e6
 
 
-def main():
-    folder = waves.run_dir()
+def main(folder):
     t, (vr,) = waves.load(folder / "startup.txt", 1)
     waves.figure("t95_us", t95(t, vr))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except waves.MeasureError as error:
-        sys.exit(f"startup: no figure: {error}")
+    waves.main("startup", main)

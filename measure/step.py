@@ -11,8 +11,6 @@ falling input edge, in seconds, and the end of each window). For each edge:
 An edge whose output never crosses 10% and 90%, or still moves by more than tol/2 over the last 5% of the window,
 gives no figure.
 """
-import sys
-
 import numpy as np
 
 from measure import waves
@@ -24,12 +22,12 @@ def slew(t, v, start, stop, rising):
     before, after = vw[0], settled(tw, vw)
     swing = after - before
     if (swing > 0) != rising or abs(swing) < 1e-3:
-        raise waves.MeasureError(f"the edge from {start:g} s goes {'down' if swing < 0 else 'up'} by {swing:.4g} V, "
+        raise waves.NoFigure(f"the edge from {start:g} s goes {'down' if swing < 0 else 'up'} by {swing:.4g} V, "
                                  f"expected a {'rising' if rising else 'falling'} step")
     t10 = _first_crossing(tw, vw, before + 0.1 * swing)
     t90 = _first_crossing(tw, vw, before + 0.9 * swing)
     if t90 <= t10:
-        raise waves.MeasureError("the 90% crossing is not after the 10% crossing")
+        raise waves.NoFigure("the 90% crossing is not after the 10% crossing")
     return 0.8 * abs(swing) / (t90 - t10) * 1e-6
 
 
@@ -46,13 +44,13 @@ def settle(t, v, start, stop, tol=1e-3):
     n = max(2, int(len(vw) * 0.05))
     final = settled(tw, vw)
     if np.ptp(vw[-n:]) > tol / 2:
-        raise waves.MeasureError(f"the output still moves by {np.ptp(vw[-n:]) * 1e3:.3g} mV at the end of the window")
+        raise waves.NoFigure(f"the output still moves by {np.ptp(vw[-n:]) * 1e3:.3g} mV at the end of the window")
     outside = np.nonzero(np.abs(vw - final) > tol)[0]
     if len(outside) == 0:
         return 0.0
     k = outside[-1]
     if k + 1 >= len(tw):
-        raise waves.MeasureError("the output is outside the band at the end of the window")
+        raise waves.NoFigure("the output is outside the band at the end of the window")
     # Interpolate the band crossing between the last sample outside and the next one inside.
     level = final + np.sign(vw[k] - final) * tol
     when = tw[k] + (tw[k + 1] - tw[k]) * (vw[k] - level) / (vw[k] - vw[k + 1])
@@ -62,7 +60,7 @@ def settle(t, v, start, stop, tol=1e-3):
 def _first_crossing(t, v, level):
     times, _ = waves.crossings(t, v, level)
     if len(times) == 0:
-        raise waves.MeasureError(f"the output never crosses {level:.4g} V")
+        raise waves.NoFigure(f"the output never crosses {level:.4g} V")
     return float(times[0])
 
 
@@ -76,8 +74,7 @@ def read_times(path):
     return numbers
 
 
-def main():
-    folder = waves.run_dir()
+def main(folder):
     rise, rise_end, fall, fall_end = read_times(folder / "step.times")
     t, (top, _inp, ng) = waves.load(folder / "step.txt", 3)
     waves.figure("slew_rise_vus", slew(t, top, rise, rise_end, True))
@@ -88,7 +85,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except waves.MeasureError as error:
-        sys.exit(f"step: no figure: {error}")
+    waves.main("step", main)

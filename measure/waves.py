@@ -11,7 +11,13 @@ import numpy as np
 
 
 class MeasureError(Exception):
-    """The input does not allow the figure: missing, garbled, or the waveform never did what is measured."""
+    """The input can't be read: missing, garbled or inconsistent. The measurement crashes (exit 1)."""
+
+
+class NoFigure(MeasureError):
+    """The input is sound but the circuit never did what is measured (a dead reference, a capacitor that never
+    tracked, an output still moving, a bias off its window). The figure is withheld and the row fails; the
+    script says why and exits 0, since the run itself worked."""
 
 
 def run_dir():
@@ -68,6 +74,26 @@ def window(t, v, start, stop):
     if keep.sum() < 2:
         raise MeasureError(f"window {start:g} to {stop:g} s holds fewer than two samples")
     return t[keep], v[keep]
+
+
+def bias_checked(folder):
+    """Refuse the figure when the deck found its bias off its window and wrote the marker file bias.off."""
+    marker = Path(folder) / "bias.off"
+    if marker.exists():
+        raise NoFigure(f"the deck found the bias off its window: {marker.read_text().strip()}")
+
+
+def main(name, body):
+    """Run a post script's body: NoFigure prints the reason and exits 0 with no figure; MeasureError exits 1."""
+    import sys
+    try:
+        folder = run_dir()
+        bias_checked(folder)
+        body(folder)
+    except NoFigure as error:
+        print(f"{name}: no figure: {error}")
+    except MeasureError as error:
+        sys.exit(f"{name}: can't measure: {error}")
 
 
 def figure(name, value):

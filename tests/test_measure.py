@@ -36,7 +36,7 @@ def test_slew_of_a_known_ramp_both_edges():
 def test_slew_refuses_the_wrong_edge():
     t = np.linspace(0, 10 * US, 2001)
     up, _ = edge(t, 1 * US, 0.5, 1.3, 4.0, 0.05 * US)
-    with pytest.raises(waves.MeasureError):
+    with pytest.raises(waves.NoFigure):
         step.slew(t, up, 0.5 * US, 10 * US, False)
 
 
@@ -61,7 +61,7 @@ def test_settling_counts_a_late_excursion():
 def test_settling_refuses_a_window_that_still_moves():
     t = np.linspace(0, 10 * US, 2001)
     v = 0.5 + 0.1 * t / (10 * US)
-    with pytest.raises(waves.MeasureError):
+    with pytest.raises(waves.NoFigure):
         step.settle(t, v, 1 * US, 10 * US)
 
 
@@ -73,25 +73,43 @@ def test_step_main_reads_its_files(tmp_path, monkeypatch, capsys):
     ng = np.where((t > 1 * US) & (t < 1.6 * US), 0.9, 0.5)  # ng pushed up for 0.6 us by the rising edge
     write(tmp_path / "step.txt", t, v, t, v, t, ng)
     (tmp_path / "step.times").write_text(f"{1e-6} {10.9e-6} {11e-6} {20e-6}\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    step.main()
+    step.main(tmp_path)
     out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(out["slew_rise_vus"]) == pytest.approx(4.0, rel=0.02)
     assert float(out["slew_fall_vus"]) == pytest.approx(2.0, rel=0.02)
     assert float(out["ng_recover_us"]) == pytest.approx(0.6, abs=0.01)
 
 
-def test_step_main_fails_on_missing_and_garbled_input(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def test_step_main_fails_on_missing_and_garbled_input(tmp_path):
     with pytest.raises(waves.MeasureError):
-        step.main()
+        step.main(tmp_path)
     (tmp_path / "step.times").write_text("1e-6 10e-6 11e-6 20e-6\n")
-    (tmp_path / "step.txt").write_text("0 0.5 0 0.5\n1e-6 nan-ish 1e-6\n")
+    (tmp_path / "step.txt").write_text("0 0.5 0 0.5 0 0.5\n1e-6 nan-ish 1e-6\n")
     with pytest.raises(waves.MeasureError):
-        step.main()
+        step.main(tmp_path)
     (tmp_path / "step.times").write_text("11e-6 20e-6 1e-6 10e-6\n")
     with pytest.raises(waves.MeasureError):
-        step.main()
+        step.main(tmp_path)
+
+
+def test_post_script_exits_nonzero_on_broken_input_and_zero_on_no_figure(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        waves.main("step", step.main)  # no files at all: the run is broken
+    assert stop.value.code not in (0, None)
+    t = np.linspace(0, 60 * US, 601)
+    write(tmp_path / "startup.txt", t, 1e-4 * np.ones_like(t))  # a dead reference: sound input, no figure
+    waves.main("startup", startup.main)
+    out = capsys.readouterr().out
+    assert "no figure" in out and "t95_us =" not in out
+    write(tmp_path / "startup.txt", t, 0.07 * np.ones_like(t))
+    (tmp_path / "bias.off").write_text("bias off its window: vref 0.5 mV, tail 0.01 uA\n")
+    waves.main("startup", startup.main)  # the deck's marker withholds the figure too
+    out = capsys.readouterr().out
+    assert "no figure" in out and "t95_us =" not in out
+    (tmp_path / "bias.off").unlink()
+    waves.main("startup", startup.main)
+    assert "t95_us = 0" in capsys.readouterr().out
 
 
 # AC: gain and phase margin
@@ -119,11 +137,11 @@ def test_gain_and_phase_margin_of_a_two_pole_loop():
 
 def test_phase_margin_refuses_positive_feedback_and_no_crossing():
     f = np.logspace(0, 9, 901)
-    with pytest.raises(waves.MeasureError):
+    with pytest.raises(waves.NoFigure):
         ac.phase_margin(f, two_pole(f, 1e4, 160.0, 2e6, sign=-1))
-    with pytest.raises(waves.MeasureError):
+    with pytest.raises(waves.NoFigure):
         ac.phase_margin(f, two_pole(f, 1e4, 1e9, 1e10))
-    with pytest.raises(waves.MeasureError):
+    with pytest.raises(waves.NoFigure):
         ac.phase_margin(f, two_pole(f, 0.5, 160.0, 2e6))
 
 
@@ -132,8 +150,7 @@ def test_ac_main_prints_both_switch_states(tmp_path, monkeypatch, capsys):
     for name, p2 in (("closed", 4e6), ("open", 1e6)):
         loop = two_pole(f, 1e4, 160.0, p2)
         write(tmp_path / f"loop_{name}.txt", f, loop.real, loop.imag)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    ac.main()
+    ac.main(tmp_path)
     lines = capsys.readouterr().out.strip().split("\n")
     pms = [float(line.split(" = ")[1]) for line in lines if line.startswith("pm_deg")]
     assert len(pms) == 2 and pms[0] > pms[1] + 10
@@ -158,7 +175,7 @@ def test_t95_of_a_known_rise():
 def test_t95_refuses_a_dead_reference():
     t = np.linspace(0, 60 * US, 601)
     v = 1e-4 * (1 - np.exp(-t / US))  # a reference at its zero state, leaking
-    with pytest.raises(waves.MeasureError):
+    with pytest.raises(waves.NoFigure):
         startup.t95(t, v)
 
 
@@ -206,7 +223,7 @@ def test_sample_refuses_a_capacitor_that_never_tracks():
     cycles = [(5e-6, 17.5e-6), (20e-6, 32.5e-6)]
     inp = np.where(t < 17.5e-6, 1.3, 0.5)
     top = np.full_like(t, 0.9)  # an inverted clock: the switch stays open and the held charge reads as settled
-    with pytest.raises(waves.MeasureError):
+    with pytest.raises(waves.NoFigure):
         sample.errors(t, top, inp, cycles)
 
 
@@ -214,7 +231,7 @@ def test_sample_refuses_a_track_with_no_step():
     t = np.linspace(0, 40e-6, 4001)
     cycles = [(5e-6, 17.5e-6, 1.3), (20e-6, 32.5e-6, 1.3)]
     top, inp = sar_wave(cycles, t, [0.1e-6, 0.1e-6])
-    with pytest.raises(waves.MeasureError):
+    with pytest.raises(waves.NoFigure):
         sample.errors(t, top, inp, [(s, e) for s, e, _ in cycles])
 
 
@@ -238,7 +255,7 @@ def test_offset_sign_and_size():
 def test_offset_refuses_a_moving_output():
     t = np.linspace(0, 10e-6, 101)
     inp = np.full_like(t, 0.9)
-    with pytest.raises(waves.MeasureError):
+    with pytest.raises(waves.NoFigure):
         offset.offset_mv(t, inp + 1e-3 * np.sin(t / 1e-6), inp)
 
 
