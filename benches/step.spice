@@ -8,7 +8,7 @@
 * rising step (the project's row ng_recover_rise, from the second review of the plan, case 1).
 .include ../cells/driver.spice
 .include sar_front.spice
-.param rs_w=1 rs_l=54                     $ the degeneration resistor Rs of cells/pair.spice
+.param rs_w=1 rs_l=36                     $ the degeneration resistor Rs of cells/pair.spice
 
 vsup vsrc 0 pwl(0 0 10u {vdd})
 rsup vsrc vdd 10                           $ supply source resistance

@@ -7,25 +7,27 @@
 *
 * A floating PMOS (xfp) and NMOS (xfn) in parallel carry the floating current I_F from pg to ng; their gates sit
 * on two diode stacks, so the loops vdd-MP-xfp-xd2-xd1 and vss-MN-xfn-xd4-xd3 fix the quiescent current of MP
-* and MN (7.5 uA at tt) while either gate swings. Signal current into pg passes the floating pair into ng.
+* and MN (8.4 uA at tt) while either gate swings. Signal current into pg passes the floating pair into ng.
 * Budget 1.0 uA (architecture.md): stacks 0.24 + 0.25, floating current 0.2, its local P reference 0.2: 0.88 uA
 * at tt (0.83 to 0.94 uA over the corners at a fixed IU).
 *
 * Offset (DR-7): the current into pg (xps) and out of ng (the ng sink) must match, since their difference is
-* drawn from o1 and divided by gm1 = 20 uS at the input. xps is mirrored from a local P diode (xpl) that the
+* drawn from o1 and divided by gm1 = 15 uS at the input. xps is mirrored from a local P diode (xpl) that the
 * local sink (matched to the ng sink, both from nb) feeds, so the reference's own unit errors cancel; the two
-* pairs are large (N: 96 um2 a side; P: pfet_01v8 200 um2 a side): 2.8 nA sigma, 0.14 mV at the input
-* (sizing/abbias.py, from the kit's matching constants in models_global.spice; the 40-sample mismatch run of
-* abbias_iq gave 2.6 nA, 0.13 mV). A 1-sigma imbalance moves the quiescent current by 0.9 %.
-* Device types (DR-4, DR-5): the P loop (MP, xfp, xd1, xd2) is all pfet_01v8_lvt at L = 1 um; the N loop (MN,
-* xfn, xd3, xd4) all nfet_01v8 at L = 0.5 um. Sizes and reasons: sizing/abbias.py.
+* pairs are large (N: 96 um2 a side; P: pfet_01v8 200 um2 a side): 2.8 nA sigma, 0.19 mV at the input
+* (sizing/abbias.py, from the kit's matching constants in models_global.spice; the whole driver's sensitivity
+* run in sizing/core.py gives 0.15 mV). A 1-sigma imbalance moves the quiescent current by 0.9 %.
+* Device types (DR-4, DR-5): the P loop (MP, xfp, xd1, xd2) is all pfet_01v8_lvt at L = 1.5 um; the N loop (MN,
+* xfn, xd3, xd4) all nfet_01v8 at L = 0.75 um. Each loop keeps one length so that its devices share their
+* short-channel shifts; the lengths follow the output devices, made longer in the second pass for the second
+* stage's gain (cells/outstage.spice). Sizes and reasons: sizing/abbias.py.
 .subckt abbias vdd vss nb pb o1 pg ng
 
 * --- P stack: vbp = vdd - 2 Vsg; 0.24 uA sunk by a chain of five nfet_01v8 4/4 on nb -----------------------------
-* xd1, xd2: pfet_01v8_lvt 10/1: against MP (56/1 at 7.5 uA) and xfp (30/1 at 0.1 uA) they give 7.4 uA at tt;
-* 10 um2 each for 3.4 mV sigma of Vt (lvt: 10.9 mV um). Stack at sf cold: vbp = 0.24 V above vss.
-xd1 x1 x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ P stack diode, 0.24 uA
-xd2 vbp vbp x1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ P stack diode, 0.24 uA
+* xd1, xd2: pfet_01v8_lvt 30/1.5 (W/L 20): against MP (210/1.5, W/L 140) and xfp (90/1.5) they give 8.4 uA at tt,
+* 6.1 at ss and sf, 11.8 at ff (driver at rest, vcm 0.9); 45 um2 each for 1.6 mV sigma of Vt (lvt: 10.9 mV um).
+xd1 x1 x1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ P stack diode, 0.24 uA
+xd2 vbp vbp x1 vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ P stack diode, 0.24 uA
 * sink: 5 x nfet_01v8 4/4 in series (80 um2, so its error stays near 1%): 0.24 uA as simulated, not the 0.2 uA
 * of its W/L (4/20 against the unit's 1/4), since the kit's l=4 devices do not scale with W (a 4/4 carries 1.38
 * times its four units' share at tt, 1.51 at ss, 1.26 at ff).
@@ -36,10 +38,11 @@ xsp4 sp3 nb sp4 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8
 xsp5 sp4 nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ P stack sink 5 of 5
 
 * --- N stack: vbn = 2 Vgs; 0.25 uA sourced by four P units, 2 x 2 -----------------------------------------------------
-* xd3, xd4: nfet_01v8 4/0.5: against MN (24/0.5 at 7.5 uA) and xfn (10/0.5 at 0.1 uA) they give 7.4 uA at tt.
-* Small (2 um2, 2.4 mV sigma) because the nfet_01v8 constant is 3.4 mV um; the loop is flat over the corners.
-xd3 x3 x3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ N stack diode, 0.25 uA
-xd4 vbn vbn x3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ N stack diode, 0.25 uA
+* xd3, xd4: nfet_01v8 6/0.75: against MN (45/0.75) and xfn (15/0.75 at 0.1 uA) the same W/L as the first cut's
+* 4/0.5 against 24/0.5 and 10/0.5, scaled with MN's current (x1.25 in the second pass).
+* Small (4.5 um2, 1.6 mV sigma) because the nfet_01v8 constant is 3.4 mV um.
+xd3 x3 x3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ N stack diode, 0.25 uA
+xd4 vbn vbn x3 vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ N stack diode, 0.25 uA
 * source: 2 x 2 P units (pfet_01v8 2/4), two in parallel twice in series: one unit, 0.25 uA, 32 um2. Unit widths,
 * because a wider pfet_01v8 at l=4 carries far less than its share (an 8/4 gives 0.59 of its four units at tt).
 xsn1 sn1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ N stack source, upper a
@@ -48,11 +51,12 @@ xsn3 vbn pb sn1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4
 xsn4 vbn pb sn1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ N stack source, lower b
 
 * --- floating pair, pg to ng, 0.2 uA in all (0.1 uA each at rest) ------------------------------------------------
-* xfp: pfet_01v8_lvt 30/1, its source on pg, like xd2 on x1 (same body effect); xfn: nfet_01v8 10/0.5.
-* Together about 7 uS from pg to ng against MN's gate: ng follows pg at 0.45 to 0.84 of its swing, with a pole
-* at 4.1 (ff) to 8.7 MHz (ss), 6.1 MHz at tt (outstage_ac): a doublet near GBW_boost, which the Rz zero covers.
-xfp ng vbp pg vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ floating PMOS, 0.1 uA
-xfn pg vbn ng vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ floating NMOS, 0.1 uA
+* xfp: pfet_01v8_lvt 90/1.5, its source on pg, like xd2 on x1 (same body effect); xfn: nfet_01v8 15/0.75.
+* Together about 5 uS from pg to ng against MN's gate and xfp's drain: ng follows pg at 0.59 to 0.95 of its swing,
+* with a pole at 1.0 (ff) to 2.4 MHz (ss), 1.7 MHz at tt (outstage_ac; 4-9 MHz in the first cut, before the
+* longer loop devices): a doublet near the unity-gain frequency, which the Rz zero (19 kOhm) covers.
+xfp ng vbp pg vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=1.5 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ floating PMOS, 0.1 uA
+xfn pg vbn ng vss sky130_fd_pr__nfet_01v8 w=15 l=0.75 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ floating NMOS, 0.1 uA
 
 * --- floating current: sink out of ng and its matched twin feeding the local P reference --------------------------
 * Each: 6 x nfet_01v8 4/4 in series: 0.2 uA at tt (DR-7: 0.2 uA or less), 96 um2 a side; the two chains are

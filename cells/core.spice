@@ -1,7 +1,7 @@
 * core: the driver's first stage, drawn as one leaf: the input pair with its load, sense units and tail (pair.spice)
 * and the slew detector that boosts the tail (det.spice).
-* Ports: vdd vss inp inn o1 nb tail (architecture.md). Rest current 2.77 uA at tt (core_boost_law): tail 2.0
-* (sense units included), detector copies 0.6, the rest in the held o1's systematic imbalance and leakage.
+* Ports: vdd vss inp inn o1 nb tail (architecture.md). Rest current at tt: tail 2.0 uA (sense units included)
+* and the detector's four copy branches 1.0 uA (core_boost_law prints icore_rest_ua).
 .include pair.spice
 .include det.spice
 .subckt core vdd vss inp inn o1 nb tail

@@ -5,10 +5,14 @@
 *   s1 s2  drains of the sense units (I1s, I2s: a fifth of each side's current)
 *   nb     gate line of the reference's N unit (IU = 0.25 uA at tt)
 *   tail   the pair's tail node: the boost is drawn from it
-* Law: Iboost = min(k * (max(0, a(I1s - I2s) - Idz) + max(0, a(I2s - I1s) - Idz)), Iclamp), a = 1, k = 120,
+* Law: Iboost = min(k * (max(0, a(I1s - I2s) - Idz) + max(0, a(I2s - I1s) - Idz)), Iclamp), a = 2, k = 60,
 * Idz = IU, Iclamp = 40 IU (10 uA at tt: the tail reaches 8 + 40 IU, about 5.8x rest as simulated). At full
 * overdrive the loop gain k a / 5 is 24, so every corner runs up to the clamp; at rest a|I1s - I2s| is far under
-* Idz, so the rectifier nodes sit near ground and no boost flows. Rest current 0.6 uA (four copy branches).
+* Idz, so the rectifier nodes sit near ground and no boost flows. Rest current 1.0 uA (four copy branches).
+* Second pass: a = 2 (was 1) because on a falling edge nothing lifts the tail's common mode, so the rectifier
+* starts from a I2s - Idz alone: 0.12 uA at ss with a = 1 (the boost waited 0.3 us, slew_fall 1.40 V/us at
+* ss), 0.43 uA with a = 2. The dead zone halves to 24-30 mV of input, over 15 times the offset sigma. k halves to
+* 60 (output 7.5/0.5) so that the loop gain stays 24 and the rectifier node carries half the gate capacitance.
 * Sizes and reasons: sizing/core.py.
 .subckt det vdd vss s1 s2 nb tail
 * sense diodes, pfet_01v8_lvt at the load's current density (so s1, s2 keep the pair's drain headroom at 1.3 V
@@ -17,27 +21,35 @@ XD1a s1 s1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.18 as=2.18 pd=15.5
 XD1b s1 s1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ sense diode 1, unit b
 XD2a s2 s2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ sense diode 2, unit a
 XD2b s2 s2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ sense diode 2, unit b
-* rectifier A: I1s in (a = 1: two units), I2s and Idz out; the rest (when positive) into the diode at xa.
-* The sinking copy of I2s goes through an N mirror at half current (one P unit into c2, N 1:2) to save 0.2 uA.
+* rectifier A: I1s in (a = 2: four units), 2 I2s and Idz out; the rest (when positive) into the diode at xa.
+* The sinking copy of 2 I2s goes through an N mirror at a quarter (one P unit into c2, N 1:4) to save 0.3 uA.
 XPa1a xa s1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ copy of I1s into xa, unit a
 XPa1b xa s1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ copy of I1s into xa, unit b
-XPc2 c2 s2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ copy of I2s/2 to N diode c2
+XPa1c xa s1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ copy of I1s into xa, unit c
+XPa1d xa s1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ copy of I1s into xa, unit d
+XPc2 c2 s2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ copy of I2s/2 to N diode c2 (one unit of the sense diode's two)
 XNc2 c2 c2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ N diode of I2s/2
-XNa2a xa c2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink of I2s from xa, unit a
-XNa2b xa c2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink of I2s from xa, unit b
+XNa2a xa c2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink of 2 I2s (1:4) from xa, unit a
+XNa2b xa c2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink of 2 I2s (1:4) from xa, unit b
+XNa2c xa c2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink of 2 I2s (1:4) from xa, unit c
+XNa2d xa c2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink of 2 I2s (1:4) from xa, unit d
 XNza xa nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dead zone Idz = IU (one N unit)
 XNra xa xa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=2.08 ps=2.08 $ rectified current, diode (W/L 1/4)
-XNoa tail xa y vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ boost output, W/L 30: k = 120
+XNoa tail xa y vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ boost output, W/L 15: k = 60
 * rectifier B: the mirror image
 XPb2a xb s2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ copy of I2s into xb, unit a
 XPb2b xb s2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ copy of I2s into xb, unit b
+XPb2c xb s2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ copy of I2s into xb, unit c
+XPb2d xb s2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ copy of I2s into xb, unit d
 XPc1 c1 s1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ copy of I1s/2 to N diode c1
 XNc1 c1 c1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ N diode of I1s/2
-XNb1a xb c1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink of I1s from xb, unit a
-XNb1b xb c1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink of I1s from xb, unit b
+XNb1a xb c1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink of 2 I1s (1:4) from xb, unit a
+XNb1b xb c1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink of 2 I1s (1:4) from xb, unit b
+XNb1c xb c1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink of 2 I1s (1:4) from xb, unit c
+XNb1d xb c1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink of 2 I1s (1:4) from xb, unit d
 XNzb xb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dead zone Idz = IU (one N unit)
 XNrb xb xb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=2.08 ps=2.08 $ rectified current, diode (W/L 1/4)
-XNob tail xb y vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ boost output, W/L 30: k = 120
+XNob tail xb y vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ boost output, W/L 15: k = 60
 * clamp (DR-2): forty N units from nb (each as the reference's unit, w=1 l=4, so the ratio holds at every corner)
 * under both boost outputs: 40 IU = 10 uA at tt, following I0; with the rest tail it caps the tail at 6x rest.
 * Below the clamp the outputs' sources sit near ground; at the clamp y rises to about 2.5 Ut.

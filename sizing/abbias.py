@@ -22,12 +22,12 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt_27C_1v80", "ss_m20C_1v62", "sf_m20C_1v62", "ff_85C_1v98"]
 IU = 0.25e-6
 I_F = 0.2e-6            # floating current, both devices together (DR-7: 0.2 uA or less)
-GM1 = 20e-6             # first stage at rest
+GM1 = 15e-6             # first stage at rest (core_ac: gm1_rest 15.1 uS at tt)
 # matching constants of the kit (models_global.spice), V um
 A_VT = {"nfet_01v8": 3.356e-3, "pfet_01v8": 5.856e-3, "pfet_01v8_lvt": 10.89e-3}
 # the loops as drawn: (W, L)
-P_LOOP = {"MP": (56, 1), "xfp": (30, 1), "xd1": (10, 1), "xd2": (10, 1)}
-N_LOOP = {"MN": (24, 0.5), "xfn": (10, 0.5), "xd3": (4, 0.5), "xd4": (4, 0.5)}
+P_LOOP = {"MP": (210, 1.5), "xfp": (90, 1.5), "xd1": (30, 1.5), "xd2": (30, 1.5)}
+N_LOOP = {"MN": (45, 0.75), "xfn": (15, 0.75), "xd3": (6, 0.75), "xd4": (6, 0.75)}
 
 
 def weak_inversion_estimate():
@@ -37,10 +37,11 @@ def weak_inversion_estimate():
     s = {k: w / l for k, (w, l) in N_LOOP.items()}
     i_n = IU**2 / (I_F / 2) * s["MN"] * s["xfn"] / (s["xd3"] * s["xd4"])
     print("Translinear loops, weak-inversion estimate at I_S = 0.25 uA, I_F/2 = 0.1 uA:")
-    print(f"  P loop (MP 56/1, xfp 30/1, xd1 = xd2 10/1): {i_p*1e6:.1f} uA")
-    print(f"  N loop (MN 24/0.5, xfn 10/0.5, xd3 = xd4 4/0.5): {i_n*1e6:.1f} uA")
-    print("  MP and MN sit in moderate inversion (gm/Id 15 and 22), which lowers both to about 7.5 uA; the")
-    print("  ratios were set by simulating each loop alone with I_F/2 forced, then the whole block (below).")
+    print(f"  P loop (MP 210/1.5, xfp 90/1.5, xd1 = xd2 30/1.5): {i_p*1e6:.1f} uA")
+    print(f"  N loop (MN 45/0.75, xfn 15/0.75, xd3 = xd4 6/0.75): {i_n*1e6:.1f} uA")
+    print("  MP and MN sit in moderate inversion, which lowers both to about 8.4 uA at tt; the ratios keep the first")
+    print("  cut's W/L (MP and MN 1.25x for the current; the P loop at L 1.5 um, the N loop at 0.75 um), checked by")
+    print("  simulating the whole block (below).")
 
 
 def bench(corner, extra=""):
@@ -100,8 +101,8 @@ def offset_share():
     sig = I_F * math.hypot(en, ep)
     print(f"  N chains (ng sink vs local sink), 96 um2 each: sigma dVt {dvn*1e3:.2f} mV x gm/Id {gn:.1f} = {en*100:.2f} %")
     print(f"  P pair (xps vs xpl), pfet_01v8 10/20, 200 um2 each: sigma dVt {dvp*1e3:.2f} mV x gm/Id {gp:.1f} = {ep*100:.2f} %")
-    print(f"  imbalance sigma {sig*1e9:.2f} nA at I_F = 0.2 uA; over gm1 = 20 uS: {sig/GM1*1e3:.3f} mV at the input")
-    print("  (the 40-sample mismatch run of benches/blocks/abbias_iq.spice gave 2.64 nA, 0.13 mV sigma)")
+    print(f"  imbalance sigma {sig*1e9:.2f} nA at I_F = 0.2 uA; over gm1 = 15 uS: {sig/GM1*1e3:.3f} mV at the input")
+    print("  (the 40-sample mismatch run of benches/blocks/abbias_iq.spice gave 2.64 nA: 0.18 mV at gm1 15 uS)")
     return sig
 
 

@@ -1,28 +1,36 @@
 """Sizing of the core (cells/pair.spice, cells/det.spice): the figures that the netlists' comments quote.
 
-    python3 sizing/core.py
+    python3 sizing/core.py            # device tables and the detector's law
+    python3 sizing/core.py --offset   # and the offset budget of the whole driver (one ngspice run, about 10 s)
 
 Reads gm/Id tables of the kit's devices (sizing/gmid.py) at the corners that bound each choice and prints the
 sizes with their reasons. Budgets are architecture.md's: tail 2.0 uA (8 N units of IU = 0.25 uA), 1 uA a side of
-which a fifth in the sense unit, gm Rs about 0.5 (DR-1), boosted tail 6x rest (DR-2), mirror pole 3 GBW (DR-3),
-headroom 4 Ut at 0.5 and 1.3 V input at 1.62 V (DR-4), offset shares (DR-7).
+which a fifth in the sense unit, bounded gm growth under the boost (DR-1), boosted tail 6x rest (DR-2), mirror
+pole above GBW (DR-3), headroom at 0.5 and 1.3 V input at 1.62 V (DR-4), offset shares (DR-7).
+Second pass (gain, falling slew, offset): pair 14/3.5, Rs 12 kOhm, load 15/4, detector a = 2, k = 60.
 """
 import math
+import re
 import sys
+import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gmid  # noqa: E402
+import kit  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
 IU = 0.25e-6
 TAIL_UNITS = 8
 SENSE_RATIO = 4          # M1 = 4 units, sense = 1 unit of the same device
-PAIR_W, PAIR_L = 20.0, 2.5
-LOAD_W, LOAD_L, LOAD_UNITS = 15.0, 2.0, 4
-CC = 2.0e-12             # architecture.md's Miller capacitor
-# kit mismatch coefficients (models_global.spice, sw_mm_vth0_*: a device's sigma is A/sqrt(W L), so a pair's
-# difference is sqrt(2) A/sqrt(W L))
-A_VT = {"nfet_01v8_lvt": 5.456e-3, "pfet_01v8_lvt": 10.89e-3, "pfet_01v8": 5.856e-3}
+PAIR_W, PAIR_L = 14.0, 3.5
+LOAD_W, LOAD_L, LOAD_UNITS = 15.0, 4.0, 4
+RS_L = 36                # res_high_po w=1: 325 ohm/sq body plus heads, 12.07 kOhm at tt (idle bench's replica)
+RS_TT = 12.07e3
+CC = 2.6e-12             # cells/outstage.spice (36 x 36 um)
+A_RECT, K_OUT = 2, 60    # detector: copies of 2 units per sense diode's 2 (a = 2); output 7.5/0.5 over 0.5/2
+# kit mismatch coefficients (models_global.spice, sw_mm_vth0_*: a device's sigma is A/sqrt(W L))
+A_VT = {"nfet_01v8_lvt": 5.456e-3, "nfet_01v8": 3.356e-3, "pfet_01v8_lvt": 10.89e-3, "pfet_01v8": 5.856e-3}
 UT = {"tt_27C_1v80": 0.02587, "ss_m20C_1v62": 0.02181, "sf_m20C_1v62": 0.02181}
 
 
@@ -32,66 +40,147 @@ def pair():
     w = PAIR_W * (SENSE_RATIO + 1)
     row = gmid.at_current(gmid.table("nfet_01v8_lvt", PAIR_L, w, "tt_27C_1v80"), side, w)
     gm_side = row[2] * side
-    rs = 0.5 / gm_side
     gm_main = gm_side * SENSE_RATIO / (SENSE_RATIO + 1)
-    gm1 = gm_main / (1 + gm_side * rs)
+    gmrs = gm_side * RS_TT
+    gm1 = gm_main / (1 + gmrs)
     print(f"pair: unit nfet_01v8_lvt {PAIR_W}/{PAIR_L} um, M1 = M2 = {SENSE_RATIO} units + 1 sense unit a side")
     print(f"  tail {itail*1e6:.1f} uA ({TAIL_UNITS} N units), {side*1e6:.1f} uA a side, sense {side/(SENSE_RATIO+1)*1e6:.2f} uA")
-    print(f"  gm/Id at 1 uA a side (tt): {row[2]:.1f} /V, gm of the side {gm_side*1e6:.1f} uS, gm/gds {row[4]:.0f}")
-    print(f"  Rs for gm Rs = 0.5: {rs/1e3:.1f} kOhm -> res_high_po w=1 l=54 (325 ohm/sq body + heads: 17.9 kOhm at tt)")
-    print(f"  gm1 (main units, degenerated) about {gm1*1e6:.1f} uS; GBW with Cc 2 pF {gm1/(2*math.pi*CC)/1e6:.2f} MHz")
+    print(f"  gm/Id at 1 uA a side (tt): {row[2]:.1f} /V, gm of the side {gm_side*1e6:.1f} uS, gm/gds {row[4]:.0f} at 0.5 V")
+    print(f"  Rs res_high_po w=1 l={RS_L}: {RS_TT/1e3:.1f} kOhm, gm Rs {gmrs:.2f} (first cut 0.5 with 18 kOhm)")
+    print(f"  gm1 (main units, degenerated) about {gm1*1e6:.1f} uS; GBW with Cc {CC*1e12:.1f} pF "
+          f"{gm1/(2*math.pi*CC)/1e6:.2f} MHz (loop bench: unity gain at 0.89 MHz at tt)")
     boost = 6
-    g_b = boost * gm_side / (1 + boost * gm_side * rs)
-    print(f"  at 6x tail (weak inversion): gm of the side grows {g_b/(gm_side/(1+gm_side*rs)):.2f}x (DR-1 asks 2.25x or less)")
+    growth = boost * (1 + gmrs) / (1 + boost * gmrs)
+    print(f"  at 6x tail (weak inversion): gm1 grows {growth:.2f}x (core_ac: 2.35-2.46x; 18 kOhm gave 2.25x)")
     sig = math.sqrt(2) * A_VT["nfet_01v8_lvt"] / math.sqrt(PAIR_W * PAIR_L * SENSE_RATIO)
     print(f"  offset share of the pair ({PAIR_W*PAIR_L*SENSE_RATIO:.0f} um2 a device): {sig*1e3:.2f} mV")
-    # headroom at the 0.5 V end (ss cold): the tail keeps 4 Ut after Vgs and Id Rs
-    for corner in ("ss_m20C_1v62",):
-        r = gmid.at_current(gmid.table("nfet_01v8_lvt", PAIR_L, w, corner, vds=0.3), side * 0.76, w)
-        vt = 0.5 - r[0] - side * 0.76 * rs * 1.1
-        print(f"  0.5 V input at {corner}: Vgs {r[0]:.3f} V (no body effect), tail node about {vt*1e3:.0f} mV "
-              f"(4 Ut = {4*UT[corner]*1e3:.0f} mV)")
-    return gm_side, gm1, rs
+    # headroom at the 1.3 V end: the pair's Vgs lifts its sources; W/L 4 gives more Vgs than the first cut's 8
+    for wl, (uw, ul) in (("first cut 20/2.5", (20.0, 2.5)), ("this cut 14/3.5", (PAIR_W, PAIR_L))):
+        r = gmid.at_current(gmid.table("nfet_01v8_lvt", ul, uw * 5, "sf_m20C_1v62", vds=0.2), side * 0.87, uw * 5)
+        print(f"  sf_m20C_1v62, {wl}: Vgs {r[0]:.3f} V at {side*0.87*1e6:.2f} uA a side (no body effect), "
+              f"gm/gds {r[4]:.0f} at Vds 0.2 V")
+    cgs = 0.73e-12 * (PAIR_W * PAIR_L) / 50.0
+    zs = 2 * RS_TT + 1 / gm_side
+    fp = (1 + gm_side * zs) / (2 * math.pi * cgs * zs)
+    print(f"  the side's Cgs ({cgs*1e15:.0f} fF) over the degenerated source (Zs {zs/1e3:.0f} kOhm): a pole at "
+          f"{fp/1e6:.1f} MHz; twice the area halves it (7 deg of margin lost in the loop bench)")
+    return gm_side, gm1
 
 
 def load(gm_side, gm1):
     imain = TAIL_UNITS * IU / 2 * SENSE_RATIO / (SENSE_RATIO + 1)
     w = LOAD_W * LOAD_UNITS
     print(f"load: pfet_01v8_lvt, {LOAD_UNITS} units of {LOAD_W}/{LOAD_L} um a side ({w*LOAD_L:.0f} um2), {imain*1e6:.2f} uA")
-    for dev in ("pfet_01v8", "pfet_01v8_lvt"):
-        for corner in ("tt_27C_1v80", "sf_m20C_1v62"):
-            r = gmid.at_current(gmid.table(dev, LOAD_L, w, corner), imain, w)
-            print(f"  {dev:14s} {corner}: Vsg {r[0]:.3f} V, gm/Id {r[2]:.1f}, gm/gds {r[4]:.0f}, Cgg {r[5]*1e15:.0f} fF")
-    print("  pfet_01v8 needs over 1 V at sub-uA: under a 1.3 V input at 1.62 V the diode side would have no Vds")
+    for corner in ("tt_27C_1v80", "sf_m20C_1v62"):
+        r = gmid.at_current(gmid.table("pfet_01v8_lvt", LOAD_L, w, corner), imain, w)
+        print(f"  {corner}: Vsg {r[0]:.3f} V, gm/Id {r[2]:.1f}, gm/gds {r[4]:.0f}, Cgg {r[5]*1e15:.0f} fF"
+              f" (MP at rest: Vsg 0.44 V at tt, 0.66 V at sf cold: dm sits at o1 = pg)")
+    r2 = gmid.at_current(gmid.table("pfet_01v8_lvt", 2.0, 60.0, "tt_27C_1v80"), imain, 60.0)
+    print(f"  first cut 4 x 15/2: Vsg {r2[0]:.3f} V at tt, gm/gds {r2[4]:.0f}: dm 70 mV above o1 gave 1.2 mV of "
+          "systematic offset (the pair's drains at different voltages)")
     r = gmid.at_current(gmid.table("pfet_01v8_lvt", LOAD_L, w, "tt_27C_1v80"), imain, w)
     gm3, cgg = r[2] * imain, r[5]
     c = 2 * cgg + 60e-15   # both gates, the pair drains and the wire
     fm = gm3 / (2 * math.pi * c)
     gbw = gm1 / (2 * math.pi * CC)
-    print(f"  mirror pole gm3/(2 pi C): gm3 {gm3*1e6:.1f} uS over {c*1e15:.0f} fF = {fm/1e6:.2f} MHz = {fm/gbw:.1f} GBW (DR-3: 3)")
+    print(f"  mirror pole gm3/(2 pi C): gm3 {gm3*1e6:.1f} uS over {c*1e15:.0f} fF = {fm/1e6:.2f} MHz = {fm/gbw:.1f} GBW "
+          "(core_ac: 1.9 MHz; its zero at twice the pole)")
     sig = math.sqrt(2) * A_VT["pfet_01v8_lvt"] / math.sqrt(LOAD_W * LOAD_L * LOAD_UNITS)
-    share = sig * gm3 / gm1
-    print(f"  load offset: sigma dVt {sig*1e3:.2f} mV times gm3/gm1 {gm3/gm1:.2f} = {share*1e3:.2f} mV (budget 0.6;"
-          " the lvt coefficient is twice pfet_01v8's, and a larger load drops the pole under 3 GBW)")
+    print(f"  load offset: sigma dVt {sig*1e3:.2f} mV times gm3/gm1 {gm3/gm1:.2f} = {sig*gm3/gm1*1e3:.2f} mV "
+          "(first cut 120 um2 at 18 kOhm: 1.49 mV)")
 
 
 def detector():
-    print("det: sense diodes pfet_01v8_lvt 2 x 7.5/2 um a side (the load's current density: same Vsg, same headroom)")
-    print("  rectifier: a = 1 (copies of 2 units into xa, xb), sinking copies through N 1:2, Idz = 1 N unit (IU)")
-    full = TAIL_UNITS * IU / (SENSE_RATIO + 1)
-    print(f"  full overdrive at rest tail: |I1s - I2s| = {full*1e6:.2f} uA against Idz {IU*1e6:.2f} uA: "
-          f"{(full-IU)*1e6:.2f} uA starts the boost")
-    k = (15 / 0.5) / (0.5 / 2)
-    print(f"  output nfet_01v8_lvt 15/0.5 over the diode 0.5/2: k = {k:.0f}; loop gain at full overdrive"
-          f" k/(N+1) = {k/(SENSE_RATIO+1):.0f} >> 1, so the clamp bounds the loop")
+    print(f"det: sense diodes pfet_01v8_lvt 2 x 7.5/2 um a side; rectifier a = {A_RECT} (four copy units into xa, xb),")
+    print("  sinking copies through N 1:4 from one unit's I/2, Idz = 1 N unit (IU)")
+    for corner, scale in (("tt_27C_1v80", 1.0), ("ss_m20C_1v62", 0.76)):
+        iu = IU * scale
+        full = TAIL_UNITS * iu * 0.82 / (SENSE_RATIO + 1)   # rest tail at the 1.3 V top, 0.82 of nominal at ss
+        for a in (1, A_RECT):
+            print(f"  {corner}, a = {a}: a x I2s - Idz at the start of a falling step = {(a*full - iu)*1e9:.0f} nA")
+    print("  (no common-mode kick lifts I1s or I2s on a falling step, so this current alone charges the rectifier")
+    print("   node to the output's threshold: 0.3 us at ss with a = 1, core_boost_step t_build 0.08-0.12 us now)")
+    k = (7.5 / 0.5) / (0.5 / 2)
+    print(f"  output nfet_01v8_lvt 7.5/0.5 over the diode 0.5/2: k = {k:.0f}; loop gain at full overdrive"
+          f" a k/(N+1) = {A_RECT*k/(SENSE_RATIO+1):.0f} >> 1, so the clamp bounds the loop")
+    gs = 27.0 * TAIL_UNITS * IU / 2 / (SENSE_RATIO + 1)
+    dz = IU / (A_RECT * gs)
+    print(f"  dead zone: a gm_s vd = Idz, vd about {dz*1e3:.0f} mV (core_boost_law: 22-30 mV; 12 mV or more on every")
+    print("   one of 10 mismatch samples at each corner, so the detector stays off at rest)")
     print("  clamp 40 N units = 10 uA at tt under the outputs: tail at most (8 + 40) IU = 6x rest")
-    print("  detector rest current: 2 x 0.2 uA (copies into xa, xb) + 2 x 0.1 uA (into c1, c2) = 0.6 uA")
+    print("  detector rest current: 2 x 0.4 uA (copies into xa, xb) + 2 x 0.1 uA (into c1, c2) = 1.0 uA")
+
+
+def offset_budget(corner="tt_27C_1v80", vcm=0.9):
+    """Input offset of the whole driver in unity gain from each device's Vt: a source in series with every gate of
+    core, abbias and outstage, ngspice's dc sensitivity of v(out) to each, times the kit's sigma of that device."""
+    folder = Path(tempfile.mkdtemp(prefix="sens-"))
+    sig = {}
+    for f in (ROOT / "cells").glob("*.spice"):
+        out, sub = [], None
+        for line in f.read_text().split("\n"):
+            m = re.match(r"\.subckt (\S+)", line)
+            if m:
+                sub = m[1]
+            t = line.split()
+            if f.stem in ("pair", "det", "abbias", "outstage") and t and t[0][0] in "Xx" and len(t) > 5 and "fet" in t[5]:
+                name = f"{sub}_{t[0]}".lower()
+                w = float(re.search(r"\bw=([\d.]+)", line)[1])
+                length = float(re.search(r"\bl=([\d.]+)", line)[1])
+                sig[name] = A_VT[t[5].replace("sky130_fd_pr__", "")] / math.sqrt(w * length)
+                gate, t[2] = t[2], "g_" + name
+                out += [" ".join(t), f"vg_{name} g_{name} {gate} dc 0"]
+            else:
+                out.append(line)
+        (folder / f.name).write_text("\n".join(out))
+    head, _ = kit.corner_header(corner)
+    std = Path(kit.COMBINED).parents[1] / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    incl = "\n".join(f".include {folder}/{n}.spice" for n in ("ref", "core", "abbias", "outstage", "driver"))
+    deck = f"""* offset budget
+{head}
+{incl}
+.include {std}
+.include {ROOT}/benches/sar_front.spice
+vsup vdd 0 {{vdd}}
+vin vin 0 {vcm}
+rin vin inp 1k
+xdut vdd 0 inp out out tail driver
+vsar vdd_sar 0 {{vdd}}
+vclk clk 0 {{vdd}}
+xsar vdd_sar 0 out top clk sar_front
+.control
+op
+let vos = (v(out) - v(inp)) * 1e3
+echo "vos_sys_mv = $&vos"
+sens v(out)
+print all > sens.txt
+.endc
+.end
+"""
+    text, run_dir = kit.run(deck)
+    sysmv = float(re.search(r"vos_sys_mv = (\S+)", text)[1])
+    groups, total = {}, 0.0
+    for line in (run_dir / "sens.txt").read_text().split("\n"):
+        m = re.match(r"\s*\S*vg_(\w+?)(?:_dc)?\)?\s*=\s*(\S+)", line)
+        if not m or m[1] not in sig:
+            continue
+        c = (float(m[2]) * sig[m[1]] * 1e3) ** 2
+        total += c
+        g = re.sub(r"[a-d]$|\d+$", "", m[1])
+        groups[g] = groups.get(g, 0.0) + c
+    print(f"offset budget, whole driver in unity gain at {corner}, vcm {vcm} V (dc sensitivity x the kit's sigma):")
+    print(f"  systematic (no mismatch): {sysmv:.3f} mV")
+    for g, c in sorted(groups.items(), key=lambda x: -x[1])[:10]:
+        print(f"  {g:16s} {math.sqrt(c):.3f} mV")
+    print(f"  total sigma {math.sqrt(total):.2f} mV (offset bench, 40 samples: 1.00 mV sigma, mean +0.16 mV)")
 
 
 def main():
-    gm_side, gm1, _ = pair()
+    gm_side, gm1 = pair()
     load(gm_side, gm1)
     detector()
+    if "--offset" in sys.argv:
+        offset_budget()
 
 
 if __name__ == "__main__":

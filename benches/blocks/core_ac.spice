@@ -18,8 +18,8 @@ Vdd vdd 0 {vdd}
 * that makes nb. IU = 0.25 uA at 27 C scaled as the beta multiplier's I0 = n Ut ln(K) / R: with absolute
 * temperature, and against the kit's res_high_po read at this corner (XRrep, which is also the replica of Rs).
 Vrep rep 0 1
-XRrep rep 0 0 sky130_fd_pr__res_high_po w=1 l=54 $ replica of Rs: 1 V across it gives 1/Rs at this corner
-.param rs_tt = 17920 $ XRrep at tt, 27 C (printed as rs_kohm)
+XRrep rep 0 0 sky130_fd_pr__res_high_po w=1 l=36 $ replica of Rs (cells/pair.spice): 1 V across it gives 1/Rs at this corner
+.param rs_tt = 12073 $ XRrep at tt, 27 C (printed as rs_kohm)
 Bnb 0 nb I = 0.25u * (temper + 273.15) / 300.15 * rs_tt * (-i(Vrep))
 XMnb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the reference's N unit
 

@@ -1,6 +1,7 @@
 * outstage_ac: loop gain of the output side (abbias + outstage) in unity gain, at rest and boosted
 * Two copies of the loop in one deck: the first stage is an ideal stand-in (bench only), a transconductor of gm1
-* from inn - inp into pg (o1) with 50 MOhm of output resistance: 20 uS at rest, 45 uS for the boosted tail.
+* from inn - inp into pg (o1) with 50 MOhm of output resistance: 15 uS at rest, 36 uS for the boosted tail
+* (core_ac at tt: gm1_rest 15.1 uS, gm1_boost 36.3 uS).
 * The loop is broken at inn by a large L (DC closed) and driven there through a large C; T = -v(out)/v(inn).
 * Load: the SAR's front end (benches/sar_front.spice), its switch closed (clk held high: track) and its 5 pF.
 * Prints pm_deg, gbw_mhz (rest) and pm_boost_deg, gbw_boost_mhz, and p2_mhz = gm_out/(2 pi C_L): gm_out read
@@ -22,11 +23,11 @@ ipb pb 0 {iu}
 xup pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vcm inp 0 {vcm}
 
-* --- loop 1: at rest, gm1 = 20 uS ---
+* --- loop 1: at rest, gm1 = 15 uS ---
 vso1 vdd vdd1 0                            $ reads the output stage's current
 xab1 vdd 0 nb pb pg1 pg1 ng1 abbias
 xout1 vdd1 0 pg1 ng1 out1 outstage
-g1 0 pg1 inn1 inp 20u                      $ first-stage stand-in: inn up pulls o1 (pg) up
+g1 0 pg1 inn1 inp 15u                      $ first-stage stand-in: inn up pulls o1 (pg) up
 r1 pg1 pa1 50meg                           $ its output resistance, to an AC ground at pg's DC level
 ca1 pa1 0 1
 lb1 out1 inn1 1g                           $ loop break: closed at DC
@@ -34,11 +35,11 @@ cb1 inn1 ac1 1
 vac1 ac1 0 dc 0 ac 1
 xsar1 vdd_sar 0 out1 top1 clk sar_front
 
-* --- loop 2: boosted, gm1 = 45 uS ---
+* --- loop 2: boosted, gm1 = 36 uS ---
 vso2 vdd vdd2 0
 xab2 vdd 0 nb pb pg2 pg2 ng2 abbias
 xout2 vdd2 0 pg2 ng2 out2 outstage
-g2 0 pg2 inn2 inp 45u
+g2 0 pg2 inn2 inp 36u
 r2 pg2 pa2 50meg
 ca2 pa2 0 1
 lb2 out2 inn2 1g
