@@ -96,8 +96,13 @@ XMc40 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 * the clamp's gate line ncl is nb through a res_high_po and held by a cap_mim_m3_1: when the boost starts, y leaves
 * the clamp's triode region and its channel charge kicks the gates; the capacitor takes that kick (it would
 * otherwise lift nb, and every block on it, by about 40 mV for a microsecond). No DC current flows in XRcl.
+* 0.8 pF, not the first 3.2 pF: while charging at power-up, 3.2 pF drew nb down and held the reference at about
+* 45% for microseconds (startup 17.9 us at ss_m20C_1v62; 12.5 us with 0.8 pF), and it left the falling slew
+* bimodal, 1.9 to 9 V/us over ss and tt from -20 to 85 C (step bench, --at temp). With 0.8 pF the kick lifts ncl
+* by about 30 mV and the boosted tail peaks near 1.5 times the clamp for 0.2 us, on an nb made four times
+* stiffer by the reference's four-unit diode; slew rise >= 3.5 and fall >= 10.8 V/us at the same points.
 XRcl nb ncl vss sky130_fd_pr__res_high_po w=0.35 l=400 $ about 370 kOhm: keeps the kick off nb
-XCcl ncl vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF (over the clamp row): holds ncl through the kick
+XCcl ncl vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF: holds ncl through the kick (see above)
 Cw_ncl ncl vss 5f $ wire-load estimate: gate strap along the clamp row
 Cw_xa xa vss 3f $ wire-load estimate: short local net, rectifier A
 Cw_xb xb vss 3f $ wire-load estimate: short local net, rectifier B
