@@ -50,7 +50,34 @@ showed them; all are from the schematic (no block is drawn yet).
 
 ## Whole driver (schematic, signoff sim at the four locked corners)
 
-14. **First cut: gain, falling slew and offset short.** The first whole-driver run gave gain 62.4 dB at sf vcm
+14. **First cut of the whole driver: gain, falling slew and offset short.** The first whole-driver run gave gain 62.4 dB at sf vcm
     1.3 (headroom of M1 under pg), 66-71 dB elsewhere; slew_fall 1.40 V/us at ss (the boost starts 0.3 us after the
     falling edge, and near 0.5 V the tail node reaches 0.04 V, so Id Rs at the boosted current cuts the boost);
     offset sigma 1.74 mV (12 samples at tt; the load's share, since the kit's coefficient applies per device).
+    Fix (second pass): load L 4 um (240 um2 a side, its Vsg tracking Vsg(MP)), Rs 12 kOhm, pair units 14/3.5, MP
+    210/1.5 and the P loop at L 1.5, MN 45/0.75 and the N loop at L 0.75, Cc 2.6 pF, rectifier gain 2 with k = 60:
+    gain at least 71.9 dB, slew_fall 2.06 V/us at ss, offset sigma 1.00 mV on 40 samples (items 15 to 20 below).
+15. **Degeneration resistors in the load mirror latched the loop.** About 90 kOhm in series with each load source
+    (meant to cut the load's offset share and line its diode up with o1) capped the current the mirror can push
+    into o1 at about Vsg(MP)/R, so the first stage could not turn MP off: at vcm 1.3 at three corners the loop's
+    operating point sat boosted and latched (M1 in triode, output at 1.46 V; loop bench). Fix: no resistors; a longer
+    load (L = 4 um, W/L 15) gives the same Vsg match with o1.
+16. **A four times larger pair (40/5) lost 20 to 30 degrees of phase margin**: the pair's Cgs over the source node,
+    which Rs lifts, makes a pole at (1 + gm Zs)/(Cgs Zs) near 10 MHz. Fix: the same area, only the W/L changed (14/3.5).
+17. **The loop bench's operating point failed at sf, vcm 1.3** for variants with a load W/L of 10/4 or less together
+    with a rectifier gain of 2: gmin and source stepping failed and ngspice fell back to a transient operating point
+    with inn away from out. Fix: more headroom at the top, from the wider MP and the W/L-4 pair.
+18. **Halving the dead-zone current (IU/2) dropped pm_boost to 39-41 deg** at sf and ff, vcm 1.3: with the tail forced
+    to its boosted value the imbalance crossed Idz, so the detector conducted inside the small-signal loop. Fix: Idz
+    kept at one unit (IU).
+19. **MP at L = 1.5 um with Cc 33 x 33 um and Rz 23 kOhm gave pm_boost 50-54 deg** (more capacitance on pg), and the
+    larger Rz let MN overdrive the output on falling edges. Fix: Cc 2.6 pF (36 x 36 um) and Rz 19 kOhm.
+20. **MN at L = 1 um (48/1) cost 2.5 deg and upset the N translinear loop**: its larger gate lowered the ng pole and the
+    loop's balance moved, the output current falling to 6.8 uA at tt and 4.9 at sf. Fix: L = 0.75 um over the whole N
+    loop at the first cut's W/L.
+21. **The clamp's gate-line capacitor slowed the start-up and made the falling slew bimodal.** With 3.2 pF on ncl the
+    whole-driver start-up took 17.9 us at ss (the capacitor, charging through 370 kOhm from nb, drew nb down and held
+    the reference at about 45%), and the falling slew in the step bench swung between 1.9 and 9 V/us over ss and tt
+    at -20, 27 and 85 C (1.90 V/us at ss 27 C, under the limit); 1.8 pF gave 1.95 V/us at ss_m20C_1v62. Fix: 0.8 pF:
+    startup 12.5 us at ss; slew rise at least 3.5 and fall at least 10.8 V/us at the same nine points (signoff sim step
+    --corner ss,sf,tt --at temp=-20,27,85). The boosted tail now peaks near 1.5 times the clamp for about 0.2 us.
