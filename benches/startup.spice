@@ -15,10 +15,23 @@ vsar vdd_sar 0 {vdd}
 vclk clks 0 {vdd}
 rclk clks clk 100
 xsar vdd_sar 0 out top clk sar_front
+.param rs_w=1 rs_l=36                     $ the degeneration resistor Rs of cells/pair.spice
+xrcal rcal 0 0 sky130_fd_pr__res_high_po w={rs_w} l={rs_l}
+ical 0 rcal dc 1u
 
 .control
-save v(xdut.xref.ra)
+save v(xdut.xref.ra) v(tail) v(rcal) v(xdut.xcore.xp.sa) v(xdut.xcore.xp.sb)
 tran 20n 60u 0 50n uic
+* The bias it ends at, printed beside the figure (the figure itself is refused below the floor in measure/startup.py).
+meas tran vref avg v(xdut.xref.ra) from=55u to=60u
+meas tran vsa avg v(xdut.xcore.xp.sa) from=55u to=60u
+meas tran vsb avg v(xdut.xcore.xp.sb) from=55u to=60u
+meas tran vtl avg v(tail) from=55u to=60u
+meas tran vrc avg v(rcal) from=55u to=60u
+let vref_mv = vref*1e3
+let itail_ua = (vsa + vsb - 2*vtl)/vrc
+echo "vref_mv = $&vref_mv"
+echo "itail_ua = $&itail_ua"
 let vr = v(xdut.xref.ra)
 wrdata startup.txt vr
 .endc

@@ -10,4 +10,9 @@ xref  vdd vss nb pb ref
 xcore vdd vss inp inn o1 nb tail core
 xab   vdd vss nb pb o1 o1 ng abbias
 xout  vdd vss o1 ng out outstage
+* Wire-load estimates of the nets between the blocks (until the driver is laid out).
+Cw_nb nb vss 10f $ wire-load estimate: nb runs from the reference to the core and abbias, about 150 um of metal 1
+Cw_pb pb vss 5f $ wire-load estimate: pb from the reference to abbias, about 80 um of metal 1
+Cw_o1 o1 vss 8f $ wire-load estimate: o1/pg from the core to abbias and MP's gate, about 100 um of metal 2
+Cw_ng ng vss 5f $ wire-load estimate: ng from abbias to MN's gate, about 60 um of metal 2
 .ends driver
