@@ -1,7 +1,7 @@
 """Start-up time of the reference: t95 with an absolute floor (DR-8).
 
 The startup bench writes startup.txt (wrdata: time, the voltage across the reference resistor). The final value
-is the mean of the last 5% of the run. t95 is the time from the start of the supply ramp (t = 0) after which the
+is the mean of the last 5% of the run's samples. t95 is the time from the start of the supply ramp (t = 0) after which the
 voltage stays at or above 95% of the final value, in us. A final value below the floor (a reference sitting in
 its zero-current state, or one that never came up) gives no figure: against its own final value a dead
 reference would otherwise reach "95%" at once.
@@ -14,8 +14,7 @@ FLOOR_V = 0.010  # the resistor's voltage, n Ut ln K, is tens of mV at every cor
 
 
 def t95(t, v, floor=FLOOR_V):
-    n = max(2, int(len(v) * 0.05))
-    final = float(np.mean(v[-n:]))
+    final, _ = waves.settled(v)
     if final < floor:
         raise waves.NoFigure(f"the final reference voltage {final * 1e3:.3g} mV is below the floor {floor * 1e3:.3g} mV: no live reference")
     low = np.nonzero(v < 0.95 * final)[0]

@@ -5,7 +5,7 @@ falling input edge, in seconds, and the end of each window). For each edge:
 - slew: 80% of the step's swing over the time from its 10% to its 90% crossing, in V/us; the swing is taken from
   the settled levels before and after the edge, so an offset does not move it;
 - settling: from the start of the input edge to the last time the capacitor is more than `tol` (1 mV) away from
-  its settled value (the mean of the last 5% of the window), in us.
+  its settled value (the mean of the last 5% of the window's samples), in us.
 - ng recovery: the same settling measure on the NMOS output gate ng after the rising edge, to a 10 mV band: the
   time ng, pushed by the step, takes to come back (second review of the plan, case 1).
 An edge whose output never crosses 10% and 90%, or still moves by more than tol/2 over the last 5% of the window,
@@ -19,7 +19,7 @@ from measure import waves
 def slew(t, v, start, stop, rising):
     """10-90% slew rate of the edge within [start, stop] in V/us (positive for either edge)."""
     tw, vw = waves.window(t, v, start, stop)
-    before, after = vw[0], settled(tw, vw)
+    before, (after, _) = vw[0], waves.settled(vw)
     swing = after - before
     if (swing > 0) != rising or abs(swing) < 1e-3:
         raise waves.NoFigure(f"the edge from {start:g} s goes {'down' if swing < 0 else 'up'} by {swing:.4g} V, "
@@ -31,20 +31,12 @@ def slew(t, v, start, stop, rising):
     return 0.8 * abs(swing) / (t90 - t10) * 1e-6
 
 
-def settled(t, v, share=0.05):
-    """The settled value at the end of a window: the mean of its last `share` of samples."""
-    n = max(2, int(len(v) * share))
-    tail = v[-n:]
-    return float(np.mean(tail))
-
-
 def settle(t, v, start, stop, tol=1e-3):
     """Time in us from `start` until v stays within tol of its settled value up to `stop`."""
     tw, vw = waves.window(t, v, start, stop)
-    n = max(2, int(len(vw) * 0.05))
-    final = settled(tw, vw)
-    if np.ptp(vw[-n:]) > tol / 2:
-        raise waves.NoFigure(f"the output still moves by {np.ptp(vw[-n:]) * 1e3:.3g} mV at the end of the window")
+    final, moving = waves.settled(vw)
+    if moving > tol / 2:
+        raise waves.NoFigure(f"the output still moves by {moving * 1e3:.3g} mV at the end of the window")
     outside = np.nonzero(np.abs(vw - final) > tol)[0]
     if len(outside) == 0:
         return 0.0

@@ -5,6 +5,7 @@ imaginary) for a complex one. Every reader here refuses a file that is missing, 
 a measurement that can't read its input must fail, never give a figure.
 """
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -50,6 +51,13 @@ def load(path, vectors, complex_=False):
     return scale, [data[:, width * k + 1] for k in range(vectors)]
 
 
+def settled(v, share=0.05):
+    """The end of a waveform: (mean, peak-to-peak) of its last `share` of samples (at least two). The benches
+    take their last microseconds at a fixed time step, so these samples are evenly spread in time."""
+    tail = v[-max(2, int(len(v) * share)):]
+    return float(np.mean(tail)), float(np.ptp(tail))
+
+
 def crossings(t, v, level):
     """Times at which v crosses level (linear interpolation), with the sign of each crossing (+1 rising)."""
     d = v - level
@@ -85,7 +93,6 @@ def bias_checked(folder):
 
 def main(name, body):
     """Run a post script's body: NoFigure prints the reason and exits 0 with no figure; MeasureError exits 1."""
-    import sys
     try:
         folder = run_dir()
         bias_checked(folder)
