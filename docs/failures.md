@@ -11,9 +11,10 @@ showed them; all are from the schematic (no block is drawn yet).
 2. **A one-unit nb diode charged the consumers' gates too slowly** (about 1.3 pF of unit gates in the start-up
    bench). Fix: the nb line is four diode units fed by four P units (4 IU), a quarter of the impedance.
 3. **A four-device pull-up in the start-up starved during the ramp**: nb leaks up to 0.2-0.3 V before the start-up
-   fires, and the chain fired 2 us late at ss cold. Fix: three devices in series.
+   fires, and the chain fired 2 us late at ss cold (benches/blocks/ref_startup.spice). Fix: three devices in series.
 4. **The trapezoidal rule left a phantom current** of 35 nA in the start-up at ss after it fired, a ringing that
-   the operating point does not have. Fix: the reference's block benches use Gear integration.
+   the operating point does not have (benches/blocks/ref_startup.spice). Fix: the reference's block benches use
+   Gear integration.
 
 ## Sampling front end (benches/sar_front.spice)
 
@@ -29,10 +30,10 @@ showed them; all are from the schematic (no block is drawn yet).
 7. **Slow boost build-up**, 0.82 us at ss (core_boost_step.spice): a small rectified current charged a large output
    gate through about 0.5 V. Fix: a short-channel lvt output with a quarter of the gate area; 0.24 us.
 8. **The boost kicked nb.** As the boost started, the clamp devices left triode and their channel charge lifted nb
-   by 42 mV, driving the tail to 18.8 uA at ss (twice the clamp) for about 1 us and disturbing every block on nb.
+   by 42 mV, driving the tail to 18.8 uA at ss (twice the clamp) for about 1 us (core_boost_step.spice) and disturbing every block on nb.
    Fix: the clamp's gates on their own line, fed from nb through res_high_po and held by a MIM capacitor.
 9. **Tail headroom at 0.5 V input at ss**: 63 mV with 10 um pair units, and the rest tail lost 20%. Fix (in part):
-   20 um units, 78 mV.
+   20 um units, 78 mV (core_boost_law.spice).
 
 ## Class-AB bias and output stage (cells/abbias.spice, cells/outstage.spice)
 
@@ -62,18 +63,18 @@ showed them; all are from the schematic (no block is drawn yet).
     into o1 at about Vsg(MP)/R, so the first stage could not turn MP off: at vcm 1.3 at three corners the loop's
     operating point sat boosted and latched (M1 in triode, output at 1.46 V; loop bench). Fix: no resistors; a longer
     load (L = 4 um, W/L 15) gives the same Vsg match with o1.
-16. **A four times larger pair (40/5) lost 20 to 30 degrees of phase margin**: the pair's Cgs over the source node,
-    which Rs lifts, makes a pole at (1 + gm Zs)/(Cgs Zs) near 10 MHz. Fix: the same area, only the W/L changed (14/3.5).
+16. **A four times larger pair (40/5) lost 20 to 30 degrees of phase margin** (loop and boost benches): the pair's Cgs over the source node,
+    which Rs lifts, makes a pole at (1 + gm Zs)/(Cgs Zs) near 10 MHz (loop and boost benches). Fix: the same area, only the W/L changed (14/3.5).
 17. **The loop bench's operating point failed at sf, vcm 1.3** for variants with a load W/L of 10/4 or less together
     with a rectifier gain of 2: gmin and source stepping failed and ngspice fell back to a transient operating point
     with inn away from out. Fix: more headroom at the top, from the wider MP and the W/L-4 pair.
 18. **Halving the dead-zone current (IU/2) dropped pm_boost to 39-41 deg** at sf and ff, vcm 1.3: with the tail forced
-    to its boosted value the imbalance crossed Idz, so the detector conducted inside the small-signal loop. Fix: Idz
+    to its boosted value (boost bench) the imbalance crossed Idz, so the detector conducted inside the small-signal loop. Fix: Idz
     kept at one unit (IU).
-19. **MP at L = 1.5 um with Cc 33 x 33 um and Rz 23 kOhm gave pm_boost 50-54 deg** (more capacitance on pg), and the
+19. **MP at L = 1.5 um with Cc 33 x 33 um and Rz 23 kOhm gave pm_boost 50-54 deg** (boost bench; more capacitance on pg), and the
     larger Rz let MN overdrive the output on falling edges. Fix: Cc 2.6 pF (36 x 36 um) and Rz 19 kOhm.
 20. **MN at L = 1 um (48/1) cost 2.5 deg and upset the N translinear loop**: its larger gate lowered the ng pole and the
-    loop's balance moved, the output current falling to 6.8 uA at tt and 4.9 at sf. Fix: L = 0.75 um over the whole N
+    loop's balance moved, the output current falling to 6.8 uA at tt and 4.9 at sf (abbias_iq.spice, loop bench). Fix: L = 0.75 um over the whole N
     loop at the first cut's W/L.
 21. **The clamp's gate-line capacitor slowed the start-up and made the falling slew bimodal.** With 3.2 pF on ncl the
     whole-driver start-up took 17.9 us at ss (the capacitor, charging through 370 kOhm from nb, drew nb down and held
