@@ -64,7 +64,7 @@ showed them; all are from the schematic (no block is drawn yet).
     operating point sat boosted and latched (M1 in triode, output at 1.46 V; loop bench). Fix: no resistors; a longer
     load (L = 4 um, W/L 15) gives the same Vsg match with o1.
 16. **A four times larger pair (40/5) lost 20 to 30 degrees of phase margin** (loop and boost benches): the pair's Cgs over the source node,
-    which Rs lifts, makes a pole at (1 + gm Zs)/(Cgs Zs) near 10 MHz (loop and boost benches). Fix: the same area, only the W/L changed (14/3.5).
+    which Rs lifts, makes a pole at (1 + gm Zs)/(Cgs Zs) near 10 MHz. Fix: the same area, only the W/L changed (14/3.5).
 17. **The loop bench's operating point failed at sf, vcm 1.3** for variants with a load W/L of 10/4 or less together
     with a rectifier gain of 2: gmin and source stepping failed and ngspice fell back to a transient operating point
     with inn away from out. Fix: more headroom at the top, from the wider MP and the W/L-4 pair.
