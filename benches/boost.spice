@@ -1,12 +1,14 @@
 * boost: phase margin with the tail forced to its largest boosted current (row pm_boost; figure boost.pm_deg)
 * As the loop bench, with a current forced out of the tail test point so that the pair carries its largest
-* boosted tail (DR-1, DR-13). That largest tail is read in this deck from two overdriven copies of the core (their
-* own reference copy, o1 held at a pg level), one of each sign at this row's vcm: the tail current of each, from
-* the voltages across its two degeneration resistors, and its o1 current. The forced current is the larger copy's
-* tail less the driver's own rest tail. It is taken at the row's own vcm because the tail follows the higher gate:
-* at 0.5 V the boosted tail is what the tail node's headroom lets through there, and forcing the 0.9 V figure
-* would pull the tail node below vss, which no input can do. The sources that overdrive and hold the copies are
-* outside the IP.
+* boosted tail (DR-1, DR-13, R3-1, R3-6). That tail is read in this deck, since benches share no results:
+* - the DC maximum at this row's vcm, from two overdriven core copies (their own reference copy, o1 held at a pg
+*   level, one of each sign; the larger). The tail follows the higher gate, so at 0.5 V it is what the tail
+*   node's headroom passes, and forcing the 0.9 V figure there would pull the tail node below vss;
+* - the transient ratio: a second driver in unity gain into its own SAR front end takes the 0.5 to 1.3 V step
+*   and back (1 kOhm, 20 ns edges); its largest tail once each input edge has passed, over the DC maximum of two
+*   more copies at vcm 0.9 V, as the step bench prints it (tail_peak_ratio).
+* The forced current is DC maximum x ratio less the driver's own rest tail. The sources that overdrive and hold
+* the copies and step the second driver are outside the IP.
 .include ../cells/driver.spice
 .include sar_front.spice
 .param vcm=0.9
@@ -16,7 +18,8 @@
 vsup vdd 0 {vdd}
 vin  vin 0 {vcm}
 rin  vin inp 1k                            $ the SAR input's 1 kOhm source
-xdut vdd 0 inp inn out tail driver
+vsupa vdda 0 {vdd}                         $ the measured driver's own supply, off during the transient
+xdut vdda 0 inp inn out tail driver
 lbrk out inn 1e6                           $ loop closed at DC only
 cbrk inn vac 1                             $ AC drive of inn
 vac  vac 0 dc 0 ac 1
@@ -37,18 +40,46 @@ vh1 h1 0 {vdd-0.6}
 vh2 h2 0 {vdd-0.6}
 xc1 vdd 0 ghi glo h1 nbc t1 core
 xc2 vdd 0 glo ghi h2 nbc t2 core
+* the same at vcm 0.9 V, the reference of the transient ratio
+vgm gm 0 0.9
+vgl gl 0 0.65
+vh3 h3 0 {vdd-0.6}
+vh4 h4 0 {vdd-0.6}
+xc3 vdd 0 gm gl h3 nbc t3 core
+xc4 vdd 0 gl gm h4 nbc t4 core
+* the stepped driver: input from 0.5 to 1.3 V at 2 us and back at 6 us, unity gain, switch closed
+vst vst 0 pwl(0 0.5 2u 0.5 2.02u 1.3 6u 1.3 6.02u 0.5)
+rst vst inps 1k
+xstp vdd 0 inps outs outs tails driver
+xsars vdd_sar 0 outs tops clk sar_front
 
 .control
+* The transient runs with the measured driver unpowered: ngspice stalls on the two drivers together (the open
+* loop through lbrk and cbrk is no circuit for a transient), and it takes no part in the ratio.
+alter vsupa dc = 0
+tran 5n 10u
+let vdd_v = v(vdd)[0]
+alter vsupa dc = $&vdd_v
+let ist = (v(xstp.xcore.xp_sa) + v(xstp.xcore.xp_sb) - 2*v(tails))/(v(rcal)/1e-6)
+meas tran pkr max ist from=2.03u to=4u
+meas tran pkf max ist from=6.03u to=8u
 op
 let rs = v(rcal)/1e-6
-let itail_rest = (v(xdut.xcore.xp.sa) + v(xdut.xcore.xp.sb) - 2*v(tail))/rs
+let itail_rest = (v(xdut.xcore.xp_sa) + v(xdut.xcore.xp_sb) - 2*v(tail))/rs
 let k1 = (v(xc1.xp.sa) + v(xc1.xp.sb) - 2*v(t1))/rs
 let k2 = (v(xc2.xp.sa) + v(xc2.xp.sb) - 2*v(t2))/rs
-let itail_max = max(k1, k2)
+let k3 = (v(xc3.xp.sa) + v(xc3.xp.sb) - 2*v(t3))/rs
+let k4 = (v(xc4.xp.sa) + v(xc4.xp.sb) - 2*v(t4))/rs
+let tail_peak_ratio = max(tran1.pkr, tran1.pkf)/max(k3, k4)
+let itail_dc = max(k1, k2)
+let itail_max = itail_dc*tail_peak_ratio
 let io1_max = max(abs(i(vh1)), abs(i(vh2)))
 let vref_mv = v(xdut.xref.ra)*1e3
 let itail_rest_ua = itail_rest*1e6
 let itail_max_ua = itail_max*1e6
+let itail_dc_ua = itail_dc*1e6
+echo "itail_dc_ua = $&itail_dc_ua"
+echo "tail_peak_ratio = $&tail_peak_ratio"
 let io1_max_ua = io1_max*1e6
 echo "vref_mv = $&vref_mv"
 echo "itail_rest_ua = $&itail_rest_ua"
@@ -60,7 +91,7 @@ alter ifrc dc = $&iforce
 * Switch closed, then open; each state's operating point is checked (reference window, tail at its forced value).
 op
 let vref_mv = v(xdut.xref.ra)*1e3
-let itail_ua = (v(xdut.xcore.xp.sa) + v(xdut.xcore.xp.sb) - 2*v(tail))/v(rcal)
+let itail_ua = (v(xdut.xcore.xp_sa) + v(xdut.xcore.xp_sb) - 2*v(tail))/v(rcal)
 echo "itail_ua = $&itail_ua"
 if (vref_mv > 20) & (vref_mv < 200) & (itail_ua > 0.9*$imax) & (itail_ua < 1.1*$imax)
   ac dec 40 10 1g
@@ -72,7 +103,7 @@ end
 alter vclk dc = 0
 op
 let vref_mv = v(xdut.xref.ra)*1e3
-let itail_ua = (v(xdut.xcore.xp.sa) + v(xdut.xcore.xp.sb) - 2*v(tail))/v(rcal)
+let itail_ua = (v(xdut.xcore.xp_sa) + v(xdut.xcore.xp_sb) - 2*v(tail))/v(rcal)
 echo "itail_ua = $&itail_ua"
 if (vref_mv > 20) & (vref_mv < 200) & (itail_ua > 0.9*$imax) & (itail_ua < 1.1*$imax)
   ac dec 40 10 1g

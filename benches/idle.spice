@@ -3,6 +3,9 @@
 * gain at 0.9 V with the SAR's switch closed. iq_ua is the mean current drawn from the driver's own supply over the
 * last 10 us; the SAR's clock buffer has its own supply and is not counted. The figure is printed only when the
 * reference voltage and the tail current lie in their windows (no zero-current state).
+* It also prints the voltage at rest on y, the clamp's drain under both boost outputs (R3-3): the detector's rest
+* output current flows through the clamp array, in triode at rest, so y is that current times about 2.6 kOhm at
+* tt (40 units, each at IU = 0.25 uA in weak inversion: Ut / 40 IU); idet_rest_na is that estimate.
 .include ../cells/driver.spice
 .include sar_front.spice
 .param vcm=0.9
@@ -25,15 +28,20 @@ ical 0 rcal dc 1u
 tran 20n 60u 0 100n
 meas tran iavg avg i(vsup) from=50u to=60u
 meas tran vref avg v(xdut.xref.ra) from=55u to=60u
-meas tran vsa avg v(xdut.xcore.xp.sa) from=55u to=60u
-meas tran vsb avg v(xdut.xcore.xp.sb) from=55u to=60u
+meas tran vsa avg v(xdut.xcore.xp_sa) from=55u to=60u
+meas tran vsb avg v(xdut.xcore.xp_sb) from=55u to=60u
 meas tran vtl avg v(tail) from=55u to=60u
 meas tran vrc avg v(rcal) from=55u to=60u
+meas tran vy avg v(xdut.xcore.xd_y) from=55u to=60u
 let iq_ua = -iavg*1e6
 let vref_mv = vref*1e3
 let itail_ua = (vsa + vsb - 2*vtl)/vrc
 echo "vref_mv = $&vref_mv"
 echo "itail_ua = $&itail_ua"
+let vy_rest_uv = vy*1e6
+let idet_rest_na = vy/2.6e3*1e9
+echo "vy_rest_uv = $&vy_rest_uv"
+echo "idet_rest_na = $&idet_rest_na"
 if (vref_mv > 20) & (vref_mv < 200) & (itail_ua > 1) & (itail_ua < 4)
   echo "iq_ua = $&iq_ua"
 else

@@ -27,7 +27,7 @@ ical 0 rcal dc 1u
 * Switch closed (clock high), then open (clock low); each state's operating point is checked before its AC run.
 op
 let vref_mv = v(xdut.xref.ra)*1e3
-let itail_ua = (v(xdut.xcore.xp.sa) + v(xdut.xcore.xp.sb) - 2*v(tail))/v(rcal)
+let itail_ua = (v(xdut.xcore.xp_sa) + v(xdut.xcore.xp_sb) - 2*v(tail))/v(rcal)
 echo "vref_mv = $&vref_mv"
 echo "itail_ua = $&itail_ua"
 if (vref_mv > 20) & (vref_mv < 200) & (itail_ua > 1) & (itail_ua < 4)
@@ -40,7 +40,7 @@ end
 alter vclk dc = 0
 op
 let vref_mv = v(xdut.xref.ra)*1e3
-let itail_ua = (v(xdut.xcore.xp.sa) + v(xdut.xcore.xp.sb) - 2*v(tail))/v(rcal)
+let itail_ua = (v(xdut.xcore.xp_sa) + v(xdut.xcore.xp_sb) - 2*v(tail))/v(rcal)
 echo "vref_mv = $&vref_mv"
 echo "itail_ua = $&itail_ua"
 if (vref_mv > 20) & (vref_mv < 200) & (itail_ua > 1) & (itail_ua < 4)

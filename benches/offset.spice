@@ -20,11 +20,11 @@ xrcal rcal 0 0 sky130_fd_pr__res_high_po w={rs_w} l={rs_l}
 ical 0 rcal dc 1u
 
 .control
-save v(out) v(inp) v(tail) v(rcal) v(xdut.xref.ra) v(xdut.xcore.xp.sa) v(xdut.xcore.xp.sb)
+save v(out) v(inp) v(tail) v(rcal) v(xdut.xref.ra) v(xdut.xcore.xp_sa) v(xdut.xcore.xp_sb)
 tran 20n 30u 0 100n
 meas tran vref avg v(xdut.xref.ra) from=25u to=30u
-meas tran vsa avg v(xdut.xcore.xp.sa) from=25u to=30u
-meas tran vsb avg v(xdut.xcore.xp.sb) from=25u to=30u
+meas tran vsa avg v(xdut.xcore.xp_sa) from=25u to=30u
+meas tran vsb avg v(xdut.xcore.xp_sb) from=25u to=30u
 meas tran vtl avg v(tail) from=25u to=30u
 meas tran vrc avg v(rcal) from=25u to=30u
 let vref_mv = vref*1e3

@@ -26,11 +26,11 @@ xrcal rcal 0 0 sky130_fd_pr__res_high_po w={rs_w} l={rs_l}
 ical 0 rcal dc 1u
 
 .control
-save v(top) v(inp) v(out) v(tail) v(rcal) v(xdut.xref.ra) v(xdut.xcore.xp.sa) v(xdut.xcore.xp.sb)
+save v(top) v(inp) v(out) v(tail) v(rcal) v(xdut.xref.ra) v(xdut.xcore.xp_sa) v(xdut.xcore.xp_sb)
 tran 10n 80.5u 0 10n
 meas tran vref avg v(xdut.xref.ra) from=18u to=19.9u
-meas tran vsa avg v(xdut.xcore.xp.sa) from=18u to=19.9u
-meas tran vsb avg v(xdut.xcore.xp.sb) from=18u to=19.9u
+meas tran vsa avg v(xdut.xcore.xp_sa) from=18u to=19.9u
+meas tran vsb avg v(xdut.xcore.xp_sb) from=18u to=19.9u
 meas tran vtl avg v(tail) from=18u to=19.9u
 meas tran vrc avg v(rcal) from=18u to=19.9u
 let vref_mv = vref*1e3

@@ -20,12 +20,12 @@ xrcal rcal 0 0 sky130_fd_pr__res_high_po w={rs_w} l={rs_l}
 ical 0 rcal dc 1u
 
 .control
-save v(xdut.xref.ra) v(tail) v(rcal) v(xdut.xcore.xp.sa) v(xdut.xcore.xp.sb)
+save v(xdut.xref.ra) v(tail) v(rcal) v(xdut.xcore.xp_sa) v(xdut.xcore.xp_sb)
 tran 20n 60u 0 50n uic
 * The bias it ends at, printed beside the figure (the figure itself is refused below the floor in measure/startup.py).
 meas tran vref avg v(xdut.xref.ra) from=55u to=60u
-meas tran vsa avg v(xdut.xcore.xp.sa) from=55u to=60u
-meas tran vsb avg v(xdut.xcore.xp.sb) from=55u to=60u
+meas tran vsa avg v(xdut.xcore.xp_sa) from=55u to=60u
+meas tran vsb avg v(xdut.xcore.xp_sb) from=55u to=60u
 meas tran vtl avg v(tail) from=55u to=60u
 meas tran vrc avg v(rcal) from=55u to=60u
 let vref_mv = vref*1e3

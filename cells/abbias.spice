@@ -19,8 +19,8 @@
 * run in sizing/core.py gives 0.15 mV). A 1-sigma imbalance moves the quiescent current by 0.9 %.
 * Device types (DR-4, DR-5): the P loop (MP, xfp, xd1, xd2) is all pfet_01v8_lvt at L = 1.5 um; the N loop (MN,
 * xfn, xd3, xd4) all nfet_01v8 at L = 0.75 um. Each loop keeps one length so that its devices share their
-* short-channel shifts; the lengths follow the output devices, made longer in the second pass for the second
-* stage's gain (cells/outstage.spice). Sizes and reasons: sizing/abbias.py.
+* short-channel shifts; the lengths follow the output devices (cells/outstage.spice). Sizes: sizing/abbias.py;
+* their history: docs/failures.md.
 .subckt abbias vdd vss nb pb o1 pg ng
 
 * --- P stack: vbp = vdd - 2 Vsg; 0.24 uA sunk by a chain of five nfet_01v8 4/4 on nb -----------------------------
@@ -38,8 +38,7 @@ xsp4 sp3 nb sp4 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8
 xsp5 sp4 nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ P stack sink 5 of 5
 
 * --- N stack: vbn = 2 Vgs; 0.25 uA sourced by four P units, 2 x 2 -----------------------------------------------------
-* xd3, xd4: nfet_01v8 6/0.75: against MN (45/0.75) and xfn (15/0.75 at 0.1 uA) the same W/L as the first cut's
-* 4/0.5 against 24/0.5 and 10/0.5, scaled with MN's current (x1.25 in the second pass).
+* xd3, xd4: nfet_01v8 6/0.75: their W/L against MN (45/0.75) and xfn (15/0.75 at 0.1 uA) sets the output current.
 * Small (4.5 um2, 1.6 mV sigma) because the nfet_01v8 constant is 3.4 mV um.
 xd3 x3 x3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ N stack diode, 0.25 uA
 xd4 vbn vbn x3 vss sky130_fd_pr__nfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ N stack diode, 0.25 uA
@@ -53,8 +52,8 @@ xsn4 vbn pb sn1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4
 * --- floating pair, pg to ng, 0.2 uA in all (0.1 uA each at rest) ------------------------------------------------
 * xfp: pfet_01v8_lvt 90/1.5, its source on pg, like xd2 on x1 (same body effect); xfn: nfet_01v8 15/0.75.
 * Together about 5 uS from pg to ng against MN's gate and xfp's drain: ng follows pg at 0.59 to 0.95 of its swing,
-* with a pole at 1.0 (ff) to 2.4 MHz (ss), 1.7 MHz at tt (outstage_ac; 4-9 MHz in the first cut, before the
-* longer loop devices): a doublet near the unity-gain frequency, which the Rz zero (19 kOhm) covers.
+* with a pole at 1.0 (ff) to 2.4 MHz (ss), 1.7 MHz at tt (outstage_ac): a doublet near the unity-gain frequency,
+* which the Rz zero (19 kOhm) covers.
 xfp ng vbp pg vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=1.5 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ floating PMOS, 0.1 uA
 xfn pg vbn ng vss sky130_fd_pr__nfet_01v8 w=15 l=0.75 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ floating NMOS, 0.1 uA
 

@@ -7,6 +7,4 @@
 .subckt core vdd vss inp inn o1 nb tail
 xp vdd vss inp inn o1 s1 s2 nb tail pair
 xd vdd vss s1 s2 nb tail det
-Cw_s1 s1 vss 6f $ wire-load estimate: sense drain from the pair's array to the detector
-Cw_s2 s2 vss 6f $ wire-load estimate: sense drain from the pair's array to the detector
 .ends core

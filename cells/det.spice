@@ -6,14 +6,9 @@
 *   nb     gate line of the reference's N unit (IU = 0.25 uA at tt)
 *   tail   the pair's tail node: the boost is drawn from it
 * Law: Iboost = min(k * (max(0, a(I1s - I2s) - Idz) + max(0, a(I2s - I1s) - Idz)), Iclamp), a = 2, k = 60,
-* Idz = IU, Iclamp = 40 IU (10 uA at tt: the tail reaches 8 + 40 IU, about 5.8x rest as simulated). At full
-* overdrive the loop gain k a / 5 is 24, so every corner runs up to the clamp; at rest a|I1s - I2s| is far under
-* Idz, so the rectifier nodes sit near ground and no boost flows. Rest current 1.0 uA (four copy branches).
-* Second pass: a = 2 (was 1) because on a falling edge nothing lifts the tail's common mode, so the rectifier
-* starts from a I2s - Idz alone: 0.12 uA at ss with a = 1 (the boost waited 0.3 us, slew_fall 1.40 V/us at
-* ss), 0.43 uA with a = 2. The dead zone halves to 24-30 mV of input, over 15 times the offset sigma. k halves to
-* 60 (output 7.5/0.5) so that the loop gain stays 24 and the rectifier node carries half the gate capacitance.
-* Sizes and reasons: sizing/core.py.
+* Idz = IU, Iclamp = 40 IU (10 uA at tt). Loop gain k a / 5 = 24 at full overdrive, so every corner reaches the
+* clamp; at rest a|I1s - I2s| is far under Idz and no boost flows. Rest current 1.75 uA (copies and the clamp's
+* mirror). Sizes: sizing/core.py; their history: docs/failures.md.
 .subckt det vdd vss s1 s2 nb tail
 * sense diodes, pfet_01v8_lvt at the load's current density (so s1, s2 keep the pair's drain headroom at 1.3 V
 * input): two units of 7.5/2 um a side. 15 um2 a unit: a copy's error about 10 nA at rest (sigma), against Idz.
@@ -50,63 +45,54 @@ XNb1d xb c1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 XNzb xb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dead zone Idz = IU (one N unit)
 XNrb xb xb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=2.08 ps=2.08 $ rectified current, diode (W/L 1/4)
 XNob tail xb y vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ boost output, W/L 15: k = 60
-* clamp (DR-2): forty N units from nb (each as the reference's unit, w=1 l=4, so the ratio holds at every corner)
-* under both boost outputs: 40 IU = 10 uA at tt, following I0; with the rest tail it caps the tail at 6x rest.
-* Below the clamp the outputs' sources sit near ground; at the clamp y rises to about 2.5 Ut.
-XMc1 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 1 of 40
-XMc2 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 2 of 40
-XMc3 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 3 of 40
-XMc4 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 4 of 40
-XMc5 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 5 of 40
-XMc6 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 6 of 40
-XMc7 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 7 of 40
-XMc8 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 8 of 40
-XMc9 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 9 of 40
-XMc10 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 10 of 40
-XMc11 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 11 of 40
-XMc12 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 12 of 40
-XMc13 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 13 of 40
-XMc14 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 14 of 40
-XMc15 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 15 of 40
-XMc16 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 16 of 40
-XMc17 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 17 of 40
-XMc18 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 18 of 40
-XMc19 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 19 of 40
-XMc20 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 20 of 40
-XMc21 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 21 of 40
-XMc22 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 22 of 40
-XMc23 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 23 of 40
-XMc24 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 24 of 40
-XMc25 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 25 of 40
-XMc26 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 26 of 40
-XMc27 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 27 of 40
-XMc28 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 28 of 40
-XMc29 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 29 of 40
-XMc30 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 30 of 40
-XMc31 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 31 of 40
-XMc32 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 32 of 40
-XMc33 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 33 of 40
-XMc34 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 34 of 40
-XMc35 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 35 of 40
-XMc36 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 36 of 40
-XMc37 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 37 of 40
-XMc38 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 38 of 40
-XMc39 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 39 of 40
-XMc40 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 40 of 40
-* the clamp's gate line ncl is nb through a res_high_po and held by a cap_mim_m3_1: when the boost starts, y leaves
-* the clamp's triode region and its channel charge kicks the gates; the capacitor takes that kick (it would
-* otherwise lift nb, and every block on it, by about 40 mV for a microsecond). No DC current flows in XRcl.
-* 0.8 pF, not the first 3.2 pF: while charging at power-up, 3.2 pF drew nb down and held the reference at about
-* 45% for microseconds (startup 17.9 us at ss_m20C_1v62; 12.5 us with 0.8 pF), and it left the falling slew
-* bimodal, 1.9 to 9 V/us over ss and tt from -20 to 85 C (step bench, --at temp). With 0.8 pF the kick lifts ncl
-* by about 30 mV and the boosted tail peaks near 1.5 times the clamp for 0.2 us, on an nb made four times
-* stiffer by the reference's four-unit diode; slew rise >= 3.5 and fall >= 10.8 V/us at the same points.
-XRcl nb ncl vss sky130_fd_pr__res_high_po w=0.35 l=400 $ about 370 kOhm: keeps the kick off nb
-XCcl ncl vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF: holds ncl through the kick (see above)
-Cw_ncl ncl vss 5f $ wire-load estimate: gate strap along the clamp row
-Cw_xa xa vss 3f $ wire-load estimate: short local net, rectifier A
-Cw_xb xb vss 3f $ wire-load estimate: short local net, rectifier B
-Cw_c1 c1 vss 2f $ wire-load estimate: short local net
-Cw_c2 c2 vss 2f $ wire-load estimate: short local net
-Cw_y y vss 6f $ wire-load estimate: strap from both outputs along the clamp row
+* clamp (DR-2, R3-1): 40 short N units under both boost outputs, mirrored 20:1 from a local two-unit diode fed
+* 2 IU, so the clamp is 40 IU (10 uA at tt) and follows I0. Short units carry little channel charge and overlap,
+* so y's 0.3 V rise kicks ncl by 5 mV (the l=4 units did 38 mV, 1.7x the clamp: docs/failures.md).
+XNcf pcl nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ IU from nb: the reference's N unit
+XPcd pcl pcl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ P diode of IU; lvt for headroom at 1.62 V
+XPcc1 ncl pcl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ IU into the clamp diode, 1 of 2
+XPcc2 ncl pcl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ IU into the clamp diode, 2 of 2
+XNcd1 ncl ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp diode unit 1 of 2 (two units halve its mismatch share)
+XNcd2 ncl ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp diode unit 2 of 2
+XMc1 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 1 of 40: l=0.5 for little channel charge, w=1 for little overlap
+XMc2 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 2 of 40
+XMc3 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 3 of 40
+XMc4 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 4 of 40
+XMc5 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 5 of 40
+XMc6 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 6 of 40
+XMc7 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 7 of 40
+XMc8 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 8 of 40
+XMc9 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 9 of 40
+XMc10 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 10 of 40
+XMc11 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 11 of 40
+XMc12 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 12 of 40
+XMc13 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 13 of 40
+XMc14 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 14 of 40
+XMc15 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 15 of 40
+XMc16 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 16 of 40
+XMc17 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 17 of 40
+XMc18 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 18 of 40
+XMc19 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 19 of 40
+XMc20 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 20 of 40
+XMc21 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 21 of 40
+XMc22 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 22 of 40
+XMc23 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 23 of 40
+XMc24 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 24 of 40
+XMc25 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 25 of 40
+XMc26 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 26 of 40
+XMc27 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 27 of 40
+XMc28 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 28 of 40
+XMc29 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 29 of 40
+XMc30 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 30 of 40
+XMc31 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 31 of 40
+XMc32 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 32 of 40
+XMc33 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 33 of 40
+XMc34 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 34 of 40
+XMc35 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 35 of 40
+XMc36 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 36 of 40
+XMc37 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 37 of 40
+XMc38 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 38 of 40
+XMc39 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 39 of 40
+XMc40 y ncl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp unit 40 of 40
+XCcl ncl vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF hold: the kick's charge over it and the gates is 5 mV
 .ends det

@@ -5,15 +5,11 @@
 *   s1 s2 drains of the sense units (one unit of M1 and one of M2: same gates, same sources), to the detector
 *   nb    gate line of the reference's N unit (nfet_01v8 w=1 l=4 carries IU = 0.25 uA at tt)
 *   tail  the common end of the two degeneration resistors; the detector's boost joins here; a test point
-* Internal nodes read by the benches: sa, sb (sources of the inp and inn sides). The tail current is
-* (v(sa) - v(tail) + v(sb) - v(tail)) / Rs, with Rs one res_high_po w=1 l=36 (the benches' rs_w, rs_l).
-* Sizes and their reasons come from sizing/core.py (second pass: gain, falling slew and offset).
+* Inner nodes the benches read: sa, sb (the two sides' sources); the tail current is
+* (v(sa) + v(sb) - 2 v(tail)) / Rs. Sizes: sizing/core.py; their history: docs/failures.md.
 .subckt pair vdd vss inp inn o1 s1 s2 nb tail
-* M1 (gate inp, drain o1): four units of 14/3.5 um, 49 um2 each (196 um2 a device: 0.42 mV sigma at the input,
-* sizing/core.py --offset). W/L 4, not 8: 15 mV more Vgs lifts the pair's sources, which buys M1 drain
-* headroom under pg at 1.3 V input (sf_m20C_1v62: 0.17 V with the wider MP, up from 0.12); L 3.5 for gm/gds of 100 at that
-* headroom (52 at L 2.5), 150-180 with room. Area kept at the first cut's: the pair's Cgs over the degenerated
-* source node makes a pole (1 + gm Zs)/(Cgs Zs) near 10 MHz, and twice the area cost 7 deg of margin.
+* M1 (gate inp, drain o1): four units of 14/3.5 um, 196 um2 a device (0.42 mV of offset sigma). W/L 4 lifts
+* the sources for M1's drain headroom under pg at 1.3 V input; L 3.5 for gm/gds of 100 there.
 XM1a o1 inp sa vss sky130_fd_pr__nfet_01v8_lvt w=14 l=3.5 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ M1 unit a
 XM1b o1 inp sa vss sky130_fd_pr__nfet_01v8_lvt w=14 l=3.5 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ M1 unit b
 XM1c o1 inp sa vss sky130_fd_pr__nfet_01v8_lvt w=14 l=3.5 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ M1 unit c
@@ -26,18 +22,12 @@ XM2b dm inn sb vss sky130_fd_pr__nfet_01v8_lvt w=14 l=3.5 ad=4.06 as=4.06 pd=28.
 XM2c dm inn sb vss sky130_fd_pr__nfet_01v8_lvt w=14 l=3.5 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ M2 unit c
 XM2d dm inn sb vss sky130_fd_pr__nfet_01v8_lvt w=14 l=3.5 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ M2 unit d
 XM2s s2 inn sb vss sky130_fd_pr__nfet_01v8_lvt w=14 l=3.5 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ sense unit of M2, 1:4
-* degeneration (DR-1): res_high_po w=1 l=36, 12 kOhm at tt: gm Rs about 0.33 at 1 uA a side. The first cut's 18 kOhm
-* (gm Rs 0.5) cost the tail its headroom at the 0.5 V end while boosted (6 uA x 18 kOhm) and slowed the falling
-* edge at ss; 12 kOhm gives 1.13x gm1 at rest (gain, and the load's offset share over gm1) and lets gm grow 2.4x
-* at the clamp (core_ac) instead of 2.25x: pm_boost 60 deg with Cc 2.6 pF (cells/outstage.spice).
+* degeneration (DR-1): res_high_po w=1 l=36, 12 kOhm: gm1 grows 2.4x while the tail grows 6x (pm_boost), and the
+* boosted Id Rs still leaves the tail headroom near the 0.5 V end.
 XRa sa tail vss sky130_fd_pr__res_high_po w=1 l=36 $ Rs, inp side
 XRb sb tail vss sky130_fd_pr__res_high_po w=1 l=36 $ Rs, inn side
-* mirror load, pfet_01v8_lvt (pfet_01v8 needs Vsg 1.1-1.2 V at sub-uA and would not fit under 1.3 V inputs at
-* 1.62 V): four units of 15/4 um a side, 240 um2. L 4 um: gm/gds 190 (95 at L 2), and at W/L 15 the load's Vsg
-* comes out near Vsg(MP) at every corner (dm within 6 mV of o1 = pg), so the two pair devices see the same
-* drain voltage and the systematic offset falls from 1.2 mV to under 0.1 mV. Offset share 0.9 mV (the largest,
-* sizing/core.py), from 1.49 mV. Mirror pole 1.8-2.0 MHz, twice GBW at rest (its zero at twice the pole halves
-* its cost); 4 x 10/4 gave 1.31 mV with 2 deg more margin.
+* mirror load, pfet_01v8_lvt (pfet_01v8's Vsg does not fit under 1.3 V inputs at 1.62 V): four units of 15/4 um a
+* side, 240 um2 for its 0.9 mV offset share; at W/L 15 its Vsg tracks Vsg(MP), so both pair drains sit alike.
 XM4a dm dm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ load diode unit a
 XM4b dm dm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ load diode unit b
 XM4c dm dm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ load diode unit c
@@ -55,7 +45,4 @@ XMt5 tail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 XMt6 tail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit 6 of 8
 XMt7 tail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit 7 of 8
 XMt8 tail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit 8 of 8
-Cw_sa sa vss 8f $ wire-load estimate: common-centroid source strap of five units and one resistor head
-Cw_sb sb vss 8f $ wire-load estimate: common-centroid source strap of five units and one resistor head
-Cw_dm dm vss 10f $ wire-load estimate: four pair drains to eight interdigitated load gates
 .ends pair

@@ -8,6 +8,8 @@ falling input edge, in seconds, and the end of each window). For each edge:
   its settled value (the mean of the last 5% of the window's samples), in us.
 - ng recovery: the same settling measure on the NMOS output gate ng after the rising edge, to a 10 mV band: the
   time ng, pushed by the step, takes to come back (second review of the plan, case 1).
+- overshoot: how far the capacitor passes its settled value in the edge's own direction (up on the rising edge,
+  down on the falling one), in mV; 0 when it never passes it (R3-2 of the review of the first circuit).
 An edge whose output never crosses 10% and 90%, or still moves by more than tol/2 over the last 5% of the window,
 gives no figure.
 """
@@ -49,6 +51,16 @@ def settle(t, v, start, stop, tol=1e-3):
     return (when - start) * 1e6
 
 
+def overshoot(t, v, start, stop, rising):
+    """How far v passes its settled value in the edge's direction within [start, stop], in mV (0 if never)."""
+    tw, vw = waves.window(t, v, start, stop)
+    final, _ = waves.settled(vw)
+    if (final > vw[0]) != rising:
+        raise waves.NoFigure(f"the edge from {start:g} s ends {'below' if rising else 'above'} where it started")
+    beyond = (np.max(vw) - final) if rising else (final - np.min(vw))
+    return max(0.0, float(beyond)) * 1e3
+
+
 def _first_crossing(t, v, level):
     times, _ = waves.crossings(t, v, level)
     if len(times) == 0:
@@ -74,6 +86,8 @@ def main(folder):
     waves.figure("settle_rise_us", settle(t, top, rise, rise_end))
     waves.figure("settle_fall_us", settle(t, top, fall, fall_end))
     waves.figure("ng_recover_us", settle(t, ng, rise, rise_end, tol=10e-3))
+    waves.figure("overshoot_rise_mv", overshoot(t, top, rise, rise_end, True))
+    waves.figure("undershoot_fall_mv", overshoot(t, top, fall, fall_end, False))
 
 
 if __name__ == "__main__":

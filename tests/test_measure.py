@@ -65,6 +65,20 @@ def test_settling_refuses_a_window_that_still_moves():
         step.settle(t, v, 1 * US, 10 * US)
 
 
+def test_overshoot_both_edges_and_none():
+    t = np.linspace(0, 10 * US, 20001)
+    up, _ = edge(t, 1 * US, 0.5, 1.3, 4.0, 0.05 * US)
+    bump = 0.03 * np.exp(-((t - 2 * US) / (0.1 * US)) ** 2)    # 30 mV past the final level, then back
+    assert step.overshoot(t, up + bump, 0.5 * US, 10 * US, True) == pytest.approx(30.0, abs=0.5)
+    down, _ = edge(t, 1 * US, 1.3, 0.5, 4.0, 0.05 * US)
+    assert step.overshoot(t, down - 2 * bump, 0.5 * US, 10 * US, False) == pytest.approx(60.0, abs=1.0)
+    # a bump against the edge's direction is no overshoot; a plain exponential approach has none
+    assert step.overshoot(t, down + bump, 0.5 * US, 10 * US, False) == 0.0
+    assert step.overshoot(t, up, 0.5 * US, 10 * US, True) == pytest.approx(0.0, abs=0.01)
+    with pytest.raises(waves.NoFigure):
+        step.overshoot(t, down, 0.5 * US, 10 * US, True)
+
+
 def test_step_main_reads_its_files(tmp_path, monkeypatch, capsys):
     t = np.linspace(0, 20 * US, 40001)
     up, _ = edge(t, 1 * US, 0.5, 1.3, 4.0, 0.05 * US)
@@ -78,6 +92,8 @@ def test_step_main_reads_its_files(tmp_path, monkeypatch, capsys):
     assert float(out["slew_rise_vus"]) == pytest.approx(4.0, rel=0.02)
     assert float(out["slew_fall_vus"]) == pytest.approx(2.0, rel=0.02)
     assert float(out["ng_recover_us"]) == pytest.approx(0.6, abs=0.01)
+    assert float(out["overshoot_rise_mv"]) == pytest.approx(0.0, abs=0.01)
+    assert float(out["undershoot_fall_mv"]) == pytest.approx(0.0, abs=0.01)
 
 
 def test_step_main_fails_on_missing_and_garbled_input(tmp_path):

@@ -1,7 +1,8 @@
 # Design failures
 
 Each failure met while designing sessile-driver: what failed, its cause, and the fix. Figures name the run that
-showed them; all are from the schematic (no block is drawn yet).
+showed them; items 1 to 21 are from the schematic (before the core was drawn); from item 22 on each says whether
+the core was simulated as its schematic or extracted from layout/core.py.
 
 ## Reference (cells/ref.spice)
 
@@ -82,3 +83,33 @@ showed them; all are from the schematic (no block is drawn yet).
     at -20, 27 and 85 C (1.90 V/us at ss 27 C, under the limit); 1.8 pF gave 1.95 V/us at ss_m20C_1v62. Fix: 0.8 pF:
     startup 12.5 us at ss; slew rise at least 3.5 and fall at least 10.8 V/us at the same nine points (signoff sim step
     --corner ss,sf,tt --at temp=-20,27,85). The boosted tail now peaks near 1.5 times the clamp for about 0.2 us.
+
+## The bounded boost and the drawn core (review of the first circuit, R3-1 to R3-4)
+
+22. **The clamp did not hold in transient (R3-1).** The 40 clamp units (nfet_01v8 1/4, gates on ncl, fed from nb
+    through 370 kOhm and held by 0.8 pF) left triode as y rose 0.3 V at each boost; their channel charge kicked ncl
+    up 38 mV and the tail reached 20.1 uA against a DC clamp of 11.7 uA at tt (1.71x; 1.69 to 1.77x at the four
+    corners), where the boost bench's forced tail gave pm_boost 36 deg (tt) and none at ff. With ncl held by an
+    ideal source the peak fell to 13.8 uA, so the kick was the cause. Fix: a local clamp diode (two units fed 2 IU
+    by a P mirror from one nb unit) and 40 short units (nfet_01v8 1/0.5), whose channel charge is 1/64 and
+    overlap the same as the long units'; the kick falls to 5 mV and the 370 kOhm resistor goes. Unit choice, step
+    bench at tt (schematic core): 4/1 units 19.9 uA (overlap of 160 um of width, 23 mV kick), 1/1 14.3 uA,
+    1/0.5 13.1 uA, 0.42/0.5 12.4 uA; the 0.42/0.5 clamp spread 8.6 to 28 uA over 10 mismatch samples
+    (blk_core_law --samples 10), 1/0.5 with a two-unit diode 10.2 to 15.6 uA. The ratio of the peak to the DC clamp
+    is now 1.16 to 1.19 with the core extracted (step bench); the boost bench forces each vcm's DC maximum times it.
+23. **With the over-boost gone, the falling slew at ss is short (open).** The first circuit's falling slew (11 to
+    16.5 V/us) came from the 1.7x over-boost and the ng path driving the output past its target (undershoot up
+    to 181 mV). Bounded, the falling edge at ss_m20C_1v62 is a fast drop through ng to about 0.65 V, a rebound to
+    0.73 V, and a slow last part near the 0.5 V end, where the tail node is within 0.1 V of vss and the pair
+    leaves overdrive, so the boost fades: 2.32 V/us on the schematic core, 1.82 V/us extracted (step bench). The
+    extracted wiring of the rectifier nodes xa, xb (25 to 28 fF each, 3 fF in the schematic estimate) delays the
+    boost: removing it from the extracted netlist gives 2.26 V/us. Attempts, each on the extracted core at
+    ss_m20C_1v62 (step bench, with pm_boost from the boost bench where it moved): 44 and 48 clamp units, 1.75 and
+    1.66 V/us; 52 units, pm_boost 12.9 deg at sf vcm 1.3 and none at ff vcm 0.9 (the forced tail pushes M2 or the
+    load out of saturation); Cc 33 x 33 um, 1.80 V/us; rectifier gain a = 3, 2.02 V/us but pm_boost 33 deg at sf
+    and tt (the detector conducts inside the small-signal loop at the forced tail, as item 18); a = 4, 2.14 V/us
+    with ng_recover 1.0 us at tt; Rs 10 kOhm, 1.87 V/us; pair units 28/3.5, 1.76 V/us; 50 or 150 fF on ng, 1.71
+    and 1.58 V/us; 0.1 pF from ng to out, 2.10 V/us but the rising slew falls to 2.12 V/us (0.3 pF: 1.33); the
+    dead zone at IU/2, 2.04 V/us, with tt's falling slew flipping to 2.21 V/us and ng_recover 0.94 us. At tt the
+    falling edge runs through the fast drop past the 90% point (5.0 V/us), but one of 10 mismatch samples at tt
+    takes the slow course (1.92 V/us). Both stand in signoff/pending.

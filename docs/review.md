@@ -1,10 +1,11 @@
 # Review table
 
 The project's record of the findings of the design review of the plan ("sessile-driver: design review of the
-plan", DR-1 to DR-13) and of the cases of the second review of the plan (R2-1, R2-2), each with the row, bench or
-planted fault that covers it here, or "not yet" and why. Rows named are those of signoff/driver.limits.toml;
-benches are in benches/ and benches/blocks/; faults in tests/faults/. Every circuit figure here is from the
-schematic (no block is drawn yet).
+plan", DR-1 to DR-13), of the cases of the second review of the plan (R2-1, R2-2) and of the review of the first
+circuit (R3-1 to R3-9), each with the row, bench or planted fault that covers it here, or "not yet" and why. Rows
+named are those of signoff/driver.limits.toml and signoff/driver.toml; benches are in benches/ and benches/blocks/;
+faults in tests/faults/. Figures of DR-1 to R2-2 are from the schematic of the first circuit (before the core was
+drawn); those of R3-1 to R3-9 from the core extracted from layout/core.py inside the schematic driver.
 
 | # | finding | fix in the circuit | covered by |
 |---|---|---|---|
@@ -23,7 +24,16 @@ schematic (no block is drawn yet).
 | DR-13 | boost bench could not read the forced current | the boost bench reads the largest tail from two overdriven core copies at its own vcm (from their Rs voltages, and their o1 currents beside) and forces the difference at the tail test point; at vcm 0.5 the copies carry only what the tail's headroom passes (3.7 uA at tt), so forcing the 0.9 V figure there would pull the tail node below vss | row pm_boost |
 | R2-1 | the NMOS output gate can't shed its compensation charge on a rising step (held: in the split-Cc variant of blk_outstage_step ng takes 1.9 to 4.2 us and rising settling 2.2 to 4.4 us) | Cc and Rz from out to pg only; ng follows through the floating pair | the project's row ng_recover_rise (step bench, at most 1.0 us): 0.61 to 0.81 us; row settle_rise |
 | R2-2 | the sample bench reads 0 mV when the capacitor never tracks (held for the plan's measurement) | measure/sample.py gives no figure unless the capacitor ends each track within 5 mV of the input and starts it at least 0.7 V away | tests/test_measure.py; planted fault sample_clock_inverted fails function_tt |
+| R3-1 | the clamp did not bound the boosted tail in transient (20.1 uA against a DC clamp of 11.7 uA at tt, 1.69 to 1.77x; forced there, pm_boost 36 deg at tt) | the clamp's gates from a local two-unit diode, 40 short units (nfet_01v8 1/0.5) whose channel charge kicks ncl by about 5 mV (docs/failures.md, item 22) | the project's row tail_peak_ratio (step bench, at most 1.3): 1.16 to 1.19 at the four corners; row pm_boost at the forced peak: worst 60.2 deg (sf, vcm 0.9) |
+| R3-2 | the step rang: 181 mV undershoot, 93 mV overshoot, re-boosting | follows from R3-1: the bounded boost no longer overshoots its target | step bench prints overshoot_rise_mv and undershoot_fall_mv: 0.4 to 26 mV and 8 to 45 mV over the four corners (README) |
+| R3-3 | no mismatch samples where matching matters besides offset | none needed for the rest state: the detector's rest output stays at picoamperes on every sample (idle bench, idet_rest_na) | the project's rows slew_rise_mismatch, slew_fall_mismatch, settle_rise_mismatch, settle_fall_mismatch (step bench) and iq_mismatch (idle bench), 10 fixed-seed samples at tt; slew_fall_mismatch misses in 1 of 10 samples (1.92 V/us), listed in signoff/pending |
+| R3-4 | the crossings were not run from the project | none in the circuit so far | `make crossings` (crossings/driver.toml, outside signoff/), record in docs/crossings.md |
+| R3-5 | a circuit fault stops reaching a drawn block | the detector's fault patches cells/det.spice and layout/core.py alike, with build = "make layout" | planted fault detector_sink_swapped fails slew_rise on the extracted core |
+| R3-6 | one forced tail for every vcm pulls the tail below vss at 0.5 V | the boost bench forces each vcm's own DC maximum times the transient ratio, both read in its own deck | row pm_boost at vcm 0.5, 0.9 and 1.3 |
+| R3-7 | the peak read through Rs carries the tail's C dv/dt while the input moves | the step and boost benches take the peak from 30 ns after each input edge's start (the edge lasts 20 ns) | row tail_peak_ratio |
+| R3-8 | kind analog cannot hold the whole driver, and a layout fault voids inner probes | signoff/core.toml has one DC row on the core alone (boost_ratio, from benches/blocks/core_boost_law.spice); the layout fault is aimed at lvs | signoff/core.toml: DRC, LVS, boost_ratio 5.69 (ss) to 6.18 (ff); planted fault sense_drain_on_o1 fails lvs |
+| R3-9 | the model would be fitted at the wrong bias and could not be caught by its fault | not yet: the model is not built | not yet (signoff/pending: model, fault_model) |
 
-Figures are from `signoff run signoff/driver.toml` (schematic) unless a block bench is named; block benches were
+Figures are from `signoff run signoff/driver.toml` unless a block bench is named; block benches were
 run with `signoff sim signoff/driver.toml BENCH` at the four locked corners while designing, and CI does not run
 them.
