@@ -1,10 +1,13 @@
 # sessile-driver: the commands a designer runs.
 #   make sim     the whole driver at typical (tt_27C_1v80), every bench of a locked row, figures printed
-#   make check   the tests as CI runs them: measurement tests, the whole sign-off, then the pending list
+#   make check   the tests as CI runs them: measurement tests, the drawn core, the whole sign-off of both
+#                configurations (signoff/core.toml, signoff/driver.toml), then the pending list
 #   make blocks  the block benches at typical
-#   make plots   the datasheet's step plot
+#   make plots   the datasheet's step plot and the drawn core's picture
+#   make layout  the drawn core, build/gds/core.gds (layout/core.py; checked by signoff/core.toml)
 SIGNOFF ?= signoff
 PYTHON  ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 TT      := tt_27C_1v80
 ROW_BENCHES   := idle loop boost step startup sample
 BLOCK_BENCHES := blk_ref_startup blk_ref_zero blk_switch_ron blk_vsg blk_abbias blk_outstage_ac blk_outstage_step \
@@ -12,31 +15,47 @@ BLOCK_BENCHES := blk_ref_startup blk_ref_zero blk_switch_ron blk_vsg blk_abbias 
 
 .PHONY: sim check test signoff pending blocks plots clean
 
-sim:
+sim: layout
 	$(SIGNOFF) sim signoff/driver.toml $(ROW_BENCHES) --corner $(TT)
 	$(SIGNOFF) sim signoff/driver.toml offset --corner $(TT) --samples 0
 
-check: test
-	@status=0; $(SIGNOFF) run signoff/driver.toml || status=$$?; \
+check: test layout
+	@status=0; $(SIGNOFF) run signoff/core.toml || status=$$?; \
+	$(SIGNOFF) run signoff/driver.toml || status=$$?; \
 	echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
+	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run signoff/driver.toml
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-blocks:
+blocks: layout
 	$(SIGNOFF) sim signoff/driver.toml $(BLOCK_BENCHES) --corner $(TT)
 
 # The datasheet's step plot (needs matplotlib): the step bench at the four corners, then docs/plots/step.py.
-plots:
+plots: build/gds/core.gds
 	$(SIGNOFF) sim signoff/driver.toml step
 	$(PYTHON) docs/plots/step.py build/signoff/driver.sim.step/spec docs/plots/step.png
+	$(PYTHON_EXE) docs/plots/core_layout.py build/gds/core.gds docs/plots/core_layout.png
+
+# The drawn core (KLayout's Python): build/gds/core.gds; signoff/core.toml checks it (drc, lvs, one DC row).
+.PHONY: layout
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py
+	$(PYTHON_EXE) layout/core.py
 
 clean:
 	rm -rf build
+
+# The block benches and the row benches step, loop and boost once at the crossings of the specification's ranges
+# (crossings/driver.toml; not CI, and not a sign-off): writes docs/crossings.md.
+.PHONY: crossings
+crossings: layout
+	SIGNOFF=$(SIGNOFF) $(PYTHON) crossings/run.py

@@ -31,6 +31,7 @@ XNa2d xa c2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 XNza xa nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dead zone Idz = IU (one N unit)
 XNra xa xa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=2.08 ps=2.08 $ rectified current, diode (W/L 1/4)
 XNoa tail xa y vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ boost output, W/L 15: k = 60
+XCxa vss xa sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 4.5 fF on xa (top plate vss): keeps rectifier A's pole out of the boosted loop (pm_boost)
 * rectifier B: the mirror image
 XPb2a xb s2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ copy of I2s into xb, unit a
 XPb2b xb s2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ copy of I2s into xb, unit b
@@ -45,6 +46,7 @@ XNb1d xb c1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 XNzb xb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dead zone Idz = IU (one N unit)
 XNrb xb xb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=2.08 ps=2.08 $ rectified current, diode (W/L 1/4)
 XNob tail xb y vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.5 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ boost output, W/L 15: k = 60
+XCxb vss xb sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 4.5 fF on xb, as XCxa
 * clamp (DR-2, R3-1): 40 short N units under both boost outputs, mirrored 20:1 from a local two-unit diode fed
 * 2 IU, so the clamp is 40 IU (10 uA at tt) and follows I0. Short units carry little channel charge and overlap,
 * so y's 0.3 V rise kicks ncl by 5 mV (the l=4 units did 38 mV, 1.7x the clamp: docs/failures.md).
