@@ -2,7 +2,7 @@
 
     make plots
 
-runs `signoff sim signoff/driver.toml step` at the four locked corners (schematic) and then this script, which
+runs `signoff sim signoff/driver.toml step` at the four locked corners (core extracted, the rest schematic) and then this script, which
 reads each corner's step.txt (wrdata: time, v(top), v(inp), v(ng)) from the run folder given and plots the
 capacitor's voltage for the rising and the falling step, with the 1 mV band around the settled value.
 The PNG is generated; this script is its source.
@@ -41,7 +41,7 @@ def main(spec_folder, out):
         axes[1, col].set_ylabel("error [mV]")
         axes[1, col].set_xlabel("time from the input edge [us]")
     axes[0, 0].legend(fontsize=7)
-    fig.text(0.01, 0.005, "schematic, signoff sim step (benches/step.spice); grey: 1 mV band; red: 2.5 us", fontsize=7)
+    fig.text(0.01, 0.005, "core extracted, rest schematic; signoff sim step (benches/step.spice); grey: 1 mV band; red: 2.5 us", fontsize=7)
     fig.tight_layout()
     fig.savefig(out, dpi=90)
 

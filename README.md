@@ -7,7 +7,7 @@ A micropower unity-gain ADC driver for the sensor SAR of a wearable patch chip, 
 A subthreshold Miller amplifier at that current slews well under 1 V/us, so the driver uses **dynamic tail
 biasing**: a slew detector reads the input pair's imbalance through sense units and adds k·|I1 − I2| to the
 pair's tail, up to a clamp mirrored from the reference, only while the pair is overdriven; a dead zone keeps it
-off at rest. The second stage is a push-pull common-source output with a floating translinear (Monticelli)
+off at rest. The clamp holds in transient as at DC (the boosted tail peaks at 1.17 to 1.20 times the DC clamp). The second stage is a push-pull common-source output with a floating translinear (Monticelli)
 class-AB bias, Miller-compensated from the output to the PMOS gate only.
 
 ## Block diagram
@@ -16,7 +16,7 @@ class-AB bias, Miller-compensated from the output to the PMOS gate only.
               nb, pb (bias gate lines: an N or P unit carries IU = 0.25 uA at tt)
    +-----------+---------------------------------+-------------------+
    | ref       |                                 |                   |
-   | beta mult |   +------------- core ----------v-----+      +------v------+       +-------------+
+   | beta mult |   +---------- core (drawn) -------v-----+      +------v------+       +-------------+
    | + start-up|   | pair  M1/M2 nfet_01v8_lvt units,  |  o1  | abbias      |  pg   | outstage    |
    +-----------+   |       sense units 1:4, Rs 12 kOhm +----->| floating    +------>| MP, MN  CS  +--+--> out
                    | load  pfet_01v8_lvt mirror        |      | translinear |  ng   | Cc 2.6 pF + |  |
@@ -31,48 +31,81 @@ class-AB bias, Miller-compensated from the output to the PMOS gate only.
 |---|---|---|
 | cells/ref.spice | `ref vdd vss nb pb` | beta multiplier on res_high_po (K = 8, 337 kOhm), three-device start-up that turns itself off (17 nA at tt) |
 | cells/pair.spice | `pair vdd vss inp inn o1 s1 s2 nb tail` | M1/M2 four nfet_01v8_lvt units of 14/3.5 um each plus a sense unit per side; Rs res_high_po 12 kOhm a side; pfet_01v8_lvt load 4 x 15/4 a side; tail 8 nb units (2 uA at tt) |
-| cells/det.spice | `det vdd vss s1 s2 nb tail` | sense diodes, two one-sided differences (gain 2) less a dead zone of one unit each, output k = 60 into the tail over a clamp of 40 nb units on an RC-held gate line |
-| cells/core.spice | `core vdd vss inp inn o1 nb tail` | pair and det (the leaf to be drawn) |
+| cells/det.spice | `det vdd vss s1 s2 nb tail` | sense diodes, two one-sided differences (gain 2) less a dead zone of one unit each, 4.5 fF on each rectifier node, output k = 60 into the tail over a clamp of 40 short units mirrored from a local diode fed 2 IU (10 uA at tt), its gate line held by 0.8 pF |
+| cells/core.spice | `core vdd vss inp inn o1 nb tail` | pair and det: the drawn leaf (layout/core.py, 73 x 145 um) |
 | cells/abbias.spice | `abbias vdd vss nb pb o1 pg ng` | Monticelli floating pair (0.2 uA), P stack of pfet_01v8_lvt and N stack of nfet_01v8, pg source mirrored from a twin of the ng sink |
 | cells/outstage.spice | `outstage vdd vss pg ng out` | MP pfet_01v8_lvt 210/1.5, MN nfet_01v8 45/0.75 (8.4 uA at tt), Cc cap_mim_m3_1 36 x 36 um, Rz res_high_po, from out to pg |
 | cells/driver.spice | `driver vdd vss inp inn out tail` | top wiring with inter-block wire-load estimates (not a listed cell; decks include it) |
 | benches/sar_front.spice | `sar_front vdd_sar vss in top clk` | the SAR's load: lvt transmission gate (Ron <= 759 ohm over 0.5 to 1.3 V at the four corners), its clock through sky130_fd_sc_hd inverters on their own supply, 5 pF cap_mim_m3_1 |
 
 Each size has its reason beside the device; sizing/*.py prints them from gm/Id tables that sizing/gmid.py makes
-from the kit's devices.
+from the kit's devices. The core is drawn by layout/core.py, a klayout.db script (`make layout` writes
+build/gds/core.gds, which is not committed): the pair's ten units in two common-centroid rows with dummies, the two
+Rs side by side, the load interdigitated, each detector side common-centroid about its diodes and mirrored, the
+clamp rows under their hold capacitor, tap rings. signoff/core.toml holds it to zero DRC errors (the kit's KLayout
+deck and Magic), an LVS match and one DC row; signoff/driver.toml simulates its extracted netlist (capacitance)
+inside the otherwise schematic driver in every row.
+
+![The drawn core](docs/plots/core_layout.png)
 
 ## Results
 
-All figures are from the **schematic** (no block is drawn yet), made by `signoff run signoff/driver.toml` on this
-commit (the run CI makes), at the four locked corners; the worst value of each corner over its conditions (vcm
-0.5, 0.9, 1.3 V; switch closed and open).
+Every row below runs the **core extracted** from its layout (build/gds/core.gds, capacitance only) inside the
+otherwise **schematic** driver (ref, abbias, outstage, the SAR front end), as the specification asks. Figures are
+from `signoff run signoff/driver.toml --only spec` on the circuit of commit ae88db5, the circuit that CI signs off;
+the worst value of each corner over its conditions (vcm 0.5, 0.9, 1.3 V; switch closed and open).
 
 | row | limit | tt_27C_1v80 | ss_m20C_1v62 | sf_m20C_1v62 | ff_85C_1v98 | status |
 |---|---|---|---|---|---|---|
-| iq_tt, quiescent supply current (uA) | <= 20 | 13.74 | | | | met |
+| iq_tt, quiescent supply current (uA) | <= 20 | 14.53 | | | | met |
 | gain, open-loop (dB) | >= 70 | 77.3 | 74.7 | 71.9 | 75.9 | met |
-| pm, phase margin at rest (deg) | >= 55 | 73.0 | 74.6 | 68.6 | 70.1 | met |
-| pm_boost, tail forced to its largest boosted current (deg) | >= 55 | 63.0 | 67.9 | 59.6 | 62.7 | met |
-| slew_rise, 10-90% (V/us) | >= 2 | 4.91 | 3.54 | 4.51 | 7.27 | met |
-| slew_fall, 10-90% (V/us) | >= 2 | 12.4 | 11.0 | 16.5 | 11.5 | met |
-| settle_rise to 1 mV (us) | <= 2.5 (stretch 1.5) | 0.87 | 1.18 | 1.12 | 0.93 | met, stretch met |
-| settle_fall to 1 mV (us) | <= 2.5 (stretch 1.5) | 1.11 | 1.27 | 1.09 | 0.96 | met, stretch met |
-| offset_sigma, 40 mismatch samples (mV) | <= 1.5 (stretch 1.0) | 1.004 (mean +0.16) | | | | met; stretch missed |
-| startup, reference at 95% (us) | <= 20 | 10.5 | 12.5 | 12.1 | 8.8 | met |
-| function_tt, sample error (mV) | <= 1 | 0.009 | | | | met |
-| function, sample error (mV) | <= 1 | 0.009 | 0.016 | 0.009 | 0.011 | met |
+| pm, phase margin at rest (deg) | >= 55 | 71.9 | 73.5 | 67.4 | 69.0 | met |
+| pm_boost, tail forced to its largest boosted current in transient (deg) | >= 55 | 63.4 | 67.6 | 57.2 | 56.1 | met |
+| slew_rise, 10-90% (V/us) | >= 2 | 3.44 | 2.38 | 2.96 | 4.95 | met |
+| slew_fall, 10-90% (V/us) | >= 2 | 2.19 | 2.04 | 2.32 | 7.73 | met |
+| settle_rise to 1 mV (us) | <= 2.5 (stretch 1.5) | 0.84 | 1.11 | 1.08 | 1.03 | met, stretch met |
+| settle_fall to 1 mV (us) | <= 2.5 (stretch 1.5) | 1.16 | 1.50 | 1.10 | 0.96 | met; stretch missed at ss (1.505) |
+| offset_sigma, 40 mismatch samples (mV) | <= 1.5 (stretch 1.0) | 1.078 | | | | met; stretch missed |
+| startup, reference at 95% (us) | <= 20 | 7.9 | 9.0 | 9.2 | 6.9 | met |
+| function_tt, sample error (mV) | <= 1 | 0.015 | | | | met |
+| function, sample error (mV) | <= 1 | 0.015 | 0.031 | 0.018 | 0.008 | met |
 | model_agreement (%) | <= 15 | | | | | pending: no model yet |
-| ng_recover_rise, the project's own row (us) | <= 1.0 | 0.64 | 0.65 | 0.81 | 0.61 | met |
+| ng_recover_rise, project row (us) | <= 1.0 | 0.48 | 0.61 | 0.53 | 0.39 | met |
+| tail_peak_ratio, project row: tail peak after an edge over the DC clamp | <= 1.3 | 1.18 | 1.18 | 1.17 | 1.20 | met |
+| slew_rise_mismatch, 10 samples (V/us) | >= 2 | 3.23 | | | | met |
+| slew_fall_mismatch, 10 samples (V/us) | >= 2 | 2.03 | | | | met |
+| settle_rise_mismatch, 10 samples (us) | <= 2.5 | 1.30 | | | | met |
+| settle_fall_mismatch, 10 samples (us) | <= 2.5 | 1.23 | | | | met |
+| iq_mismatch, 10 samples (uA) | <= 20 | 16.56 | | | | met |
+
+The margins that matter are thin: pm_boost at ff (56.1 deg, vcm 1.3), slew_fall at ss (2.04 V/us) and across
+the mismatch samples at tt (2.03 V/us). Both depend on the capacitance on the detector's rectifier nodes, traded
+against each other (docs/failures.md, items 22 to 24). The crossings (docs/crossings.md, `make crossings`, not CI)
+find rows missed outside the locked corners; signoff/pending lists them.
+
+Quiescent current at every corner (idle bench, `signoff sim signoff/driver.toml idle --corner C`, core extracted;
+only tt is a row): 14.53 uA at tt, 10.93 at ss_m20C_1v62, 11.42 at sf_m20C_1v62, 19.85 at ff_85C_1v98.
+
+Step on the capacitor (step bench, same run): the boosted tail's peak once each input edge has passed and the DC
+clamp read in the same deck; the largest overshoot on the rising edge and undershoot on the falling one.
+
+| figure | tt | ss | sf | ff |
+|---|---|---|---|---|
+| tail peak, rising / falling edge (uA) | 13.6 / 13.2 | 10.3 / 9.9 | 11.4 / 11.1 | 18.6 / 18.1 |
+| DC clamp (uA) | 11.5 | 8.7 | 9.8 | 15.6 |
+| overshoot_rise_mv / undershoot_fall_mv | 7.1 / 15.8 | 0.05 / 6.7 | 13.2 / 8.2 | 23.9 / 38.5 |
 
 ![Step on the sampling capacitor](docs/plots/step.png)
 
-The plot (docs/plots/step.png, from `make plots`: the step bench at the four corners, schematic) shows one trait
-of compensating pg alone: at the start of each edge the output stage moves the output ahead of the Miller loop,
-through ng, which is not held by Cc. The 10-90% slew figures are therefore well above the tail's I/Cc (falling: 11
-to 16.5 V/us), and the capacitor overshoots by up to 93 mV on the rising edge and undershoots by up to 181 mV on
-the falling one (ff_85C_1v98; 177 mV at tt) before it settles inside 1.3 us.
+The plot (docs/plots/step.png, from `make plots`: the step bench at the four corners, core extracted) shows the
+trait of compensating pg alone: at the start of each edge the output stage moves the output ahead of the Miller
+loop through ng, which Cc does not hold, then the loop catches up. With the boost bounded in transient the
+capacitor no longer rings: at most 24 mV over on the rising edge and 39 mV under on the falling one (ff), against
+93 and 181 mV in the first circuit, whose over-boost also made its 11 to 16.5 V/us falling slew.
 
-Block benches at the four corners (tt / ss / sf / ff; schematic; `signoff sim signoff/driver.toml BENCH`):
+Block benches at the four corners (tt / ss / sf / ff; `signoff sim signoff/driver.toml BENCH`). The core's benches
+run its extracted netlist on this circuit; the other rows are schematic figures of the first circuit, whose blocks
+did not change:
 
 | bench | figure | tt | ss | sf | ff |
 |---|---|---|---|---|---|
@@ -81,41 +114,48 @@ Block benches at the four corners (tt / ss / sf / ff; schematic; `signoff sim si
 | blk_ref_startup | start-up current once running (nA) | 17 | 1.0 | 0.8 | 66 |
 | blk_abbias | output quiescent current, ideal IU (uA) | 8.34 | 7.45 | 6.86 | 9.36 |
 | blk_abbias | Vsg(MP) (mV) / smallest stack headroom (mV) | 440 / 585 | 613 / 294 | 663 / 217 | 252 / 894 |
-| blk_core_law | largest boosted tail (uA) / ratio to rest | 11.7 / 5.94 | 8.88 / 5.92 | 10.0 / 5.90 | 15.9 / 5.95 |
-| blk_core_law | dead zone (mV of input) | 24 | 23 | 24 | 28 |
-| blk_core_step | boost build-up (us) | 0.10 | 0.12 | 0.11 | 0.08 |
-| blk_core_ac | gm1 at rest / boosted (uS); mirror pole (MHz) | 15.1 / 36.3; 1.90 | 13.1 / 32.2; 1.78 | 14.7 / 36.2; 2.03 | 17.5 / 41.3; 2.00 |
+| blk_core_law | largest boosted tail (uA) / ratio to rest | 11.8 / 5.96 | 8.54 / 5.69 | 9.71 / 5.70 | 16.5 / 6.18 |
+| blk_core_law | dead zone (mV of input) / core's rest current (uA) | 24 / 4.0 | 20 / 3.0 | 20 / 3.4 | 28 / 5.5 |
+| blk_core_step | boost build-up / decay (us) | 0.10 / 0.19 | 0.12 / 0.23 | 0.11 / 0.20 | 0.08 / 0.17 |
+| blk_core_ac | gm1 at rest / boosted (uS); mirror pole (MHz) | 15.1 / 36.3; 1.75 | 13.1 / 31.8; 1.63 | 14.7 / 35.8; 1.85 | 17.5 / 41.7; 1.86 |
 
-What is not built yet stands in signoff/pending, which CI prints: the Verilog-A model and its row, the core's
-layout (so the rows that the specification takes with the core extracted are schematic figures here), the layout
-and model faults, and the run of the block benches at the crossings.
+What is not done yet stands in signoff/pending, which CI prints: the Verilog-A model, its row and its planted
+fault, the stretch rows that miss, and what the crossings found.
 
 ## Sign-off
 
 The project's sign-off is the command `signoff` (installed on the machine, not part of this repository), which
-this project needs: `signoff run signoff/driver.toml` runs every bench of the locked rows at every corner and the
-mismatch samples, judges each figure against signoff/driver.limits.toml (an equal copy of the specification's
-locked limits, which the command compares itself), and plants the faults of tests/faults/. Its last line is the
-verdict; **only SIGNOFF PASS is signed off**. Today it ends SIGNOFF OPEN: everything that fails is on
-signoff/pending.
+this project needs. Two configurations: `signoff run signoff/core.toml` holds the drawn core to zero DRC errors
+(the kit's KLayout deck and Magic's full rules), an LVS match and one DC row on the core alone (boost_ratio,
+benches/blocks/core_boost_law.spice), and plants the layout fault; `signoff run signoff/driver.toml` runs every
+bench of the locked rows and of the project's own rows at every corner and the mismatch samples, with the core
+extracted, judges each figure against signoff/driver.limits.toml (an equal copy of the specification's locked
+limits, which the command compares itself), and plants the circuit faults of tests/faults/. Its last line is the
+verdict; **only SIGNOFF PASS is signed off**. Today core ends SIGNOFF PASS and driver SIGNOFF OPEN: everything
+that fails is on signoff/pending.
 
 ## Commands
 
+    make layout   # the drawn core, build/gds/core.gds (layout/core.py, KLayout's Python: $PYTHON_EXE)
     make sim      # the driver at typical: every bench of a locked row at tt_27C_1v80, figures printed
-    make check    # the tests as CI runs them: pytest on measure/, the whole sign-off, then signoff/pending
+    make check    # the tests as CI runs them: pytest on measure/, the drawn core, both sign-offs, signoff/pending
 
-Also: `make blocks` (the block benches at typical), `make plots` (the datasheet plot; needs matplotlib).
+Also: `make blocks` (the block benches at typical), `make plots` (the datasheet plots; needs matplotlib),
+`make crossings` (every block bench and the step, loop and boost benches once at the crossings of the
+specification's ranges, crossings/driver.toml, outside signoff/ and outside CI; writes docs/crossings.md).
 `bash .ci/run` installs what the checks use (make and patch from Debian, NumPy and pytest from PyPI) and runs
-`make check`. It needs ngspice, the sky130A kit under $PDK_ROOT and `signoff` on the machine. A whole run took
-44 s of wall time (3.5 CPU-minutes) on 8 cores (DR-12).
+`make check`. It needs ngspice, Magic, netgen, KLayout's Python module, the sky130A kit under $PDK_ROOT and
+`signoff` on the machine. A whole run took CI_TIME on 8 cores (DR-12).
 
 ## Layout of the repository
 
-- cells/: one block a file, hand-written SPICE. benches/: the row benches (plain ngspice decks) and the SAR front
-  end; benches/blocks/: the block benches. measure/: the Python measurements (slew, settling, gain and phase margin,
-  t95 with its floor, sample error, offset), tested in tests/. sizing/: gm/Id tables and each block's sizing.
-- signoff/: driver.limits.toml (locked copy), driver.toml (cells, benches, faults, the project's own row),
-  pending. tests/faults/: planted faults (a start-up that never fires, a swapped net in the detector, an inverted
-  SAR clock in the sample bench).
-- docs/review.md: the review table (each finding of the plan's reviews and what covers it). docs/failures.md: each
-  design failure with its cause and fix.
+- cells/: one block a file, hand-written SPICE. layout/core.py: the drawn core. benches/: the row benches (plain
+  ngspice decks) and the SAR front end; benches/blocks/: the block benches. measure/: the Python measurements
+  (slew, settling, overshoot, gain and phase margin, t95 with its floor, sample error, offset), tested in tests/.
+  sizing/: gm/Id tables and each block's sizing.
+- signoff/: driver.limits.toml (locked copy), driver.toml (cells, the core's layout, benches, faults, the
+  project's own rows), core.toml (the drawn core), pending. crossings/: the crossings' configuration and runner.
+  tests/faults/: planted faults (a start-up that never fires, a swapped net in the detector in schematic and
+  layout alike, an inverted SAR clock in the sample bench, a sense unit's drain strapped to o1 in the layout).
+- docs/review.md: the review table (each finding of the reviews and what covers it). docs/failures.md: each
+  design failure with its cause and fix. docs/crossings.md: the crossings' record (generated).

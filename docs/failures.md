@@ -97,19 +97,29 @@ the core was simulated as its schematic or extracted from layout/core.py.
     1/0.5 13.1 uA, 0.42/0.5 12.4 uA; the 0.42/0.5 clamp spread 8.6 to 28 uA over 10 mismatch samples
     (blk_core_law --samples 10), 1/0.5 with a two-unit diode 10.2 to 15.6 uA. The ratio of the peak to the DC clamp
     is now 1.16 to 1.19 with the core extracted (step bench); the boost bench forces each vcm's DC maximum times it.
-23. **With the over-boost gone, the falling slew at ss is short (open).** The first circuit's falling slew (11 to
+23. **With the over-boost gone, the falling slew at ss fell short.** The first circuit's falling slew (11 to
     16.5 V/us) came from the 1.7x over-boost and the ng path driving the output past its target (undershoot up
     to 181 mV). Bounded, the falling edge at ss_m20C_1v62 is a fast drop through ng to about 0.65 V, a rebound to
     0.73 V, and a slow last part near the 0.5 V end, where the tail node is within 0.1 V of vss and the pair
-    leaves overdrive, so the boost fades: 2.32 V/us on the schematic core, 1.82 V/us extracted (step bench). The
-    extracted wiring of the rectifier nodes xa, xb (25 to 28 fF each, 3 fF in the schematic estimate) delays the
-    boost: removing it from the extracted netlist gives 2.26 V/us. Attempts, each on the extracted core at
-    ss_m20C_1v62 (step bench, with pm_boost from the boost bench where it moved): 44 and 48 clamp units, 1.75 and
-    1.66 V/us; 52 units, pm_boost 12.9 deg at sf vcm 1.3 and none at ff vcm 0.9 (the forced tail pushes M2 or the
-    load out of saturation); Cc 33 x 33 um, 1.80 V/us; rectifier gain a = 3, 2.02 V/us but pm_boost 33 deg at sf
-    and tt (the detector conducts inside the small-signal loop at the forced tail, as item 18); a = 4, 2.14 V/us
-    with ng_recover 1.0 us at tt; Rs 10 kOhm, 1.87 V/us; pair units 28/3.5, 1.76 V/us; 50 or 150 fF on ng, 1.71
-    and 1.58 V/us; 0.1 pF from ng to out, 2.10 V/us but the rising slew falls to 2.12 V/us (0.3 pF: 1.33); the
-    dead zone at IU/2, 2.04 V/us, with tt's falling slew flipping to 2.21 V/us and ng_recover 0.94 us. At tt the
-    falling edge runs through the fast drop past the 90% point (5.0 V/us), but one of 10 mismatch samples at tt
-    takes the slow course (1.92 V/us). Both stand in signoff/pending.
+    leaves overdrive, so the boost fades: 2.32 V/us on the schematic core, 1.82 V/us with the core's first
+    drawing extracted (step bench). That drawing put 25 to 28 fF of wiring on each rectifier node xa, xb (3 fF
+    in the schematic's estimate), 4.5 fF of it coupled to s1, s2, which move the other way; removing it from the
+    extracted netlist gave 2.26 V/us. Attempts that did not serve, each on the extracted core at ss_m20C_1v62
+    (step bench, with pm_boost from the boost bench where it moved): 44 and 48 clamp units, 1.75 and 1.66 V/us;
+    52 units, pm_boost 12.9 deg at sf vcm 1.3 and none at ff vcm 0.9 (the forced tail pushes M2 or the load out
+    of saturation); Cc 33 x 33 um, 1.80 V/us; rectifier gain a = 3, 2.02 V/us but pm_boost 33 deg at sf and tt
+    (the detector conducts inside the small-signal loop at the forced tail, as item 18); a = 4, 2.14 V/us with
+    ng_recover 1.0 us at tt; Rs 10 kOhm, 1.87 V/us; pair units 28/3.5, 1.76 V/us; clamp units 2/0.5, 1.75 V/us;
+    50 or 150 fF on ng, 1.71 and 1.58 V/us; 0.1 pF from ng to out, 2.10 V/us but the rising slew fell to 2.12 V/us
+    (0.3 pF: 1.33); the dead zone at IU/2, 2.04 V/us, with tt's falling slew flipping to 2.21 V/us and
+    ng_recover 0.94 us; Rz 13 kOhm (l = 28), 2.03 V/us with tt flipping to 2.17. The 10-90% falling figure is
+    bimodal: where the fast drop passes the 90% level (0.58 V) it reads 5 to 9 V/us, where it stops short the
+    slow end sets 2.0 to 2.3 V/us, at tt as well. Fix: item 24.
+24. **The rectifier nodes' capacitance trades the falling slew against pm_boost.** Redrawing the detector with
+    each side's devices in one cluster and xa, xb as short met1 bars with no track beside them cut their wiring to
+    6.5 fF: slew_fall at ss rose to 2.15 V/us, but pm_boost at ff vcm 1.3 fell to 52.8 deg (limit 55), since at
+    the forced tail rectifier B conducts (xb at 0.33 V) and its pole, no longer held down by the wiring, sits in
+    the loop. Adding capacitance to each node (extracted core, step and boost benches): 5 fF, 55.6 deg and
+    2.09 V/us; 8 fF, 56.7 deg and 2.05 V/us; a drawn 8 fF MIM (16 fF in all with its strap), 57.6 deg and
+    2.00 V/us. Fix: XCxa, XCxb, cap_mim_m3_1 1.5 x 1.5 um (4.5 fF): pm_boost 56.1 deg at ff, slew_fall 2.04 V/us
+    at ss and at least 2.03 V/us over the 10 mismatch samples at tt (signoff run). Both margins are thin.

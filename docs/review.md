@@ -24,10 +24,10 @@ drawn); those of R3-1 to R3-9 from the core extracted from layout/core.py inside
 | DR-13 | boost bench could not read the forced current | the boost bench reads the largest tail from two overdriven core copies at its own vcm (from their Rs voltages, and their o1 currents beside) and forces the difference at the tail test point; at vcm 0.5 the copies carry only what the tail's headroom passes (3.7 uA at tt), so forcing the 0.9 V figure there would pull the tail node below vss | row pm_boost |
 | R2-1 | the NMOS output gate can't shed its compensation charge on a rising step (held: in the split-Cc variant of blk_outstage_step ng takes 1.9 to 4.2 us and rising settling 2.2 to 4.4 us) | Cc and Rz from out to pg only; ng follows through the floating pair | the project's row ng_recover_rise (step bench, at most 1.0 us): 0.61 to 0.81 us; row settle_rise |
 | R2-2 | the sample bench reads 0 mV when the capacitor never tracks (held for the plan's measurement) | measure/sample.py gives no figure unless the capacitor ends each track within 5 mV of the input and starts it at least 0.7 V away | tests/test_measure.py; planted fault sample_clock_inverted fails function_tt |
-| R3-1 | the clamp did not bound the boosted tail in transient (20.1 uA against a DC clamp of 11.7 uA at tt, 1.69 to 1.77x; forced there, pm_boost 36 deg at tt) | the clamp's gates from a local two-unit diode, 40 short units (nfet_01v8 1/0.5) whose channel charge kicks ncl by about 5 mV (docs/failures.md, item 22) | the project's row tail_peak_ratio (step bench, at most 1.3): 1.16 to 1.19 at the four corners; row pm_boost at the forced peak: worst 60.2 deg (sf, vcm 0.9) |
-| R3-2 | the step rang: 181 mV undershoot, 93 mV overshoot, re-boosting | follows from R3-1: the bounded boost no longer overshoots its target | step bench prints overshoot_rise_mv and undershoot_fall_mv: 0.4 to 26 mV and 8 to 45 mV over the four corners (README) |
-| R3-3 | no mismatch samples where matching matters besides offset | none needed for the rest state: the detector's rest output stays at picoamperes on every sample (idle bench, idet_rest_na) | the project's rows slew_rise_mismatch, slew_fall_mismatch, settle_rise_mismatch, settle_fall_mismatch (step bench) and iq_mismatch (idle bench), 10 fixed-seed samples at tt; slew_fall_mismatch misses in 1 of 10 samples (1.92 V/us), listed in signoff/pending |
-| R3-4 | the crossings were not run from the project | none in the circuit so far | `make crossings` (crossings/driver.toml, outside signoff/), record in docs/crossings.md |
+| R3-1 | the clamp did not bound the boosted tail in transient (20.1 uA against a DC clamp of 11.7 uA at tt, 1.69 to 1.77x; forced there, pm_boost 36 deg at tt) | the clamp's gates from a local two-unit diode, 40 short units (nfet_01v8 1/0.5) whose channel charge kicks ncl by about 5 mV (docs/failures.md, item 22) | the project's row tail_peak_ratio (step bench, at most 1.3): 1.17 to 1.20 at the four corners; row pm_boost at the forced peak: worst 56.1 deg (ff, vcm 1.3) |
+| R3-2 | the step rang: 181 mV undershoot, 93 mV overshoot, re-boosting | follows from R3-1: the bounded boost no longer overshoots its target | step bench prints overshoot_rise_mv and undershoot_fall_mv: 0.05 to 24 mV and 6.7 to 38.5 mV over the four corners (README) |
+| R3-3 | no mismatch samples where matching matters besides offset | none needed for the rest state: the detector's rest output stays at tens of picoamperes on every sample (idle bench, idet_rest_na, an estimate from the clamp's drain voltage); the falling slew's margin is set with item 24 of docs/failures.md | the project's rows slew_rise_mismatch, slew_fall_mismatch, settle_rise_mismatch, settle_fall_mismatch (step bench) and iq_mismatch (idle bench), 10 fixed-seed samples at tt: worst 3.23 and 2.03 V/us, 1.30 and 1.23 us, 16.6 uA (the reference's own mismatch moves the whole current) |
+| R3-4 | the crossings were not run from the project | none in the circuit so far | `make crossings` (crossings/driver.toml, outside signoff/), record in docs/crossings.md; what it found is listed in signoff/pending |
 | R3-5 | a circuit fault stops reaching a drawn block | the detector's fault patches cells/det.spice and layout/core.py alike, with build = "make layout" | planted fault detector_sink_swapped fails slew_rise on the extracted core |
 | R3-6 | one forced tail for every vcm pulls the tail below vss at 0.5 V | the boost bench forces each vcm's own DC maximum times the transient ratio, both read in its own deck | row pm_boost at vcm 0.5, 0.9 and 1.3 |
 | R3-7 | the peak read through Rs carries the tail's C dv/dt while the input moves | the step and boost benches take the peak from 30 ns after each input edge's start (the edge lasts 20 ns) | row tail_peak_ratio |
