@@ -27,7 +27,7 @@ drawn); those of R3-1 to R3-9 from the core extracted from layout/core.py inside
 | R3-1 | the clamp did not bound the boosted tail in transient (20.1 uA against a DC clamp of 11.7 uA at tt, 1.69 to 1.77x; forced there, pm_boost 36 deg at tt) | the clamp's gates from a local two-unit diode, 40 short units (nfet_01v8 1/0.5) whose channel charge kicks ncl by about 5 mV (docs/failures.md, item 22) | the project's row tail_peak_ratio (step bench, at most 1.3): 1.17 to 1.20 at the four corners; row pm_boost at the forced peak: worst 56.1 deg (ff, vcm 1.3) |
 | R3-2 | the step rang: 181 mV undershoot, 93 mV overshoot, re-boosting | follows from R3-1: the bounded boost no longer overshoots its target | step bench prints overshoot_rise_mv and undershoot_fall_mv: 0.05 to 24 mV and 6.7 to 38.5 mV over the four corners (README) |
 | R3-3 | no mismatch samples where matching matters besides offset | none needed for the rest state: the detector's rest output stays at tens of picoamperes on every sample (idle bench, idet_rest_na, an estimate from the clamp's drain voltage); the falling slew's margin is set with item 24 of docs/failures.md | the project's rows slew_rise_mismatch, slew_fall_mismatch, settle_rise_mismatch, settle_fall_mismatch (step bench) and iq_mismatch (idle bench), 10 fixed-seed samples at tt: worst 3.23 and 2.03 V/us, 1.30 and 1.23 us, 16.6 uA (the reference's own mismatch moves the whole current) |
-| R3-4 | the crossings were not run from the project | none in the circuit so far | `make crossings` (crossings/driver.toml, outside signoff/), record in docs/crossings.md; what it found is listed in signoff/pending |
+| R3-4 | the crossings were not run from the project | none in the circuit so far | `make crossings` (crossings/driver.toml, outside signoff/), run once on the extracted core: docs/crossings.md. Every block bench worked at every crossing; missed there: pm_boost at fs 85 C 1.98 V (no margin), pm_boost without a figure at vcm 0.5 at two cold corners, ng_recover_rise 1.07 us at ff with res and cap high, slew_fall_mismatch in some samples at two corners; each listed in signoff/pending, none mended yet |
 | R3-5 | a circuit fault stops reaching a drawn block | the detector's fault patches cells/det.spice and layout/core.py alike, with build = "make layout" | planted fault detector_sink_swapped fails slew_rise on the extracted core |
 | R3-6 | one forced tail for every vcm pulls the tail below vss at 0.5 V | the boost bench forces each vcm's own DC maximum times the transient ratio, both read in its own deck | row pm_boost at vcm 0.5, 0.9 and 1.3 |
 | R3-7 | the peak read through Rs carries the tail's C dv/dt while the input moves | the step and boost benches take the peak from 30 ns after each input edge's start (the edge lasts 20 ns) | row tail_peak_ratio |
