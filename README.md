@@ -145,7 +145,8 @@ Also: `make blocks` (the block benches at typical), `make plots` (the datasheet 
 specification's ranges, crossings/driver.toml, outside signoff/ and outside CI; writes docs/crossings.md).
 `bash .ci/run` installs what the checks use (make and patch from Debian, NumPy and pytest from PyPI) and runs
 `make check`. It needs ngspice, Magic, netgen, KLayout's Python module, the sky130A kit under $PDK_ROOT and
-`signoff` on the machine. A whole run took CI_TIME on 8 cores (DR-12).
+`signoff` on the machine. A whole run of `bash .ci/run` on a clean clone took 3.5 min of wall time (17
+CPU-minutes) on 8 cores (DR-12).
 
 ## Layout of the repository
 
