@@ -80,6 +80,7 @@ let itail_max_ua = itail_max*1e6
 let itail_dc_ua = itail_dc*1e6
 echo "itail_dc_ua = $&itail_dc_ua"
 echo "tail_peak_ratio = $&tail_peak_ratio"
+set ratio = "$&tail_peak_ratio"
 let io1_max_ua = io1_max*1e6
 echo "vref_mv = $&vref_mv"
 echo "itail_rest_ua = $&itail_rest_ua"
@@ -88,29 +89,31 @@ echo "io1_max_ua = $&io1_max_ua"
 let iforce = itail_max - itail_rest
 set imax = "$&itail_max_ua"
 alter ifrc dc = $&iforce
-* Switch closed, then open; each state's operating point is checked (reference window, tail at its forced value).
+* Switch closed, then open; each state's operating point is checked (reference window, tail at its forced value),
+* and the stepped driver's boost must have reached the clamp (a ratio under 0.9 means it never fired, and forcing
+* that little would judge the loop at too small a tail).
 op
 let vref_mv = v(xdut.xref.ra)*1e3
 let itail_ua = (v(xdut.xcore.xp_sa) + v(xdut.xcore.xp_sb) - 2*v(tail))/v(rcal)
 echo "itail_ua = $&itail_ua"
-if (vref_mv > 20) & (vref_mv < 200) & (itail_ua > 0.9*$imax) & (itail_ua < 1.1*$imax)
+if (vref_mv > 20) & (vref_mv < 200) & (itail_ua > 0.9*$imax) & (itail_ua < 1.1*$imax) & ($ratio > 0.9)
   ac dec 40 10 1g
   let t = -v(out)/v(inn)
   wrdata loop_closed.txt t
 else
-  echo "bias off its window: vref $&vref_mv mV, tail $&itail_ua uA" >> bias.off
+  echo "bias off its window: vref $&vref_mv mV, tail $&itail_ua uA, peak ratio $ratio" >> bias.off
 end
 alter vclk dc = 0
 op
 let vref_mv = v(xdut.xref.ra)*1e3
 let itail_ua = (v(xdut.xcore.xp_sa) + v(xdut.xcore.xp_sb) - 2*v(tail))/v(rcal)
 echo "itail_ua = $&itail_ua"
-if (vref_mv > 20) & (vref_mv < 200) & (itail_ua > 0.9*$imax) & (itail_ua < 1.1*$imax)
+if (vref_mv > 20) & (vref_mv < 200) & (itail_ua > 0.9*$imax) & (itail_ua < 1.1*$imax) & ($ratio > 0.9)
   ac dec 40 10 1g
   let t = -v(out)/v(inn)
   wrdata loop_open.txt t
 else
-  echo "bias off its window: vref $&vref_mv mV, tail $&itail_ua uA" >> bias.off
+  echo "bias off its window: vref $&vref_mv mV, tail $&itail_ua uA, peak ratio $ratio" >> bias.off
 end
 .endc
 .end
