@@ -107,8 +107,12 @@ def detector():
     dz = IU / (A_RECT * gs)
     print(f"  dead zone: a gm_s vd = Idz, vd about {dz*1e3:.0f} mV (core_boost_law: 22-30 mV; 12 mV or more on every")
     print("   one of 10 mismatch samples at each corner, so the detector stays off at rest)")
-    print("  clamp 40 N units = 10 uA at tt under the outputs: tail at most (8 + 40) IU = 6x rest")
-    print("  detector rest current: 2 x 0.4 uA (copies into xa, xb) + 2 x 0.1 uA (into c1, c2) = 1.0 uA")
+    print("  clamp 40 N units (nfet_01v8 1/0.5) mirrored 20:1 from a two-unit diode fed 2 IU = 10 uA at tt under the")
+    print("   outputs: tail at most (8 + 40) IU = 6x rest. Short units: their channel charge, which kicks the clamp's")
+    print("   gate line as y leaves triode, goes with L^2 (1/64 of the 1/4 unit's), so the tail peaks within 1.2x the")
+    print("   DC clamp in transient (step bench, tail_peak_ratio; R3-1)")
+    print("  detector rest current: 2 x 0.4 uA (copies into xa, xb) + 2 x 0.1 uA (into c1, c2) + 3 IU (the clamp's")
+    print("   mirror) = 1.75 uA")
 
 
 def offset_budget(corner="tt_27C_1v80", vcm=0.9):
