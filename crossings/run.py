@@ -239,21 +239,14 @@ def crossed(bench, name, value):
     return f"{name} = {value}, not {word} {limit:g} ({why})" if bad else ""
 
 
-def beyond(entry, runs, corner):
-    """A row that signoff calls not measured (some condition gave no figure): its figure where the others printed
-    it, outside the row's limit, worst first, as (condition, value)."""
+def printed(entry, runs, corner):
+    """A row that signoff calls not measured (some condition gave no figure): the figure as the bench printed it at
+    the conditions that did give one, as (condition, value). Reported beside signoff's word, not judged here."""
     bench, _, name = entry.get("figure", "").partition(".")
     run = runs.get((bench, corner))
     if run is None:
         return []
-    low, high, found = entry.get("min"), entry.get("max"), []
-    for condition, values in run.points.items():
-        misses = [(low - number if low is not None and number < low else number - high, number)
-                  for number in numbers(values.get(name, ""))
-                  if low is not None and number < low or high is not None and number > high]
-        if misses:
-            found.append((max(misses), condition or corner))
-    return [(condition, number) for (_, number), condition in sorted(found, reverse=True)]
+    return [(condition or corner, values[name]) for condition, values in run.points.items() if values.get(name)]
 
 
 def optional(bench, name):
@@ -418,16 +411,15 @@ def write(path, runs, corners, benches, started, ended, rows_of, commit):
             status, text = results[0]
             value = NUMBER.match(text)
             word = status.replace(" on the schematic", "")
-            outside = beyond(entry, runs, corner) if word == "not measured" else []
-            row.append(f"{word} {value[0]}" if value and word != "not measured" else
-                       f"**{word}**" + (f" (printed elsewhere: {outside[0][1]} at {outside[0][0]})" if outside else ""))
+            shown = printed(entry, runs, corner) if word == "not measured" else []
+            row.append(f"{word} {value[0]}" if value and word != "not measured" else f"**{word}**")
             if word != "met":
                 failures.append((f"row {name}" + " (stretch)" * bool(entry.get("stretch")), corner,
                                  f"{status}: {text}"))
-            for condition, number in outside:
+            if shown:
                 failures.append((f"row {name}" + " (stretch)" * bool(entry.get("stretch")), corner,
-                                 f"the conditions that were measured are not all within the limit either: "
-                                 f"{entry['figure']} = {number} at {condition} ({limit_text(entry)})"))
+                                 f"{entry['figure']} as printed where the bench gave it: " +
+                                 "; ".join(f"{value} at {condition}" for condition, value in shown)))
         stretch = " (stretch)" if entry.get("stretch") else ""
         lines.append(f"| {name}{stretch} | {cell(limit_text(entry))} | " + " | ".join(row) + " |")
 

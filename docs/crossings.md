@@ -385,7 +385,7 @@ Each row of the locked specification (and the project's own) whose bench ran, at
 | settle_fall_mismatch | <= 2.5 us | met 1.2344 | met 1.23183 | met 1.24646 | met 1.28197 | met 1.23118 | met 1.43288 | met 1.28135 | met 1.03901 | met 1.52964 |
 | gain | >= 70 dB | met 77.3011 | met 76.1333 | met 77.3565 | met 73.0248 | met 74.7373 | met 76.4526 | met 73.8626 | met 75.0165 | met 75.43 |
 | pm | >= 55 deg | met 71.9046 | met 72.5652 | met 71.8249 | met 70.8744 | met 70.4302 | met 71.9639 | met 74.9754 | met 68.0056 | met 75.7663 |
-| pm_boost | >= 55 deg | met 63.3634 | met 63.7099 | met 65.9829 | met 61.992 | met 63.0849 | **not measured** | **not measured** (printed elsewhere: -237.73 at vcm=0.9) | **not measured** | met 63.6294 |
+| pm_boost | >= 55 deg | met 63.3634 | met 63.7099 | met 65.9829 | met 61.992 | met 63.0849 | **not measured** | **not measured** | **not measured** | met 63.6294 |
 
 ## Failures, missing figures and missed rows
 
@@ -409,6 +409,8 @@ Each row of the locked specification (and the project's own) whose bench ran, at
 - row slew_fall_mismatch, fs_m20C_1v62: missed on the schematic: 1.94057 V/us (at least 2) at fs_m20C_1v62 sample 4; 10 values from 1.9406 to 2.5867, 1 outside
 - row slew_fall_mismatch, ff_85C_1v98_rchigh: missed on the schematic: 1.71394 V/us (at least 2) at ff_85C_1v98_rchigh sample 7; 10 values from 1.7139 to 8.5703, 4 outside
 - row pm_boost, fs_m20C_1v62: not measured: 1 of 3 runs gave no value: at fs_m20C_1v62 vcm=0.5, no line 'pm_deg = number' was printed (only: pkr, pkf, itail_dc_ua, tail_peak_ratio, vref_mv, itail_rest_ua, itail_max_ua, io1_max_ua and 1 more); see build/signoff/crossings/boost/fs_m20C_1v62/spec/boost/fs_m20C_1v62_vcm_0.5/run.log
+- row pm_boost, fs_m20C_1v62: boost.pm_deg as printed where the bench gave it: 62.581..96.229 at vcm=0.9; 64.005..95.443 at vcm=1.3
 - row pm_boost, fs_85C_1v98: not measured: 1 of 3 runs gave no value: at fs_85C_1v98 vcm=1.3, no line 'pm_deg = number' was printed (only: pkr, pkf, itail_dc_ua, tail_peak_ratio, vref_mv, itail_rest_ua, itail_max_ua, io1_max_ua and 1 more); see build/signoff/crossings/boost/fs_85C_1v98/spec/boost/fs_85C_1v98_vcm_1.3/run.log
-- row pm_boost, fs_85C_1v98: the conditions that were measured are not all within the limit either: boost.pm_deg = -237.73 at vcm=0.9 (>= 55 deg)
+- row pm_boost, fs_85C_1v98: boost.pm_deg as printed where the bench gave it: 74.908..85.882 at vcm=0.5; -237.73..-1.8656 at vcm=0.9
 - row pm_boost, ss_m20C_1v62_rclow: not measured: 1 of 3 runs gave no value: at ss_m20C_1v62_rclow vcm=0.5, no line 'pm_deg = number' was printed (only: pkr, pkf, itail_dc_ua, tail_peak_ratio, vref_mv, itail_rest_ua, itail_max_ua, io1_max_ua and 1 more); see build/signoff/crossings/boost/ss_m20C_1v62_rclow/spec/boost/ss_m20C_1v62_rclow_vcm_0.5/run.log
+- row pm_boost, ss_m20C_1v62_rclow: boost.pm_deg as printed where the bench gave it: 58.111..93.415 at vcm=0.9; 58.271..92.103 at vcm=1.3

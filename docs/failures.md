@@ -123,3 +123,15 @@ the core was simulated as its schematic or extracted from layout/core.py.
     2.09 V/us; 8 fF, 56.7 deg and 2.05 V/us; a drawn 8 fF MIM (16 fF in all with its strap), 57.6 deg and
     2.00 V/us. Fix: XCxa, XCxb, cap_mim_m3_1 1.5 x 1.5 um (4.5 fF): pm_boost 56.1 deg at ff, slew_fall 2.04 V/us
     at ss and at least 2.03 V/us over the 10 mismatch samples at tt (signoff run). Both margins are thin.
+
+## Sizes whose history left the cells' comments
+
+25. **Size history formerly beside the devices** (schematic, first circuit; the runs named): the pair at W/L 8
+    sat 15 mV lower and left M1 0.12 V of drain headroom under pg at 1.3 V input at sf_m20C_1v62 (0.17 V at W/L 4,
+    loop bench); at L 2.5 its gm/gds was 52 there against 100 at L 3.5. Rs at 18 kOhm (gm Rs 0.5) let gm1 grow
+    only 2.25x at the clamp and cost the boosted tail its headroom near 0.5 V (6 uA x 18 kOhm); 12 kOhm gives
+    2.4x (blk_core_ac). The load at 4 x 10/4 a side gave 1.31 mV of offset sigma (2 deg more margin), at 4 x 15/4
+    0.9 mV; at L 2 its gm/gds was 95 against 190 at L 4. MP at L 1 um had 3.0 uS of gds at sf cold, holding the
+    second stage to 33 dB and the loop to 69 dB (loop bench, vcm 1.3); L 1.5 gives 36 and 71.9 dB. MP at W 56 um
+    had Vsg 0.70 V at sf cold, W 210 um 0.66 V (blk_vsg). The output stage's current went from 7.5 to 8.4 uA at
+    tt to pay the phase that the longer output devices cost.
