@@ -5,6 +5,9 @@
 #   make blocks  the block benches at typical
 #   make plots   the datasheet's step plot and the drawn core's picture
 #   make layout  the drawn core, build/gds/core.gds (layout/core.py; checked by signoff/core.toml)
+#   make model   the Verilog-A model compiled by OpenVAF, build/model/driver.osdi (the model bench loads it)
+#   make sweep   settling against step size and position on the model at the four corners, with transistor points
+#                at tt and ss (model/sweep.py; not CI): docs/sweep.md and docs/plots/sweep.png
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -15,11 +18,11 @@ BLOCK_BENCHES := blk_ref_startup blk_ref_zero blk_switch_ron blk_vsg blk_abbias 
 
 .PHONY: sim check test signoff pending blocks plots clean
 
-sim: layout
+sim: layout model
 	$(SIGNOFF) sim signoff/driver.toml $(ROW_BENCHES) --corner $(TT)
 	$(SIGNOFF) sim signoff/driver.toml offset --corner $(TT) --samples 0
 
-check: test layout
+check: test layout model
 	@status=0; $(SIGNOFF) run signoff/core.toml || status=$$?; \
 	$(SIGNOFF) run signoff/driver.toml || status=$$?; \
 	echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending; exit $$status
@@ -27,7 +30,7 @@ check: test layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run signoff/driver.toml
 
@@ -50,6 +53,14 @@ layout: build/gds/core.gds
 
 build/gds/core.gds: layout/core.py
 	$(PYTHON_EXE) layout/core.py
+
+# The behavioural model (OpenVAF): the model bench of signoff/driver.toml loads build/model/driver.osdi.
+.PHONY: model
+model: build/model/driver.osdi
+
+build/model/driver.osdi: model/driver.va
+	@mkdir -p build/model
+	openvaf model/driver.va -o build/model/driver.osdi
 
 clean:
 	rm -rf build

@@ -1,0 +1,75 @@
+* core_ac: small-signal figures of the core at one common mode vcm, for the model's fit (model/fit.py). As
+* benches/blocks/core_ac.spice, but biased by the reference (cells/ref.spice) at the corner, and the boosted tail
+* forced is that of a copy overdriven by 0.25 V with its higher gate at vcm (what the tail passes there).
+* gm1_rest_us, gm1_boost_us: o1 short-circuit current per volt of differential input at 1 kHz, at rest and with
+*   the tail forced (itail_rest_ua, itail_forced_ua beside them);
+* fmirror_mhz: the load mirror's pole (the transconductance falls to 0.79 of its low-frequency value);
+* ro1_mohm, co1_ff: the output resistance at o1 and its capacitance (at 100 kHz); vos_core_mv: the o1 current at
+*   balance over gm1 (o1 held at vdd - 0.6 V).
+.param vcm = 0.9
+Vdd vdd 0 {vdd}
+xref vdd 0 nb pb ref
+Vrep rep 0 1
+XRrep rep 0 0 sky130_fd_pr__res_high_po w=1 l=36 $ replica of Rs
+
+Vinp inps 0 dc {vcm} ac 0.5
+Vinn inns 0 dc {vcm} ac -0.5
+Rsp inps inp 1k
+Rsn inns inn 1k
+Vo1 o1 0 dc {vdd - 0.6} ac 0
+xdut vdd 0 inp inn o1 nb tail core
+Iforce tail 0 dc 0
+
+Vovp ovp 0 {vcm}
+Vovn ovn 0 {vcm - 0.25}
+Vo1b o1b 0 {vdd - 0.6}
+xov vdd 0 ovp ovn o1b nb tailb core
+
+.control
+op
+let rs = -1 / i(vrep)
+let irest = (v(xdut.%P%sa) + v(xdut.%P%sb) - 2 * v(tail)) / rs
+let imax = (v(xov.%P%sa) + v(xov.%P%sb) - 2 * v(tailb)) / rs
+let itail_rest_ua = irest * 1e6
+let itail_max_ua = imax * 1e6
+let io1_rest = i(vo1)
+set io1v = "$&io1_rest"
+let ifo = imax - irest
+set ifv = "$&ifo"
+set rsv = "$&rs"
+echo "itail_rest_ua = $&itail_rest_ua"
+echo "itail_max_ua = $&itail_max_ua"
+ac dec 40 1k 100meg
+let g = abs(i(vo1))
+let g0 = g[0]
+let gm1_rest_us = g0 * 1e6
+let thr = 0.7906 * g0
+set thrv = "$&thr"
+meas ac fmir when g = $thrv fall = 1
+let fmirror_mhz = fmir / 1e6
+echo "gm1_rest_us = $&gm1_rest_us"
+echo "fmirror_mhz = $&fmirror_mhz"
+let vos_core_mv = $io1v / g0 * 1000
+echo "vos_core_mv = $&vos_core_mv"
+alter @vinp[acmag] = 0
+alter @vinn[acmag] = 0
+alter @vo1[acmag] = 1
+ac dec 10 10 1k
+let ro1_mohm = 1 / abs(i(vo1)[0]) / 1e6
+echo "ro1_mohm = $&ro1_mohm"
+ac lin 1 100k 100k
+let co1_ff = imag(0 - i(vo1)) / (2 * pi * 100e3) * 1e15
+echo "co1_ff = $&co1_ff"
+alter @vinp[acmag] = 0.5
+alter @vinn[acmag] = -0.5
+alter @vo1[acmag] = 0
+alter iforce dc = $ifv
+op
+let itail_forced_ua = (v(xdut.%P%sa) + v(xdut.%P%sb) - 2 * v(tail)) / $rsv * 1e6
+echo "itail_forced_ua = $&itail_forced_ua"
+ac dec 40 1k 100meg
+let gb = abs(i(vo1))
+let gm1_boost_us = gb[0] * 1e6
+echo "gm1_boost_us = $&gm1_boost_us"
+.endc
+.end

@@ -1,0 +1,14 @@
+* step_model: the model's step, as step_transistors.spice: model/driver.va's driver in unity gain and its SAR
+* switch and capacitor (sar_track), with the parameters fitted at this corner (model/fit.py puts them in).
+vsup vdd 0 {vdd}
+vin  vin 0 pwl(0 0.5 20u 0.5 20.02u 1.3 30u 1.3 30.02u 0.5)
+rin  vin inp 1k                            $ the SAR input's 1 kOhm source
+ndut vdd 0 inp out out drv
+nsar out top 0 sar
+%MODEL%
+.control
+save v(top)
+tran 10n 40u 0 10n
+wrdata step.txt v(top)
+.endc
+.end
