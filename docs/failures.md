@@ -135,3 +135,39 @@ the core was simulated as its schematic or extracted from layout/core.py.
     second stage to 33 dB and the loop to 69 dB (loop bench, vcm 1.3); L 1.5 gives 36 and 71.9 dB. MP at W 56 um
     had Vsg 0.70 V at sf cold, W 210 um 0.66 V (blk_vsg). The output stage's current went from 7.5 to 8.4 uA at
     tt to pay the phase that the longer output devices cost.
+
+## The behavioural model (model/driver.va, model/fit.py; row model_agreement)
+
+Each attempt below is the model as fitted by model/fit.py from the block decks at the corner (core extracted),
+judged against the transistors' step (model/step_transistors.spice) by the same settling measure as the step bench.
+At tt the transistors settle in 0.84 us (rising) and 1.16 us (falling).
+
+26. **Attempt 1: the boost as the DC law behind one first-order lag.** Tail target from the fitted DC law against
+    |vd| (dead zone, knee, clamp, the tail node's headroom against the higher gate), followed with time constants
+    taken as the areas of the tail's build-up and decay in a differential step of 0.8 V about 0.9 V. At tt: rising
+    1.46 us, falling 1.41 us (73%). Two causes, found by printing the model's and the transistors' tail, pg and ng
+    through the step: the decay from full overdrive carries a 150 ns delay (the sense node of the side that was off
+    must charge again), which a settling loop, whose input passes through balance gradually, never sees; and the
+    load mirror's lag turns every change of the tail into a differential current at o1 (about ao1/2 x dIt/dt x
+    1/(2 pi fm), near 1 uA for a 2.5 uA fall over 0.1 us), so a slow decay holds the output 15 to 25 mV off for a
+    microsecond. The fit step was changed to the driver's own edges (inp stepped with inn held at the old level)
+    and a 0.1 V step for the decay: 1.29 and 1.31 us (54%).
+27. **Attempt 2: a lagged detector excess with a gate.** The detector's excess past its dead zone, first as
+    (|vd| - vdz)/vw and then bounded as the sense units' imbalance is, tanh(|vd|/vsd), behind a lag whose time
+    constant is fitted to the tail's course in the block step, with the boost gated on the lagged excess crossing
+    zero. The transistors' boost starts after a delay and then snaps to the clamp (about 60 ns on the rising
+    edge, where the tail node rides up with inp; 120 ns on the falling; 200 ns for 0.1 V), and a ring of 60 mV that
+    lasts 0.15 us after the slew does not boost at all; the lag fires on that ring and the model rings on. At tt:
+    1.24 to 1.32 us rising, 1.24 to 1.31 us falling (47 to 58%).
+28. **Attempt 3: the rectifier node as an integrator with its diode.** The node charges with the excess, its
+    diode D(y) = exp((y - 1)/m) discharges it and sets the boost, the dead-zone sink drains it below zero, and a
+    rising higher gate kicks the excess (the tail node's capacitance through the pair). The block step gained a
+    boost followed 150 ns later by a 60 mV ring, and the same ring from rest, so that the node's recovery is
+    fitted. The tail's course in the block step is followed within 0.38 to 0.75 uA rms over the four corners
+    (boost_course_rms_ua). Against the transistors'
+    step (signoff sim model at each corner): tt 1.12 / 1.25 us against 0.84 / 1.16 (32.6%), ss_m20C_1v62
+    1.50 / 1.54 against 1.11 / 1.50 (35.9%), sf_m20C_1v62 1.12 / 1.20 against 1.08 / 1.10 (9.6%, met),
+    ff_85C_1v98 1.03 / 1.19 against 1.03 / 0.96 (23.5%). Where it misses, the model's detector fires again on
+    the first ring after the slew, 0.15 us sooner than the transistors' or where they do not fire at all, and the
+    settling time to 1 mV is set by that one threshold event: a ring that boosts adds 0.2 to 0.4 us. Not mended:
+    the row model_agreement stays open in signoff/pending with these figures.
