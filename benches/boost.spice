@@ -7,8 +7,16 @@
 * - the transient ratio: a second driver in unity gain into its own SAR front end takes the 0.5 to 1.3 V step
 *   and back (1 kOhm, 20 ns edges); its largest tail once each input edge has passed, over the DC maximum of two
 *   more copies at vcm 0.9 V, as the step bench prints it (tail_peak_ratio).
-* The forced current is DC maximum x ratio less the driver's own rest tail. The sources that overdrive and hold
-* the copies and step the second driver are outside the IP.
+* The forced current is DC maximum x ratio less what the driver's own tail mirror carries at the forced point.
+* At 0.9 and 1.3 V that is its rest tail. At 0.5 V the tail node sits 40 to 60 mV above vss, the mirror's eight
+* units are in triode and carry less as the forced current pulls the node lower (at fs -20 C 1.62 V, 0.35 uA less
+* than at rest), so forcing DC maximum x ratio less the rest tail left the pair short of its target, and the bias
+* check withheld the figure with the node still 43 mV above vss. A replica of the mirror (eight
+* N units on the copies' nb, drain held at the driver's tail voltage) reads that shortfall, and the forced current
+* makes it up, so the pair carries the target. Only the mirror's shortfall is made up: current that the detector
+* adds inside the loop still shows as a tail above its window, and the bias check still withholds the figure.
+* The sources that overdrive and hold the copies, step the second driver and hold the replica's drain are outside
+* the IP.
 .include ../cells/driver.spice
 .include sar_front.spice
 .param vcm=0.9
@@ -40,6 +48,17 @@ vh1 h1 0 {vdd-0.6}
 vh2 h2 0 {vdd-0.6}
 xc1 vdd 0 ghi glo h1 nbc t1 core
 xc2 vdd 0 glo ghi h2 nbc t2 core
+* replica of the driver's tail mirror (pair.spice: eight nfet_01v8 1/4 on nb); the control section sets its drain
+* to the driver's tail voltage of each operating point
+vrm rmx 0 dc 0
+xrm1 rmx nbc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica tail unit 1 of 8
+xrm2 rmx nbc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica tail unit 2 of 8
+xrm3 rmx nbc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica tail unit 3 of 8
+xrm4 rmx nbc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica tail unit 4 of 8
+xrm5 rmx nbc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica tail unit 5 of 8
+xrm6 rmx nbc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica tail unit 6 of 8
+xrm7 rmx nbc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica tail unit 7 of 8
+xrm8 rmx nbc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica tail unit 8 of 8
 * the same at vcm 0.9 V, the reference of the transient ratio
 vgm gm 0 0.9
 vgl gl 0 0.65
@@ -82,17 +101,36 @@ echo "itail_dc_ua = $&itail_dc_ua"
 echo "tail_peak_ratio = $&tail_peak_ratio"
 set ratio = "$&tail_peak_ratio"
 let io1_max_ua = io1_max*1e6
+let vtail_rest = v(tail)
 echo "vref_mv = $&vref_mv"
 echo "itail_rest_ua = $&itail_rest_ua"
 echo "itail_max_ua = $&itail_max_ua"
 echo "io1_max_ua = $&io1_max_ua"
-let iforce = itail_max - itail_rest
+let iforce0 = itail_max - itail_rest
 set imax = "$&itail_max_ua"
-alter ifrc dc = $&iforce
+set ifirst = "$&iforce0"
+alter vrm dc = $&vtail_rest
+op
+let irm_rest = -i(vrm)
+set irest = "$&irm_rest"
 * Switch closed, then open; each state's operating point is checked (reference window, tail at its forced value),
 * and the stepped driver's boost must have reached the clamp (a ratio under 0.9 means it never fired, and forcing
 * that little would judge the loop at too small a tail).
+alter ifrc dc = $ifirst
+repeat 3
+  op
+  let vt = v(tail)
+  alter vrm dc = $&vt
+  op
+  let iforce = $ifirst + $irest + i(vrm)
+  alter ifrc dc = $&iforce
+end
 op
+let vt = v(tail)
+alter vrm dc = $&vt
+op
+let short_ua = ($irest + i(vrm))*1e6
+echo "mirror_short_ua = $&short_ua"
 let vref_mv = v(xdut.xref.ra)*1e3
 let itail_ua = (v(xdut.xcore.xp_sa) + v(xdut.xcore.xp_sb) - 2*v(tail))/v(rcal)
 echo "itail_ua = $&itail_ua"
@@ -104,7 +142,21 @@ else
   echo "bias off its window: vref $&vref_mv mV, tail $&itail_ua uA, peak ratio $ratio" >> bias.off
 end
 alter vclk dc = 0
+alter ifrc dc = $ifirst
+repeat 3
+  op
+  let vt = v(tail)
+  alter vrm dc = $&vt
+  op
+  let iforce = $ifirst + $irest + i(vrm)
+  alter ifrc dc = $&iforce
+end
 op
+let vt = v(tail)
+alter vrm dc = $&vt
+op
+let short_ua = ($irest + i(vrm))*1e6
+echo "mirror_short_ua = $&short_ua"
 let vref_mv = v(xdut.xref.ra)*1e3
 let itail_ua = (v(xdut.xcore.xp_sa) + v(xdut.xcore.xp_sb) - 2*v(tail))/v(rcal)
 echo "itail_ua = $&itail_ua"

@@ -182,43 +182,106 @@ def boost_h(u, pb):
     return u / (1 + u ** pb) ** (1 / pb)
 
 
-def excess(avd, vdz, vsd, sw):
-    """The detector's excess past its dead zone against |vd| (as model/driver.va)."""
-    return (np.tanh(avd / vsd) - np.tanh(vdz / vsd)) / sw
+def mirror_course(t, vd, it, p, cm):
+    """The o1 current (o1 held at vo1h) against time for a differential input vd(t) at tail it(t), as model/driver.va:
+    the load mirror's gate line (the diode's Vsg u) on cm by backward Euler."""
+    sh = pair(it, vd, p)
+    i1 = 0.5 * p["ao1"] * it * (1 + sh)
+    i2 = 0.5 * p["ao1"] * it * (1 - sh)
+    idio = lambda u: p["isd"] * math.log1p(math.exp(min((u - p["vtd"]) / p["md"], 60))) ** 2
+    u = p["vtd"]
+    for _ in range(60):   # the rest: Id(u) = I2 at the start
+        u -= (idio(u) - i2[0]) / (p["isd"] * _dekv(u, p["vtd"], p["md"]) + 1e-15)
+    out = np.empty_like(t)
+    for n in range(len(t)):
+        dt = t[n] - t[n - 1] if n else 0.0
+        if dt > 0:
+            un = u
+            for _ in range(30):   # Newton on u' = u - dt (Id(u') - I2) / cm
+                f = un - u + dt * (idio(un) - i2[n]) / cm
+                fp = 1 + dt * p["isd"] * _dekv(un, p["vtd"], p["md"]) / cm
+                step = f / fp
+                un -= step
+                if abs(step) < 1e-9:
+                    break
+            u = un
+        out[n] = idio(u) - i1[n] + p["io1r"]
+    return out
+
+
+def shape(x, pp):
+    """The degenerated pair's transfer (as model/driver.va): linear up to its knee, then one side cut off."""
+    return x / (1 + np.abs(x) ** pp) ** (1 / pp)
+
+
+def pair(it, vd, p):
+    """The pair's imbalance at tail it (as model/driver.va): (I1 - I2) / (ao1 it)."""
+    vs = p["ao1"] * it / (p["gm1"] * (it / p["itr"]) ** p["beta"])
+    return shape(vd / vs, p["pp"])
+
+
+def excesses(it, vd, p, vdz, sw):
+    """Rectifier A's and B's excess (as model/driver.va), without the kick."""
+    share = it / p["itr"] * pair(it, vd, p)
+    t0 = math.tanh(vdz * p["gm1"] / (p["ao1"] * p["itr"]))
+    return (share - t0) / sw, (-share - t0) / sw
+
+
+def law(vd, vh, p, vdz, sw, pb, rounds=60):
+    """The DC boost law (as model/driver.va at rest, D = r+): the tail against vd and the higher gate, a fixed point
+    since the excess grows with the tail that flows; from the rest tail, half steps."""
+    rest = p["itr"] * (1 + p["lr"] * (vh - 0.9))
+    head = ihead(vh, p["gh"], p["vh0"], p["wh"])
+    it = smin(head, rest, p["ph"])
+    for _ in range(rounds):
+        ra, rb = excesses(it, vd, p, vdz, sw)
+        new = smin(head, rest + (p["icl"] - p["itr"]) * boost_h(np.maximum(ra, 0) + np.maximum(rb, 0), pb), p["ph"])
+        it = 0.5 * (it + new)
+    return it
 
 
 def boost_course(t, vp, vn, p, x):
-    """The model's tail current against time for inputs vp(t), vn(t) (as model/driver.va): the rectifier node by
-    backward Euler (its diode is stiff), the tail state by exact steps of its lag.
-    x = (tq, tqd, m, kk, tupr, tupf, tdn)."""
-    tq, tqd, m, kk, tupr, tupf, tdn = x
+    """The model's tail current against time for inputs vp(t), vn(t) (as model/driver.va): the rectifier nodes by
+    backward Euler (their diodes are stiff), the tail state by exact steps of its lag.
+    x = (tq, tqd, m, kk, tupr, tupf, tdn, ko, tko)."""
+    tq, tqd, m, kk, tupr, tupf, tdn, ko, tko = x
     vd, vh = vp - vn, np.maximum(vp, vn)
-    r = excess(np.abs(vd), p["vdz"], p["vsd"], p["sw"]) + kk * np.maximum(np.gradient(vh, t) * 1e-9, 0)
-    y, ts = 0.0, None
+    kick = kk * np.gradient(vh, t) * 1e-9
+    head = ihead(vh, p["gh"], p["vh0"], p["wh"])
+    y = [-0.15, -0.15]
+    ts, hz = None, 0.0
     out = np.empty_like(t)
+    it = float(smin(head[0], p["itr"] * (1 + p["lr"] * (vh[0] - 0.9)), p["ph"]))
     for k in range(len(t)):
         dt = t[k] - t[k - 1] if k else 0.0
-        w = 0.5 * (1 + math.tanh(r[k] / 0.01))
+        sa = 0.5 * (1 + math.tanh(vd[k] / 5e-3))
+        ra, rb = excesses(it, vd[k], p, p["vdz"], p["sw"])
+        rs = (float(ra) + kick[k] * sa, float(rb) + kick[k] * (1 - sa))
         if dt > 0:
-            for _ in range(30):   # Newton on y' = y + dt/tq (r+ + r- s(y') - D(y'))
-                s_ = 0.5 * (1 + math.tanh(y_new / 0.02)) if _ else 0.5 * (1 + math.tanh(y / 0.02))
-                y_new = y if not _ else y_new
-                d = math.exp(min((y_new - 1) / m, 60))
-                ds = 0.5 / 0.02 / math.cosh(min(y_new / 0.02, 300)) ** 2
-                f = y_new - y - dt * ((r[k] * w - d) / tq + r[k] * (1 - w) * s_ / tqd)
-                fp = 1 - dt * (r[k] * (1 - w) * ds / tqd - d / m / tq)
-                step = f / fp
-                y_new -= step
-                if abs(step) < 1e-9:
-                    break
-            y = y_new
-        dio = math.exp(min((y - 1) / m, 60))
-        drive = p["itr"] * (1 + p["lr"] * (vh[k] - 0.9)) + (p["icl"] - p["itr"]) * float(boost_h(dio, p["pb"]))
+            for side in (0, 1):
+                r = rs[side]
+                w = 0.5 * (1 + math.tanh(r / 0.01))
+                yo, yn = y[side], y[side]
+                for _ in range(30):   # Newton on y' = y + dt ((r+ - D(y')) / tq + (r- + rail(y')) / tqd)
+                    rail = 1e-3 * math.exp(min(-yn / 0.02, 60))
+                    d = math.exp(min((yn - 1) / m, 60))
+                    f = yn - yo - dt * ((r * w - d) / tq + (r * (1 - w) + rail) / tqd)
+                    fp = 1 - dt * (-d / m / tq - rail / 0.02 / tqd)
+                    step = f / fp
+                    yn -= step
+                    if abs(step) < 1e-9:
+                        break
+                y[side] = yn
+        dio = math.exp(min((y[0] - 1) / m, 60)) + math.exp(min((y[1] - 1) / m, 60))
+        h = float(boost_h(dio, p["pb"]))
+        hz = h if k == 0 else hz + (h - hz) * (1 - math.exp(-dt / tko))
+        drive = p["itr"] * (1 + p["lr"] * (vh[k] - 0.9)) + (p["icl"] - p["itr"]) * h + p["icl"] * ko * max(h - hz, 0)
         ts = drive if ts is None else ts
-        up = tupf + (tupr - tupf) * 0.5 * (1 + math.tanh(vd[k] / 5e-3))
+        up = tupf + (tupr - tupf) * sa
         tau = tdn + (up - tdn) * 0.5 * (1 + math.tanh((drive - ts) * 1e6 / 0.1))
         ts += (drive - ts) * (1 - math.exp(-dt / tau))
-        out[k] = smin(ihead(vh[k], p["gh"], p["vh0"], p["wh"]), ts, p["ph"])
+        it = float(smin(head[k], ts, p["ph"]))
+        out[k] = it
     return out
 
 
@@ -243,6 +306,10 @@ def block_runs(runner, jobs=4):
         return {tag: future.result() for tag, future in futures.items()}
 
 
+# The input edges of model/fit/core_step.spice (s), less the returns to balance from full overdrive at 3 and 7 us
+EDGES = (1e-6, 5e-6, 9e-6, 11e-6, 13e-6, 15e-6, 16e-6, 16.15e-6, 16.6e-6, 18e-6, 18.45e-6, 19.5e-6, 20e-6, 23e-6)
+
+
 def _pwl(source):
     """The PWL of model/fit/core_step.spice's input source SOURCE (before its 1 kOhm), as (times, volts)."""
     deck = (FIT / "core_step.spice").read_text()
@@ -259,13 +326,17 @@ def fit_parameters(runs, vdd):
     # --- first stage at rest and boosted (core_ac at 0.9 V; the other common modes are printed beside it)
     for vcm in VCMS:
         _, f = runs[f"core_ac_{vcm}"]
-        g0, gb, ir, ifo, fm, ro, co, vos = need(f, f"core_ac_{vcm}", "gm1_rest_us", "gm1_boost_us", "itail_rest_ua",
-                                                "itail_forced_ua", "fmirror_mhz", "ro1_mohm", "co1_ff", "vos_core_mv")
+        g0, gb, ir, ifo, fm, fmb, ro, co, vos, ctl = need(f, f"core_ac_{vcm}", "gm1_rest_us", "gm1_boost_us",
+                                                          "itail_rest_ua", "itail_forced_ua", "fmirror_mhz",
+                                                          "fmirror_boost_mhz", "ro1_mohm", "co1_ff", "vos_core_mv",
+                                                          "ctail_ff")
         info[f"gm1_rest_us_{vcm[0]}{vcm[2]}"] = g0
         info[f"gm1_boost_us_{vcm[0]}{vcm[2]}"] = gb
         if vcm == "0.9":
             p["gm1"], p["fm"], p["ro1"] = g0 * 1e-6, fm * 1e6, ro * 1e6
             p["beta"] = math.log(gb / g0) / math.log(ifo / ir)
+            info["fmirror_boost_mhz"] = fmb
+            info["ctail_ff"] = ctl
             p["io1r"] = vos * 1e-3 * g0 * 1e-6
             p["vo1h"] = vdd - 0.6
             co1 = co * 1e-15
@@ -292,26 +363,38 @@ def fit_parameters(runs, vdd):
         return np.mean(np.log(a / imax[use]) ** 2) + np.mean(np.log(b / itz[use]) ** 2)
     (gh, vh0, wh, ph), _ = nelder_mead(head_cost, [35e-6, 0.42, 0.04, 4.0], [5e-6, 0.03, 0.01, 1.0], 1500)
     p.update(gh=gh, vh0=vh0, wh=wh, ph=ph)
-    vd_data = waves.load(folder / "core_dc_vd.txt", 3)
-    vd, ita, io1 = vd_data[1]
+    vd_data = waves.load(folder / "core_dc_vd.txt", 4)
+    vd, ita, io1, vsgm = vd_data[1]
     vhd = 0.9 + np.abs(vd) / 2
     full = np.abs(vd) > 0.75
     p["ao1"] = float(np.mean(np.abs(io1[full]) / ita[full]))
-
-    p["vsd"] = p["ao1"] * itr / p["gm1"]   # the pair's tanh scale at rest, from its small-signal gm1
+    # the pair's knee: its imbalance -io1 / (ao1 It) against vd / Vs(It), where the tail is boosted and the pair is
+    # off balance (|vd| over 60 mV), as the model takes it; fitted on the log of the side that is shutting off,
+    # (1 - |f|) / 2, since the load mirror follows that side's current down to a few nA while the output slews
+    vs_d = p["ao1"] * ita / (p["gm1"] * (ita / itr) ** p["beta"])
+    off = np.abs(vd) > 0.06
+    frac = np.clip(np.abs(io1[off]) / (p["ao1"] * ita[off]), 0.0, 1.0)
+    xs = np.abs(vd[off]) / vs_d[off]
+    side = lambda f: np.log((1 - f) / 2 + 1e-5)
+    p["pp"] = float(min((np.mean((side(shape(xs, q)) - side(frac)) ** 2), q) for q in np.linspace(1.5, 16, 117))[1])
+    # the load mirror's diode: its current is I2 = (ao1 It + io1) / 2 (its copy gives io1 = I2 - I1), against its Vsg
+    i2d = 0.5 * (p["ao1"] * ita + io1)
+    keep = (i2d > 5e-9) & (i2d < 50e-6)
+    p["isd"], p["vtd"], p["md"] = fit_ekv(vsgm[keep], i2d[keep], "the load mirror's diode")
+    vsg_rest = float(np.interp(0.0, vd, vsgm))
+    info["vsg_mirror_rest_v"] = vsg_rest
 
     def law_cost(x):
         vdz, sw, pb = x
         if vdz < 0 or sw <= 1e-3 or pb < 0.5:
             return 1e9
-        drive = rest_line(vhd) + (p["icl"] - itr) * boost_h(excess(np.abs(vd), vdz, p["vsd"], sw), pb)
-        return np.mean(np.log(smin(ihead(vhd, gh, vh0, wh), drive, ph) / ita) ** 2)
-    (vdz, sw, pb), _ = nelder_mead(law_cost, [0.022, 0.1, 2.0], [0.005, 0.03, 0.5], 1500)
+        return np.mean(np.log(law(vd, vhd, p, vdz, sw, pb) / ita) ** 2)
+    (vdz, sw, pb), _ = nelder_mead(law_cost, [0.022, 0.1, 2.0], [0.005, 0.03, 0.5], 800)
     p.update(vdz=vdz, sw=sw, pb=pb)
     # --- boost dynamics (core_step): the detector's lag, the build-up on each edge and the decay, fitted to the
     # tail's course with the law above (boost_course mirrors model/driver.va); starting from the areas of lags
     folder, _ = runs["core_step"]
-    t, (it,) = waves.load(folder / "core_step.txt", 1)
+    t, (it, io1s) = waves.load(folder / "core_step.txt", 2)
     avg = lambda a, b: float(np.mean(it[(t > a) & (t < b)]))
     start = {}
     for name, edge, rest, plateau in (("tupr", 1e-6, avg(0.5e-6, 0.99e-6), avg(2.7e-6, 2.99e-6)),
@@ -325,7 +408,7 @@ def fit_parameters(runs, vdd):
         raise FitError(f"core_step: no boost at 0.1 V of input (rest {rest * 1e6:.3g} uA, plateau {plateau * 1e6:.3g} uA)")
     start["tdn"] = max(lag_area(t, it, 13e-6, 14.99e-6, plateau, avg(14.5e-6, 14.99e-6)), 5e-9)
     info["itail_vd100mv_ua"] = plateau * 1e6
-    grid = np.arange(0.5e-6, 19.5e-6, 4e-9)
+    grid = np.arange(0.5e-6, 26e-6, 4e-9)
     vp = np.interp(grid, *_pwl("Vp"))
     vn = np.interp(grid, *_pwl("Vn"))
     meas = np.interp(grid, t, it)
@@ -333,22 +416,42 @@ def fit_parameters(runs, vdd):
     # the returns to balance from full overdrive (3 and 7 us) are left out: there the side that was off must first
     # charge its sense node again, which a settling loop, whose input passes through balance gradually, never sees
     keep = np.ones_like(grid, bool)
-    for edge in (1e-6, 5e-6, 9e-6, 11e-6, 13e-6, 15e-6, 16e-6, 16.15e-6, 16.6e-6, 18e-6, 18.45e-6):
+    for edge in EDGES:
         keep &= ~((grid >= edge) & (grid < edge + 30e-9))
     for edge in (3e-6, 7e-6):
         keep &= ~((grid >= edge) & (grid < edge + 2e-6))
 
     # time constants kept within 2 ns (a fifth of the step's 10 ns time step) and 2 us; the diode's slope m within
-    # 0.01 and 0.3, the kick kk under 1e4 (the third and fourth entries)
-    bounded = lambda lx: np.clip(np.exp(lx), [2e-9, 2e-9, 0.01, 0.0, 2e-9, 2e-9, 2e-9],
-                                 [2e-6, 2e-6, 0.3, 1e4, 2e-6, 2e-6, 2e-6])
+    # 0.01 and 0.3, the kick kk under 1e4, the clamp's overshoot ko under 1
+    bounded = lambda lx: np.clip(np.exp(lx), [2e-9, 2e-9, 0.01, 0.0, 2e-9, 2e-9, 2e-9, 0.0, 2e-9],
+                                 [2e-6, 2e-6, 0.3, 1e4, 2e-6, 2e-6, 2e-6, 1.0, 2e-6])
 
     def dyn_cost(lx):
         return float(np.mean(((boost_course(grid, vp, vn, p, bounded(lx)) - meas)[keep] * 1e6) ** 2))
-    x0 = np.log([500e-9, 50e-9, 0.1, 400, 20e-9, 20e-9, 30e-9])
-    best, cost = nelder_mead(dyn_cost, x0, [0.4] * 7, 600)
-    p["tq"], p["tqd"], p["m"], p["kk"], p["tupr"], p["tupf"], p["tdn"] = (float(v) for v in bounded(best))
+    x0 = np.log([500e-9, 50e-9, 0.1, 400, 20e-9, 20e-9, 30e-9, 0.15, 200e-9])
+    best, cost = nelder_mead(dyn_cost, x0, [0.4] * 9, 800)
+    (p["tq"], p["tqd"], p["m"], p["kk"], p["tupr"], p["tupf"], p["tdn"], p["ko"],
+     p["tko"]) = (float(v) for v in bounded(best))
     info["boost_course_rms_ua"] = math.sqrt(cost)
+    # the tail node's capacitance to ground: at 9 us both inputs rise together from 0.5 to 0.9 V (no boost), and
+    # the tail node's charge passes through Rs, where the tail is read: its area over the rise (R3-7)
+    win = (t >= 9e-6) & (t <= 9.15e-6)
+    base = avg(8.8e-6, 8.99e-6)
+    area = np.trapezoid(it[win] - base, t[win]) if hasattr(np, "trapezoid") else np.trapz(it[win] - base, t[win])
+    p["ct"] = max(float(area) / 0.4, 0.0)
+    # the load mirror's gate line: its capacitance, fitted to the o1 current of the same step (o1 held), the pair's
+    # currents taken at the tail that flowed there (mirror_course mirrors model/driver.va); every segment counts here,
+    # the returns from full overdrive most, where the mirror comes back from no current at all. Beside it, the value
+    # that the diode's gm at rest and the mirror's small-signal pole (core_ac) give.
+    it_g, io1_g = np.interp(grid, t, it), np.interp(grid, t, io1s)
+    near = np.ones_like(grid, bool)
+    for edge in EDGES + (3e-6, 7e-6):
+        near &= ~((grid >= edge) & (grid < edge + 30e-9))
+    info["cm_from_pole_pf"] = p["isd"] * _dekv(vsg_rest, p["vtd"], p["md"]) / (2 * math.pi * p["fm"]) * 1e12
+    trials = [(float(np.mean(((mirror_course(grid, vp - vn, it_g, p, c) - io1_g)[near] * 1e6) ** 2)), c)
+              for c in np.exp(np.linspace(math.log(0.2e-12), math.log(10e-12), 41))]
+    cost_m, p["cm"] = min(trials)
+    info["io1_course_rms_ua"] = math.sqrt(cost_m)
     # --- MP's law (out_dc: out held at 0.9 V), MN's and the floating pair's (ab_dc)
     folder, _ = runs["out_dc"]
     pg, (imp, _iout, _ng) = waves.load(folder / "out_dc.txt", 3)
@@ -395,13 +498,18 @@ def _dekv(v, vt, m):
     return 2 * math.log1p(math.exp(x)) / (1 + math.exp(-x)) / m
 
 
+# Which parameters each module of model/driver.va takes (the others are the fit's own)
+OUT_KEYS = ("cpg", "cng", "cout", "cc", "rz", "isp", "vtp", "mp", "isn", "vtn", "mn", "isfp", "vtfp", "mfp", "isfn",
+            "vtfn", "mfn", "vfsat", "isrc", "isnk")
 SAR_KEYS = ("ron050", "ron090", "ron130", "cs")
+FIT_ONLY = ("fm",)
 
 
 def model_lines(p):
-    drv = " ".join(f"{k}={v:.6g}" for k, v in p.items() if k not in SAR_KEYS)
-    sar = " ".join(f"{k}={p[k]:.6g}" for k in SAR_KEYS)
-    return f".model drv sessile_driver {drv}\n.model sar sar_track {sar}\n"
+    line = lambda keys: " ".join(f"{k}={p[k]:.6g}" for k in keys)
+    core = [k for k in p if k not in OUT_KEYS + SAR_KEYS + FIT_ONLY]
+    return (f".model drvcore sessile_core {line(core)}\n.model drvout sessile_out {line(OUT_KEYS)}\n"
+            f".model sar sar_track {line(SAR_KEYS)}\n")
 
 
 # ---------------------------------------------------------------------------------------------------------------

@@ -3,7 +3,8 @@
 vsup vdd 0 {vdd}
 vin  vin 0 pwl(0 0.5 20u 0.5 20.02u 1.3 30u 1.3 30.02u 0.5)
 rin  vin inp 1k                            $ the SAR input's 1 kOhm source
-ndut vdd 0 inp out out drv
+ncore vdd 0 inp out pg drvcore
+nout vdd 0 pg out drvout
 nsar out top 0 sar
 %MODEL%
 .control

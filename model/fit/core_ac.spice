@@ -3,9 +3,10 @@
 * forced is that of a copy overdriven by 0.25 V with its higher gate at vcm (what the tail passes there).
 * gm1_rest_us, gm1_boost_us: o1 short-circuit current per volt of differential input at 1 kHz, at rest and with
 *   the tail forced (itail_rest_ua, itail_forced_ua beside them);
-* fmirror_mhz: the load mirror's pole (the transconductance falls to 0.79 of its low-frequency value);
+* fmirror_mhz, fmirror_boost_mhz: the load mirror's pole at rest and with the tail forced (where the transconductance
+*   falls to 0.79 of its low-frequency value);
 * ro1_mohm, co1_ff: the output resistance at o1 and its capacitance (at 100 kHz); vos_core_mv: the o1 current at
-*   balance over gm1 (o1 held at vdd - 0.6 V).
+*   balance over gm1 (o1 held at vdd - 0.6 V); ctail_ff: the tail node's capacitance (at 1 MHz).
 .param vcm = 0.9
 Vdd vdd 0 {vdd}
 xref vdd 0 nb pb ref
@@ -60,6 +61,14 @@ echo "ro1_mohm = $&ro1_mohm"
 ac lin 1 100k 100k
 let co1_ff = imag(0 - i(vo1)) / (2 * pi * 100e3) * 1e15
 echo "co1_ff = $&co1_ff"
+* the tail node's capacitance: 1 A of AC drawn from the tail pin (Iforce), inputs and o1 at AC ground, at 1 MHz
+alter @vo1[acmag] = 0
+alter @iforce[acmag] = 1
+ac lin 1 1meg 1meg
+let yt = -1 / v(tail)
+let ctail_ff = imag(yt) / (2 * pi * 1e6) * 1e15
+echo "ctail_ff = $&ctail_ff"
+alter @iforce[acmag] = 0
 alter @vinp[acmag] = 0.5
 alter @vinn[acmag] = -0.5
 alter @vo1[acmag] = 0
@@ -71,5 +80,10 @@ ac dec 40 1k 100meg
 let gb = abs(i(vo1))
 let gm1_boost_us = gb[0] * 1e6
 echo "gm1_boost_us = $&gm1_boost_us"
+let thb = 0.7906 * gb[0]
+set thbv = "$&thb"
+meas ac fmirb when gb = $thbv fall = 1
+let fmirror_boost_mhz = fmirb / 1e6
+echo "fmirror_boost_mhz = $&fmirror_boost_mhz"
 .endc
 .end

@@ -1,7 +1,7 @@
 * core_dc: the core's DC boost law, for the model's fit (model/fit.py). Biased by the reference (cells/ref.spice)
 * at the corner, o1 held at a pg level (vdd - 0.6 V, a stand-in for the second stage, outside the IP).
 * Sweep 1 (vx): a differential input vd = 0.8 v(x) about 0.9 V (inputs 0.5 to 1.3 V): the tail and the o1 current
-*   against vd (core_dc_vd.txt: vd, tail, o1 current).
+*   against vd, and the load mirror diode's Vsg (core_dc_vd.txt: vd, tail, o1 current, Vsg).
 * Sweep 2 (vh): two copies overdriven by 0.25 V, one of each sign, their higher gate at vh (the tail follows the
 *   higher gate, so this is the largest tail that the core passes there), and one copy at balance with both gates
 *   at vh (the rest tail): core_dc_vh.txt (vh, tail of the + copy, of the - copy, at balance, o1 current of +).
@@ -36,7 +36,8 @@ dc vx -1 1 0.0025
 let vd = v(inp) - v(inn)
 let ita = (v(xa.%P%sa) + v(xa.%P%sb) - 2 * v(ta)) / $rsv
 let io1 = i(vo1)
-wrdata core_dc_vd.txt vd ita io1
+let vsgm = v(vdd) - v(xa.%P%dm)
+wrdata core_dc_vd.txt vd ita io1 vsgm
 dc vh 0.3 1.45 0.01
 let itp = (v(xp.%P%sa) + v(xp.%P%sb) - 2 * v(tp)) / $rsv
 let itn = (v(xn.%P%sa) + v(xn.%P%sb) - 2 * v(tn)) / $rsv

@@ -171,3 +171,40 @@ At tt the transistors settle in 0.84 us (rising) and 1.16 us (falling).
     the first ring after the slew, 0.15 us sooner than the transistors' or where they do not fire at all, and the
     settling time to 1 mV is set by that one threshold event: a ring that boosts adds 0.2 to 0.4 us. Not mended:
     the row model_agreement stays open in signoff/pending with these figures.
+
+## Crossings of the specification's ranges (docs/crossings.md, core extracted)
+
+29. **The boost bench gave no figure at vcm 0.5 at fs -20 C 1.62 V and at ss -20 C 1.62 V with res and cap low.**
+    It forced DC maximum x transient ratio less the driver's rest tail (2.55 and 3.15 uA in all), and the pair
+    reached only 2.28 and 2.79 uA, under the bias check's 90 %, with the tail node still 43 mV above vss. Cause:
+    the bench, not the circuit: at 0.5 V the tail node sits 40 to 60 mV above vss and the driver's own tail
+    mirror is in triode, so it carries less at the forced point than at rest (0.35 and 0.49 uA less), and
+    subtracting its rest current left the pair short of its target. Fix (benches/boost.spice): a replica of the
+    tail mirror on the copies' nb, its drain set to the driver's tail voltage, reads that shortfall and the forced
+    current makes it up (three passes); the detector's own current inside the loop is not made up, so the check
+    still catches it. pm_boost at vcm 0.5: 71.96 and 67.3 deg (boost, crossings/driver.toml, fs_m20C_1v62 and
+    ss_m20C_1v62_rclow); at vcm 0.9 and 1.3 the shortfall is 0.013 to 0.025 uA and the figures move by under
+    0.1 deg.
+30. **pm_boost at fs 85 C 1.98 V (open, pending crossings_pm_boost_fs_hot).** At the forced tail (16.2 uA, vcm
+    0.9) o1 sits Vsg(MP) = 0.21 V under vdd, and each load output unit has a Vdsat of 0.17 V there (gm/gds 11):
+    the first stage's gain falls, the pair's imbalance crosses the dead zone, rectifier B conducts (xb at 0.46 V)
+    and the loop has no margin (-1.9 deg; boost bench, crossings/driver.toml, fs_85C_1v98). An ideal 50 mV source
+    between the core's o1 and pg (a probe, not a design) gives 74.7 deg, 100 mV 57.5 deg. Tried, outside the core:
+    MP at W/L 70 (105/1.5), 55.0 deg at vcm 0.9 and 47.0 at 1.3 (its current falls with it); the output current
+    raised through narrower stack diodes, 32.7 deg at 1.33 times (xd1, xd2 26/1.5) and 72.0 deg only at about 4
+    times (15/1.5), far over iq_tt; MP at W/L 70 with xfp at 180/1.5 (current kept), 70.5 and 65.1 deg at fs hot,
+    but gain 69.81 dB at sf_m20C_1v62 vcm 1.3 (loop bench) and pm_boost 59.4 deg at tt: Vsg(MP) sets both M1's
+    drain headroom at sf cold and the load's Vsd at fs hot. Left for the core: a load with less Vdsat at the
+    boosted current, or less boosted current where the P devices are fast and hot.
+31. **ng_recover_rise at ff 85 C 1.98 V with res and cap high, and slew_fall_mismatch at fs -20 C 1.62 V and
+    there (open, pending crossings_ng_recover and crossings_slew_fall_mismatch).** On the rising edge the boost
+    stops within 50 ns with the output 11 mV short (tail 5.9 to 2.1 uA at 0.40 us); o1 rises 33 mV, ng 19 mV, and
+    MN pulls the output 80 mV back, which fires the boost again (8.6 uA at 0.85 us): 45 mV of overshoot and a
+    second ng excursion of 24 mV near 1.0 us (step bench). Tried, outside the core (step bench at the four locked
+    corners, fs_m20C_1v62 and ff_85C_1v98_rchigh): Rz at l = 60 um (28 kOhm) met every step row there, slew_fall
+    at least 4.4 V/us, ng_recover at most 0.88 us, slew_fall_mismatch at least 2.37 V/us at both crossings, but
+    pm_boost fell to 49.5 deg at tt vcm 0.9 (boost bench); with Cc 42 x 42 um as well, pm_boost 60.3 deg but slew
+    rise 1.71 and fall 1.11 V/us at ss; Rz at l = 46, 52, 56, 64 and 70 um each missed one step row at one of the
+    six corners (ss slew_fall 1.92, 1.75, 1.57 V/us; ng_recover at ff_85C_1v98_rchigh 1.19 and 1.14 us): the
+    figures follow when the boost cuts in and out, not a margin that moves smoothly with Rz. Left for the
+    detector: a boost that fades instead of stopping, weighed against pm_boost (items 18 and 24).
