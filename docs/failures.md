@@ -172,9 +172,31 @@ At tt the transistors settle in 0.84 us (rising) and 1.16 us (falling).
     settling time to 1 mV is set by that one threshold event: a ring that boosts adds 0.2 to 0.4 us. Not mended:
     the row model_agreement stays open in signoff/pending with these figures.
 
+29. **Attempt 4: the first stage and the output side as separate modules, and the first stage's large-signal
+    courses.** Runs with one side on transistors and the other on the model, with the parameters of the same fit
+    (hand runs while designing, not CI), showed where the misses come from: the transistors' core with the model's
+    output side settles in 0.854 / 1.162 us at tt against 0.842 / 1.158 (1.4% and 0.3%) and 1.069 / 1.457 at ss
+    against 1.107 / 1.505 (3.5% and 3.2%); the model's core with the transistors' output side misses as the whole
+    model does. The model's core driven by the transistors' own terminal voltages of the step follows their o1
+    current within about 0.7 uA, and their tail within 1 uA, but in the loop a small shortfall at the end of the
+    slew (the transistors arrive faster, overshoot by 6 mV and the boost stops at once; the model arrives later and
+    its boost lingers) changes the course that follows. Added, each fitted from the blocks: the load mirror as its
+    diode's EKV law (DC sweep) on its gate line's capacitance (fitted to the o1 current of the block step, since
+    the line floats up while a slew shuts I2 off and must be pulled down again); the pair's knee (linear, then one
+    side cut off; fitted on the log of the side that shuts off); two rectifiers whose excess scales with the tail
+    that flows; the clamp's transient overshoot; the tail node's charge through the higher side (its capacitance
+    from the block step's common-mode edge); a block step with the driver's own edges and ramps of inn as a
+    slewing loop drives it. signoff sim model at commit 404b2fa: tt 1.230 / 1.358 us against 0.842 / 1.158
+    (46.2%), ss_m20C_1v62 1.481 / 1.613 against 1.107 / 1.505 (33.8%), sf_m20C_1v62 1.079 / 1.331 against
+    1.075 / 1.098 (21.2%), ff_85C_1v98 0.859 / 1.141 against 1.032 / 0.961 (18.8%). The block courses are now
+    followed more closely (tail within 0.43 to 0.75 uA rms, o1 current within 0.17 to 0.23 uA rms), yet the worst
+    corner is worse than attempt 3's; the row stays open. What is left is the first stage's end of slew, a
+    threshold event (the detector's collapse on a 6 mV overshoot) that sets the 1 mV settling time by 0.3 to
+    0.4 us.
+
 ## Crossings of the specification's ranges (docs/crossings.md, core extracted)
 
-29. **The boost bench gave no figure at vcm 0.5 at fs -20 C 1.62 V and at ss -20 C 1.62 V with res and cap low.**
+30. **The boost bench gave no figure at vcm 0.5 at fs -20 C 1.62 V and at ss -20 C 1.62 V with res and cap low.**
     It forced DC maximum x transient ratio less the driver's rest tail (2.55 and 3.15 uA in all), and the pair
     reached only 2.28 and 2.79 uA, under the bias check's 90 %, with the tail node still 43 mV above vss. Cause:
     the bench, not the circuit: at 0.5 V the tail node sits 40 to 60 mV above vss and the driver's own tail
@@ -185,7 +207,7 @@ At tt the transistors settle in 0.84 us (rising) and 1.16 us (falling).
     still catches it. pm_boost at vcm 0.5: 71.96 and 67.3 deg (boost, crossings/driver.toml, fs_m20C_1v62 and
     ss_m20C_1v62_rclow); at vcm 0.9 and 1.3 the shortfall is 0.013 to 0.025 uA and the figures move by under
     0.1 deg.
-30. **pm_boost at fs 85 C 1.98 V (open, pending crossings_pm_boost_fs_hot).** At the forced tail (16.2 uA, vcm
+31. **pm_boost at fs 85 C 1.98 V (open, pending crossings_pm_boost_fs_hot).** At the forced tail (16.2 uA, vcm
     0.9) o1 sits Vsg(MP) = 0.21 V under vdd, and each load output unit has a Vdsat of 0.17 V there (gm/gds 11):
     the first stage's gain falls, the pair's imbalance crosses the dead zone, rectifier B conducts (xb at 0.46 V)
     and the loop has no margin (-1.9 deg; boost bench, crossings/driver.toml, fs_85C_1v98). An ideal 50 mV source
@@ -196,7 +218,7 @@ At tt the transistors settle in 0.84 us (rising) and 1.16 us (falling).
     but gain 69.81 dB at sf_m20C_1v62 vcm 1.3 (loop bench) and pm_boost 59.4 deg at tt: Vsg(MP) sets both M1's
     drain headroom at sf cold and the load's Vsd at fs hot. Left for the core: a load with less Vdsat at the
     boosted current, or less boosted current where the P devices are fast and hot.
-31. **ng_recover_rise at ff 85 C 1.98 V with res and cap high, and slew_fall_mismatch at fs -20 C 1.62 V and
+32. **ng_recover_rise at ff 85 C 1.98 V with res and cap high, and slew_fall_mismatch at fs -20 C 1.62 V and
     there (open, pending crossings_ng_recover and crossings_slew_fall_mismatch).** On the rising edge the boost
     stops within 50 ns with the output 11 mV short (tail 5.9 to 2.1 uA at 0.40 us); o1 rises 33 mV, ng 19 mV, and
     MN pulls the output 80 mV back, which fires the boost again (8.6 uA at 0.85 us): 45 mV of overshoot and a

@@ -18,7 +18,7 @@ drawn); those of R3-1 to R3-9 from the core extracted from layout/core.py inside
 | DR-7 | class-AB current imbalance swamps the offset | floating current 0.2 uA; the pg source mirrored from a local diode fed by a twin of the ng sink, its drain lifted to about Vsg(MP) | row offset_sigma: 1.004 mV on 40 samples at tt (mean +0.16 mV); abbias share 0.15 mV (sizing/core.py --offset) |
 | DR-8 | start-up bench passes a dead reference | the startup figure is refused below an absolute floor (measure/startup.py, tested); every row bench prints the reference voltage and tail current and gives no figure off their window; blk_ref_zero shows the start-up-less copy holding zero for 40 us | row startup at 4 corners (at most 12.5 us); planted fault startup_never_fires |
 | DR-9 | no bench closes the switch onto old charge | the sample bench steps half its inputs during hold, both signs | rows function_tt and function: at most 0.016 mV |
-| DR-10 | model omits phases that settling counts | model/driver.va carries the boost's build-up (the rectifier nodes charged by the sense imbalance, the rising edge's kick, the clamp's transient overshoot, the decay), the load mirror's doublet with its large-signal recovery, the pair's knee, p2 through the output side's devices (MP, MN, the floating pair and ng's pole), the Rz zero, the switch's Ron into the 5 pF and the offset; each fitted by model/fit.py from block decks at the corner (core boost law, a core boost step with the driver's own edges, core AC, output side DC, AC and ng's large-signal course, switch Ron) | row model_agreement at 4 corners (model bench, `signoff run`): open, unmet after the recorded attempts (docs/failures.md, items 26 to 28; signoff/pending). With the core on transistors and the output side on the model the step agrees within 1.4% (rising) and 0.3% (falling) at tt and 3.5% / 3.2% at ss (hand runs while designing, not CI): the first stage's model is what misses |
+| DR-10 | model omits phases that settling counts | model/driver.va carries the boost's build-up (the rectifier nodes charged by the sense imbalance, the rising edge's kick, the clamp's transient overshoot, the decay), the load mirror's doublet with its large-signal recovery, the pair's knee, p2 through the output side's devices (MP, MN, the floating pair and ng's pole), the Rz zero, the switch's Ron into the 5 pF and the offset; each fitted by model/fit.py from block decks at the corner (core boost law, a core boost step with the driver's own edges, core AC, output side DC, AC and ng's large-signal course, switch Ron) | row model_agreement at 4 corners (model bench, `signoff run`): open, unmet after the recorded attempts (docs/failures.md, items 26 to 29; signoff/pending). With the core on transistors and the output side on the model the step agrees within 1.4% (rising) and 0.3% (falling) at tt and 3.5% / 3.2% at ss (hand runs while designing, not CI): the first stage's model is what misses |
 | DR-11 | sampling switch weak at ss cold | lvt transmission gate, NMOS 13/0.15, PMOS 27/0.35 | blk_switch_ron at 4 corners (run while designing, not in CI): worst 759 ohm at ss |
 | DR-12 | CI time had no budget | benches aimed short; faults on the startup, step and sample benches and the core's LVS | .ci/run on a clean clone: 3.5 min of wall time, 17 CPU-minutes, on 8 cores (README.md) |
 | DR-13 | boost bench could not read the forced current | the boost bench reads the largest tail from two overdriven core copies at its own vcm (from their Rs voltages, and their o1 currents beside) and forces the difference at the tail test point; at vcm 0.5 the copies carry only what the tail's headroom passes (3.7 uA at tt), so forcing the 0.9 V figure there would pull the tail node below vss | row pm_boost |
@@ -27,7 +27,7 @@ drawn); those of R3-1 to R3-9 from the core extracted from layout/core.py inside
 | R3-1 | the clamp did not bound the boosted tail in transient (20.1 uA against a DC clamp of 11.7 uA at tt, 1.69 to 1.77x; forced there, pm_boost 36 deg at tt) | the clamp's gates from a local two-unit diode, 40 short units (nfet_01v8 1/0.5) whose channel charge kicks ncl by about 5 mV (docs/failures.md, item 22) | the project's row tail_peak_ratio (step bench, at most 1.3): 1.17 to 1.20 at the four corners; row pm_boost at the forced peak: worst 56.1 deg (ff, vcm 1.3) |
 | R3-2 | the step rang: 181 mV undershoot, 93 mV overshoot, re-boosting | follows from R3-1: the bounded boost no longer overshoots its target | step bench prints overshoot_rise_mv and undershoot_fall_mv: 0.05 to 24 mV and 6.7 to 38.5 mV over the four corners (README) |
 | R3-3 | no mismatch samples where matching matters besides offset | none needed for the rest state: the detector's rest output stays at tens of picoamperes on every sample (idle bench, idet_rest_na, an estimate from the clamp's drain voltage); the falling slew's margin is set with item 24 of docs/failures.md | the project's rows slew_rise_mismatch, slew_fall_mismatch, settle_rise_mismatch, settle_fall_mismatch (step bench) and iq_mismatch (idle bench), 10 fixed-seed samples at tt: worst 3.23 and 2.03 V/us, 1.30 and 1.23 us, 16.6 uA (the reference's own mismatch moves the whole current) |
-| R3-4 | the crossings were not run from the project | none in the circuit; the boost bench mended (item 29) | `make crossings` (crossings/driver.toml, outside signoff/), run once on the extracted core: docs/crossings.md. Every block bench worked at every crossing; missed there: pm_boost at fs 85 C 1.98 V (no margin), pm_boost without a figure at vcm 0.5 at two cold corners, ng_recover_rise 1.07 us at ff with res and cap high, slew_fall_mismatch in some samples at two corners. The missing figures at vcm 0.5 were the boost bench's: it now makes up the shortfall of the driver's own tail mirror in triode (docs/failures.md, item 29; pm_boost 72.0 and 67.3 deg there, hand runs of the boost bench at those two crossings). The other three stay in signoff/pending, each with its attempts outside the core (items 30 and 31) |
+| R3-4 | the crossings were not run from the project | none in the circuit; the boost bench mended (item 30) | `make crossings` (crossings/driver.toml, outside signoff/), run once on the extracted core: docs/crossings.md. Every block bench worked at every crossing; missed there: pm_boost at fs 85 C 1.98 V (no margin), pm_boost without a figure at vcm 0.5 at two cold corners, ng_recover_rise 1.07 us at ff with res and cap high, slew_fall_mismatch in some samples at two corners. The missing figures at vcm 0.5 were the boost bench's: it now makes up the shortfall of the driver's own tail mirror in triode (docs/failures.md, item 30; pm_boost 72.0 and 67.3 deg there, hand runs of the boost bench at those two crossings). The other three stay in signoff/pending, each with its attempts outside the core (items 31 and 32) |
 | R3-5 | a circuit fault stops reaching a drawn block | the detector's fault patches cells/det.spice and layout/core.py alike, with build = "make layout" | planted fault detector_sink_swapped fails slew_rise on the extracted core |
 | R3-6 | one forced tail for every vcm pulls the tail below vss at 0.5 V | the boost bench forces each vcm's own DC maximum times the transient ratio, both read in its own deck | row pm_boost at vcm 0.5, 0.9 and 1.3 |
 | R3-7 | the peak read through Rs carries the tail's C dv/dt while the input moves | the step and boost benches take the peak from 30 ns after each input edge's start (the edge lasts 20 ns) | row tail_peak_ratio |
