@@ -484,13 +484,50 @@ def fit_parameters(runs, vdd):
     p["cpg"] = (cpg - cc) * 1e-15 + co1
     p["cout"] = max((cout - cc) * 1e-15, 1e-15)
     gng = p["isfn"] * _dekv(-ngq, p["vtfn"], p["mfn"])
-    p["cng"] = gng / (2 * math.pi * fng * 1e6)
+    info["cng_from_pole_ff"] = gng / (2 * math.pi * fng * 1e6) * 1e15
+    # ng's capacitance from its large-signal course (out_ac's transient, out held at 0.9 V): pg stepped 0.25 V up,
+    # back, down and back; ng follows through the floating pair and falls back on the sink alone, the path that a
+    # falling step drives and a rising step must undo (ng_course mirrors model/driver.va)
+    folder, _ = runs["out_ac"]
+    ts_, (pgs_, ngs_) = waves.load(folder / "out_step.txt", 2)
+    grid_o = np.arange(0.5e-6, 9e-6, 5e-9)
+    pg_o, ng_o = np.interp(grid_o, ts_, pgs_), np.interp(grid_o, ts_, ngs_)
+    trials = [(float(np.mean((ng_course(grid_o, pg_o, ng_o[0], p, c) - ng_o) ** 2)), c)
+              for c in np.exp(np.linspace(math.log(0.05e-12), math.log(3e-12), 41))]
+    cost_n, p["cng"] = min(trials)
+    info["ng_course_rms_mv"] = math.sqrt(cost_n) * 1e3
     # --- the SAR's switch
     _, f = runs["switch"]
     r5, r9, r13, cs = need(f, "switch", "ron050_ohm", "ron090_ohm", "ron130_ohm", "cs_pf")
     p.update(ron050=r5, ron090=r9, ron130=r13, cs=cs * 1e-12)
     p["vos"] = 0.0
     return p, info
+
+
+def ng_course(t, pg, ng0, p, cng):
+    """ng against time for a driven pg(t) (as model/driver.va's sessile_out): cng dng/dt = Ifl(pg, ng) - isnk, by
+    backward Euler."""
+    def net(pgv, ngv):
+        ifl = (p["isfp"] * ekv(pgv, p["vtfp"], p["mfp"]) + p["isfn"] * ekv(-ngv, p["vtfn"], p["mfn"])) * \
+            math.tanh((pgv - ngv) / p["vfsat"])
+        return float(ifl) - p["isnk"]
+    ng = ng0
+    out = np.empty_like(t)
+    for n in range(len(t)):
+        dt = t[n] - t[n - 1] if n else 0.0
+        if dt > 0:
+            x = ng
+            for _ in range(40):   # Newton on x = ng + dt net(pg, x) / cng, derivative by a small difference
+                f = x - ng - dt * net(pg[n], x) / cng
+                d = 1e-6
+                fp = 1 - dt * (net(pg[n], x + d) - net(pg[n], x)) / d / cng
+                step = f / fp
+                x -= step
+                if abs(step) < 1e-9:
+                    break
+            ng = x
+        out[n] = ng
+    return out
 
 
 def _dekv(v, vt, m):

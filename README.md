@@ -10,6 +10,9 @@ pair's tail, up to a clamp mirrored from the reference, only while the pair is o
 off at rest. The clamp holds in transient as at DC (the boosted tail peaks at 1.17 to 1.20 times the DC clamp). The second stage is a push-pull common-source output with a floating translinear (Monticelli)
 class-AB bias, Miller-compensated from the output to the PMOS gate only.
 
+**Datasheet: [docs/datasheet.md](docs/datasheet.md)** (pins, conditions, characteristics at the corners and the
+crossings, idle current, offset, start-up, noise, step, loop gain, settling sweep, the model, the drawn core).
+
 ## Block diagram
 
 ```
@@ -52,15 +55,16 @@ inside the otherwise schematic driver in every row.
 
 Every row below runs the **core extracted** from its layout (build/gds/core.gds, capacitance only) inside the
 otherwise **schematic** driver (ref, abbias, outstage, the SAR front end), as the specification asks. Figures are
-from `signoff run signoff/driver.toml --only spec` on the circuit of commit ae88db5, the circuit that CI signs off;
-the worst value of each corner over its conditions (vcm 0.5, 0.9, 1.3 V; switch closed and open).
+from `signoff run signoff/driver.toml` on commit e9fe121 (the circuit is that of ae88db5; the boost bench changed
+since, item 30 of docs/failures.md); the worst value of each corner over its conditions (vcm 0.5, 0.9, 1.3 V;
+switch closed and open). The model's rows come from the model bench (model/fit.py) in the same run.
 
 | row | limit | tt_27C_1v80 | ss_m20C_1v62 | sf_m20C_1v62 | ff_85C_1v98 | status |
 |---|---|---|---|---|---|---|
 | iq_tt, quiescent supply current (uA) | <= 20 | 14.53 | | | | met |
 | gain, open-loop (dB) | >= 70 | 77.3 | 74.7 | 71.9 | 75.9 | met |
 | pm, phase margin at rest (deg) | >= 55 | 71.9 | 73.5 | 67.4 | 69.0 | met |
-| pm_boost, tail forced to its largest boosted current in transient (deg) | >= 55 | 63.4 | 67.6 | 57.2 | 56.1 | met |
+| pm_boost, tail forced to its largest boosted current in transient (deg) | >= 55 | 63.4 | 67.6 | 57.1 | 55.9 | met |
 | slew_rise, 10-90% (V/us) | >= 2 | 3.44 | 2.38 | 2.96 | 4.95 | met |
 | slew_fall, 10-90% (V/us) | >= 2 | 2.19 | 2.04 | 2.32 | 7.73 | met |
 | settle_rise to 1 mV (us) | <= 2.5 (stretch 1.5) | 0.84 | 1.11 | 1.08 | 1.03 | met, stretch met |
@@ -69,7 +73,8 @@ the worst value of each corner over its conditions (vcm 0.5, 0.9, 1.3 V; switch 
 | startup, reference at 95% (us) | <= 20 | 7.9 | 9.0 | 9.2 | 6.9 | met |
 | function_tt, sample error (mV) | <= 1 | 0.015 | | | | met |
 | function, sample error (mV) | <= 1 | 0.015 | 0.031 | 0.018 | 0.008 | met |
-| model_agreement (%) | <= 15 | | | | | pending: no model yet |
+| model_agreement, the model's settling against the transistors', worse edge (%) | <= 15 | 46.2 | 33.8 | 21.2 | 18.8 | **missed**: open in signoff/pending |
+| model_settle_rise / _fall, project rows: the model's own settling (us) | <= 2.5 | 1.23 / 1.36 | 1.48 / 1.61 | 1.08 / 1.33 | 0.86 / 1.14 | met |
 | ng_recover_rise, project row (us) | <= 1.0 | 0.48 | 0.61 | 0.53 | 0.39 | met |
 | tail_peak_ratio, project row: tail peak after an edge over the DC clamp | <= 1.3 | 1.18 | 1.18 | 1.17 | 1.20 | met |
 | slew_rise_mismatch, 10 samples (V/us) | >= 2 | 3.23 | | | | met |
@@ -78,7 +83,7 @@ the worst value of each corner over its conditions (vcm 0.5, 0.9, 1.3 V; switch 
 | settle_fall_mismatch, 10 samples (us) | <= 2.5 | 1.23 | | | | met |
 | iq_mismatch, 10 samples (uA) | <= 20 | 16.56 | | | | met |
 
-The margins that matter are thin: pm_boost at ff (56.1 deg, vcm 1.3), slew_fall at ss (2.04 V/us) and across
+The margins that matter are thin: pm_boost at ff (55.9 deg, vcm 1.3), slew_fall at ss (2.04 V/us) and across
 the mismatch samples at tt (2.03 V/us). Both depend on the capacitance on the detector's rectifier nodes, traded
 against each other (docs/failures.md, items 22 to 24). The crossings (docs/crossings.md, `make crossings`, not CI)
 find rows missed outside the locked corners; signoff/pending lists them.
@@ -119,8 +124,22 @@ did not change:
 | blk_core_step | boost build-up / decay (us) | 0.10 / 0.19 | 0.12 / 0.23 | 0.11 / 0.20 | 0.08 / 0.17 |
 | blk_core_ac | gm1 at rest / boosted (uS); mirror pole (MHz) | 15.1 / 36.3; 1.75 | 13.1 / 31.8; 1.63 | 14.7 / 35.8; 1.85 | 17.5 / 41.7; 1.86 |
 
-What is not done yet stands in signoff/pending, which CI prints: the Verilog-A model, its row and its planted
-fault, the stretch rows that miss, and what the crossings found.
+What is not met stands in signoff/pending, which CI prints: model_agreement, two stretch rows, and three rows that
+the crossings found and attempts outside the core did not mend (docs/failures.md, items 31 and 32).
+
+## The behavioural model
+
+model/driver.va (OpenVAF, continuous time; `make model` writes build/model/driver.osdi) holds three modules: the
+first stage with its detector (sessile_core), the output side (sessile_out) and the SAR's switch and capacitor
+(sar_track). model/fit.py, the model bench, fits every parameter at the corner from block decks (model/fit/*.spice,
+biased by cells/ref.spice, the core extracted), then runs the model's step and the transistors' step and prints
+model.settle_err_pct. The agreement is not met: 46.2% at tt, 33.8% at ss, 21.2% at sf, 18.8% at ff against 15%.
+With the transistors' core and the model's output side the step agrees within 3.5% at tt and ss (docs/failures.md,
+item 29): what misses is the first stage's end of slew, where the detector's collapse on a few mV of overshoot sets
+the 1 mV settling time. The model's own settling (rows model_settle_rise and model_settle_fall) is met at every
+corner, and the planted fault miller_cap_oversized (Cc drawn 72 x 72 um) pushes it to 4.6 us. `make sweep` steps the
+model over every size from 0.1 to 0.8 V and every position in 0.5 to 1.3 V at the four corners, with transistor
+points at tt and ss: docs/sweep.md.
 
 ## Sign-off
 
@@ -132,31 +151,35 @@ bench of the locked rows and of the project's own rows at every corner and the m
 extracted, judges each figure against signoff/driver.limits.toml (an equal copy of the specification's locked
 limits, which the command compares itself), and plants the circuit faults of tests/faults/. Its last line is the
 verdict; **only SIGNOFF PASS is signed off**. Today core ends SIGNOFF PASS and driver SIGNOFF OPEN: everything
-that fails is on signoff/pending.
+that fails is on signoff/pending (model_agreement).
 
 ## Commands
 
     make layout   # the drawn core, build/gds/core.gds (layout/core.py, KLayout's Python: $PYTHON_EXE)
     make sim      # the driver at typical: every bench of a locked row at tt_27C_1v80, figures printed
-    make check    # the tests as CI runs them: pytest on measure/, the drawn core, both sign-offs, signoff/pending
+    make model    # the Verilog-A model, build/model/driver.osdi (OpenVAF)
+    make check    # the tests as CI runs them: pytest, the drawn core, the model, both sign-offs, signoff/pending
+    make sweep    # settling against step size and position (the model at 4 corners), docs/sweep.md; not CI
 
 Also: `make blocks` (the block benches at typical), `make plots` (the datasheet plots; needs matplotlib),
 `make crossings` (every block bench and the step, loop and boost benches once at the crossings of the
 specification's ranges, crossings/driver.toml, outside signoff/ and outside CI; writes docs/crossings.md).
 `bash .ci/run` installs what the checks use (make and patch from Debian, NumPy and pytest from PyPI) and runs
-`make check`. It needs ngspice, Magic, netgen, KLayout's Python module, the sky130A kit under $PDK_ROOT and
-`signoff` on the machine. A whole run of `bash .ci/run` on a clean clone took 3.5 min of wall time (17
-CPU-minutes) on 8 cores (DR-12).
+`make check`. It needs ngspice, Magic, netgen, KLayout's Python module, OpenVAF, the sky130A kit under $PDK_ROOT
+and `signoff` on the machine. @CITIME@
 
 ## Layout of the repository
 
-- cells/: one block a file, hand-written SPICE. layout/core.py: the drawn core. benches/: the row benches (plain
+- cells/: one block a file, hand-written SPICE. layout/core.py: the drawn core. model/: the Verilog-A model, its fit
+  (fit.py, the model bench, with its block decks in model/fit/), its step decks and the sweep (sweep.py). benches/: the row benches (plain
   ngspice decks) and the SAR front end; benches/blocks/: the block benches. measure/: the Python measurements
   (slew, settling, overshoot, gain and phase margin, t95 with its floor, sample error, offset), tested in tests/.
   sizing/: gm/Id tables and each block's sizing.
 - signoff/: driver.limits.toml (locked copy), driver.toml (cells, the core's layout, benches, faults, the
   project's own rows), core.toml (the drawn core), pending. crossings/: the crossings' configuration and runner.
   tests/faults/: planted faults (a start-up that never fires, a swapped net in the detector in schematic and
-  layout alike, an inverted SAR clock in the sample bench, a sense unit's drain strapped to o1 in the layout).
+  layout alike, an inverted SAR clock in the sample bench, a Miller capacitor drawn four times too large (the
+  model's fault), a sense unit's drain strapped to o1 in the layout).
 - docs/review.md: the review table (each finding of the reviews and what covers it). docs/failures.md: each
-  design failure with its cause and fix. docs/crossings.md: the crossings' record (generated).
+  design failure with its cause and fix. docs/crossings.md: the crossings' record (generated). docs/sweep.md: the
+  settling sweep (generated). docs/datasheet.md: the datasheet.

@@ -6,7 +6,7 @@ Micropower unity-gain ADC driver for a SAR's 5 pF sampling capacitor, SKY130 (sk
 
 Every figure below names the run that made it and says whether it comes from the **extracted** core (the core drawn
 by layout/core.py, extracted with capacitance, inside the otherwise schematic driver), the **schematic**, or the
-**model**. "Sign-off run" is `signoff run signoff/driver.toml` on commit @COMMIT@ (the locked rows, worst over each
+**model**. "Sign-off run" is `signoff run signoff/driver.toml` on commit e9fe121 (the locked rows, worst over each
 corner's conditions: vcm 0.5, 0.9 and 1.3 V, switch closed and open). Corners: tt_27C_1v80; ss_m20C_1v62 with res
 and cap high; sf_m20C_1v62; ff_85C_1v98 with res and cap low.
 
@@ -51,27 +51,97 @@ turns itself off sets every bias (IU = 0.25 uA at tt).
 
 ## Electrical characteristics at the locked corners
 
-@TABLE@
+Sign-off run (core extracted, the rest schematic). "typ" is tt_27C_1v80; min and max are over the four corners;
+each corner's figure is the worst over its conditions.
+
+| parameter | limit | tt (typ) | ss_m20C_1v62 | sf_m20C_1v62 | ff_85C_1v98 | min | max | unit |
+|---|---|---|---|---|---|---|---|---|
+| open-loop DC gain (loop bench) | >= 70 | 77.3 | 74.7 | 71.9 | 75.9 | 71.9 | 77.3 | dB |
+| phase margin at rest (loop bench) | >= 55 | 71.9 | 73.5 | 67.4 | 69.0 | 67.4 | 73.5 | deg |
+| phase margin, tail at its largest boost (boost bench) | >= 55 | 63.4 | 67.6 | 57.1 | 55.9 | 55.9 | 67.6 | deg |
+| slew rate, rising, 10-90% (step bench) | >= 2 | 3.44 | 2.38 | 2.96 | 4.95 | 2.38 | 4.95 | V/us |
+| slew rate, falling, 10-90% (step bench) | >= 2 | 2.19 | 2.04 | 2.32 | 7.73 | 2.04 | 7.73 | V/us |
+| settling to 1 mV, 0.5 to 1.3 V (step bench) | <= 2.5 | 0.84 | 1.11 | 1.08 | 1.03 | 0.84 | 1.11 | us |
+| settling to 1 mV, 1.3 to 0.5 V (step bench) | <= 2.5 | 1.16 | 1.50 | 1.10 | 0.96 | 0.96 | 1.50 | us |
+| sample error after a 2.5 us track (sample bench) | <= 1 | 0.015 | 0.031 | 0.018 | 0.008 | 0.008 | 0.031 | mV |
+| NMOS gate recovery after the rising step (step bench) | <= 1.0 | 0.48 | 0.61 | 0.53 | 0.39 | 0.39 | 0.61 | us |
+| boosted tail's peak over its DC clamp (step bench) | <= 1.3 | 1.18 | 1.18 | 1.17 | 1.20 | 1.17 | 1.20 | x |
+| reference start-up, 95% (startup bench) | <= 20 | 7.9 | 9.0 | 9.2 | 6.9 | 6.9 | 9.2 | us |
+| quiescent current (idle bench) | <= 20 at tt | 14.53 | | | | | | uA |
+| input offset, sigma of 40 samples (offset bench) | <= 1.5 | 1.078 | | | | | | mV |
+
+Mismatch at tt, 10 fixed-seed samples each (step and idle benches, same run): rising slew at least 3.23 V/us,
+falling at least 2.03 V/us, rising settling at most 1.30 us, falling at most 1.23 us, idle current at most 16.6 uA.
+Stretch goals (1.5 us settling, 1.0 mV offset): settling met except the falling edge at ss (1.505 us); offset
+missed (1.078 mV).
 
 ## Quiescent current at every corner
 
-@IQ@
+Idle bench (`signoff sim signoff/driver.toml idle --corner C`, core extracted; the circuit of commit ae88db5, which
+has not changed since): 14.53 uA at tt_27C_1v80, 10.93 at ss_m20C_1v62, 11.42 at sf_m20C_1v62, 19.85 at
+ff_85C_1v98. Only tt is a row (iq_tt, at most 20 uA). Of the 14.5 uA at tt: output stage 8.4, first stage and
+detector about 4.0 (the tail 2.0, the detector's rest branches 1.75), class-AB bias 0.9, reference about 1.0.
 
 ## Offset and its contributions
 
-@OFFSET@
+Offset bench, 40 fixed-seed mismatch samples at tt (sign-off run, core extracted): sigma 1.078 mV (limit 1.5).
+Budget from the DC sensitivity of the whole driver to each device's threshold times the kit's mismatch sigma
+(`python3 sizing/core.py --offset`, schematic, tt, vcm 0.9 V):
+
+| contribution | sigma (mV) |
+|---|---|
+| load mirror, output side (pair_xm3) | 0.637 |
+| load mirror, diode side (pair_xm4) | 0.629 |
+| input pair, inp side (pair_xm1) | 0.419 |
+| input pair, inn side (pair_xm2) | 0.418 |
+| class-AB pg source and its reference (abbias_xps, xpl) | 0.075 each |
+| class-AB sinks (abbias_xsg, xsl) | 0.072, 0.069 |
+| sense units (pair_xm1s, xm2s) | 0.059, 0.056 |
+| systematic, no mismatch | 0.064 |
+| total (root sum of squares) | 1.09 |
+
+The load mirror dominates: its 240 um2 a side is set by this budget (docs/failures.md).
 
 ## Reference start-up
 
-@STARTUP@
+Startup bench (sign-off run): the reference current reaches 95% of its final value 7.9 us (tt), 9.0 (ss), 9.2
+(sf) and 6.9 us (ff) after the start of a 10 us supply ramp (limit 20 us), with no figure below an absolute floor
+(DR-8). The start-up branch turns itself off: 17 nA at tt, 66 nA at ff_85C_1v98 once running (blk_ref_startup,
+schematic).
 
 ## Input-referred noise (an estimate from a small-signal analysis)
 
-@NOISE@
+**An estimate from a small-signal analysis**: ngspice has no periodic noise analysis and its devices are silent in
+transient, so benches/noise.spice takes .noise about the operating point with the switch closed, in unity gain,
+vcm 0.9 V, the 1 kOhm source made noiseless (it adds 4.07 nV/rtHz at 27 C). `signoff sim signoff/driver.toml noise
+--corner C`, core extracted.
+
+| corner | density at 1 kHz (nV/rtHz) | at 100 kHz (nV/rtHz) | closed-loop -3 dB (MHz) | input-referred, 1 Hz to -3 dB (uVrms) | on the 5 pF, 1 Hz to 1 GHz (uVrms) |
+|---|---|---|---|---|---|
+| tt_27C_1v80 | 81.8 | 70.8 | 1.28 | 153 | 327 |
+| ss_m20C_1v62 | 80.3 | 68.3 | 0.97 | 115 | 262 |
+| sf_m20C_1v62 | 75.3 | 63.7 | 1.35 | 160 | 280 |
+| ff_85C_1v98 | 84.3 | 73.6 | 1.70 | 207 | 403 |
+
+The noise on the capacitor is what the SAR samples: it includes the switch's kT/C (28.8 uVrms for 5 pF at 27 C) and
+the driver's density peaking near 170 nV/rtHz around 2 MHz, near the loop's crossover, which the closed loop does
+not cut. 0.26 to 0.40 mVrms is a sizeable part of an LSB at 12 bits on 1.8 V (0.44 mV); the specification sets no
+noise limit.
 
 ## Step on the capacitor: overshoot and undershoot
 
-@STEP@
+Step bench (sign-off run, core extracted): 0.5 to 1.3 V and back from 1 kOhm with 20 ns edges, switch closed.
+
+| figure | tt | ss_m20C_1v62 | sf_m20C_1v62 | ff_85C_1v98 |
+|---|---|---|---|---|
+| overshoot on the rising edge (mV) | 7.1 | 0.05 | 13.2 | 23.9 |
+| undershoot on the falling edge (mV) | 15.8 | 6.7 | 8.2 | 38.5 |
+| boosted tail's peak, rising / falling (uA) | 13.6 / 13.2 | 10.3 / 9.9 | 11.4 / 11.1 | 18.6 / 18.1 |
+| DC clamp of the tail (uA) | 11.5 | 8.7 | 9.8 | 15.6 |
+
+At the start of each edge the output stage moves the output ahead of the Miller loop through ng, which Cc (on pg
+only) does not hold; the loop then catches up. The plot below is from `make plots` (the step bench at the four
+corners, core extracted).
 
 ![Step on the sampling capacitor at the four corners](plots/step.png)
 
@@ -79,7 +149,12 @@ turns itself off sets every bias (IU = 0.25 uA at tt).
 
 ![Loop gain and phase at rest and with the tail at its largest boost](plots/loop.png)
 
-@LOOP@
+From `make plots`: the loop and boost benches at each corner (core extracted), the loop of least phase margin
+among vcm 0.5, 0.9 and 1.3 V and switch closed and open; the red line is the 55 degree limit. Unity-gain frequency (same run,
+loop and boost benches' ugf figures, over vcm and switch state): at rest 0.80 to 0.90 MHz at tt, 0.60 to 0.72 at
+ss, 0.80 to 0.87 at sf, 1.02 to 1.12 at ff; boosted 1.5 to 2.7 MHz at tt, 1.0 to 2.2 at ss, 1.6 to 2.4 at sf, 1.9
+to 2.3 at ff (gm1 grows 2.4 times while the tail grows about 6 times). At ff, vcm 1.3 V the ng doublet sits at the
+boosted crossover and leaves 55.9 degrees.
 
 ## Settling against step size and position (model)
 
@@ -93,10 +168,38 @@ turns itself off sets every bias (IU = 0.25 uA at tt).
 
 ## The behavioural model
 
-@MODEL@
+model/driver.va (OpenVAF, continuous time: no cross, timer, transition, idtmod or absdelay) holds
+sessile_core (inp, inn, o1: the degenerated pair with its knee, the load mirror's gate line, the two rectifiers
+and their nodes, the boost law with its clamp, headroom, overshoot and lags), sessile_out (pg, out: the floating
+class-AB pair, MP and MN by EKV laws, pg's and ng's capacitances, Cc and Rz, the output's capacitance) and
+sar_track (Ron through 0.5, 0.9, 1.3 V into the sampling capacitance). A driver is one sessile_core and one
+sessile_out joined at o1 = pg (model/step_model.spice). `make model` compiles it; model/fit.py (the model bench,
+`signoff sim signoff/driver.toml model --corner C`) fits every parameter at the corner from block decks
+(model/fit/*.spice, biased by cells/ref.spice, core extracted) and prints them as p_NAME with the settling times.
+
+Agreement with the transistors on the step bench's step (sign-off run; model against transistors, rising /
+falling settling to 1 mV):
+
+| corner | model (us) | transistors (us) | settle_err_pct (limit 15) |
+|---|---|---|---|
+| tt_27C_1v80 | 1.230 / 1.358 | 0.842 / 1.158 | 46.2, missed |
+| ss_m20C_1v62 | 1.481 / 1.613 | 1.107 / 1.505 | 33.8, missed |
+| sf_m20C_1v62 | 1.079 / 1.331 | 1.075 / 1.098 | 21.2, missed |
+| ff_85C_1v98 | 0.859 / 1.141 | 1.032 / 0.961 | 18.8, missed |
+
+**The model does not meet the agreement row**; it stays open in signoff/pending with its four recorded attempts
+(docs/failures.md, items 26 to 29). Its output side agrees with the transistors within 3.5% when the core is on
+transistors (hand runs at tt and ss); its first stage misses at the end of the slew, where whether the detector
+stops at once on a few mV of overshoot decides 0.3 to 0.4 us of the 1 mV settling time. Use it for trends (the
+sweep below), not for a settling figure closer than about 50%.
 
 ## Drawn core
 
-@LAYOUT@
+layout/core.py (klayout.db; `make layout` writes build/gds/core.gds, not committed) draws the core: the pair and its
+sense units in two common-centroid rows with dummies, the two degeneration resistors side by side, the load
+interdigitated, each detector side common-centroid about its diodes, the clamp under its hold capacitor, tap rings.
+Its cell is 73.2 x 144.5 um, 10,580 um2. signoff/core.toml: zero DRC errors (the kit's KLayout deck and Magic),
+LVS match, boost_ratio 5.69 (ss) to 6.18 (ff). The other blocks are schematic; their devices' gate area is in
+cells/*.spice, and the Miller capacitor alone is 36 x 36 um.
 
 ![The drawn core](plots/core_layout.png)
