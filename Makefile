@@ -57,6 +57,7 @@ plots: build/gds/core.gds
 # (model/sweep.py; not CI): docs/sweep.md and docs/plots/sweep.png.
 .PHONY: sweep
 sweep: layout model
+	rm -rf build/sweep
 	$(PYTHON) -m model.sweep
 	$(PYTHON) docs/plots/sweep.py build/sweep/sweep.csv docs/plots/sweep.png
 
