@@ -158,13 +158,48 @@ boosted crossover and leaves 55.9 degrees.
 
 ## Settling against step size and position (model)
 
-@SWEEP@
+`make sweep` (model/sweep.py; not CI), recorded in docs/sweep.md: **the model** at the four corners, every step size
+from 0.1 to 0.8 V and every position with both ends in 0.5 to 1.3 V (36 steps, 72 edges a corner), fitted at each
+corner by the model bench on commit 36920cd; and **the transistors** (step bench's circuit, core extracted) at six
+of the same steps at tt and ss. Worst settling to 1 mV over all sizes, positions and both edges:
+
+| corner | model, worst (us) | at | transistors, worst of their points (us) |
+|---|---|---|---|
+| tt_27C_1v80 | 1.35 | 0.5 V from 0.5 V, falling | 1.16 (0.8 V from 0.5 V, falling) |
+| ss_m20C_1v62 | 1.63 | 0.8 V from 0.5 V, falling | 1.50 (0.8 V from 0.5 V, falling) |
+| sf_m20C_1v62 | 1.29 | 0.8 V from 0.5 V, falling | not run |
+| ff_85C_1v98 | 1.16 | 0.8 V from 0.5 V, falling | not run |
+
+No point passes 2.5 us. The full step at the bottom of the range is the worst case on both sources: the falling
+edge ends at 0.5 V, where the tail node's headroom caps the boost. Small steps (0.1 V) never boost; the model and
+transistors agree there within 16% on the rising edge and within 42% on the falling one (ss); on larger steps the
+model is up to 52% slow on the rising edge (docs/sweep.md lists every pair), as at the model's own agreement row.
 
 ![Settling against step size and position](plots/sweep.png)
 
 ## Crossings of the specification's ranges
 
-@CROSSINGS@
+`make crossings` (crossings/run.py, not CI and not a sign-off; core extracted), run on commit e9fe121 (the circuit and benches as now): each row
+bench and block bench once at eight crossings of the ranges (ss hot at 1.62 V; ff cold at 1.98 V and hot at 1.62 V;
+sf hot at 1.62 V; fs cold at 1.62 V and hot at 1.98 V; ss cold at 1.62 V with res and cap low; ff hot at 1.98 V
+with res and cap high). Worst over the eight (docs/crossings.md has every figure):
+
+| parameter | limit | worst at a crossing | where |
+|---|---|---|---|
+| slew rate, rising | >= 2 V/us | 2.96 | fs_m20C_1v62 |
+| slew rate, falling | >= 2 V/us | 2.25 | fs_m20C_1v62 |
+| settling, rising | <= 2.5 us | 1.55 | ff_85C_1v98_rchigh |
+| settling, falling | <= 2.5 us | 1.43 | ff_85C_1v98_rchigh |
+| open-loop gain | >= 70 dB | 73.0 | ff_85C_1v62 |
+| phase margin at rest | >= 55 deg | 68.0 | ss_m20C_1v62_rclow |
+| phase margin boosted | >= 55 deg | 58.1 (no margin, no figure at fs_85C_1v98) | ss_m20C_1v62_rclow |
+| NMOS gate recovery | <= 1.0 us | **1.07, missed** | ff_85C_1v98_rchigh |
+| falling slew, 10 mismatch samples | >= 2 V/us | **1.71, missed** | ff_85C_1v98_rchigh (and 1.94 at fs_m20C_1v62) |
+| tail peak over clamp | <= 1.3 | 1.23 | ss_m20C_1v62_rclow |
+
+The three misses (pm_boost at fs 85 C 1.98 V, ng recovery at ff hot with res and cap high, the falling slew under
+mismatch there and at fs cold) stay in signoff/pending with their attempts outside the core (docs/failures.md,
+items 31 and 32); mending them needs a change in the drawn core.
 
 ## The behavioural model
 
