@@ -5,10 +5,12 @@ with SIGNOFF_HEADER (models, corner, temperature, vdd), SIGNOFF_NETLIST (the cel
 layout, the others on their schematic, the SAR clock's inverters), SIGNOFF_DIR (the run's folder) and SIGNOFF_VDD.
 
 1. Block decks (model/fit/*.spice), each biased by the reference cells/ref.spice at the corner (R3-9):
-   core_dc (boost law against vd; largest and rest tail against the higher gate), core_ac and core_step at vcm 0.5,
-   0.9 and 1.3 V (gm1 at rest and boosted, mirror pole, o1's resistance and capacitance; the boost's build-up and
-   decay), out_dc (MP's law), ab_dc (the floating pair's and MN's laws), out_ac (capacitances, Cc, Rz, ng's pole),
-   switch (the SAR switch's Ron at 0.5, 0.9, 1.3 V and the sampling capacitance).
+   core_dc (the boost law and the pair's transfer against vd, the load mirror diode's Vsg; the largest and the rest
+   tail against the higher gate), core_ac at vcm 0.5, 0.9 and 1.3 V (gm1 at rest and boosted, the mirror pole, o1's
+   resistance and capacitance, the tail node's capacitance), core_step (the tail's and o1's courses through the
+   driver's own edges, ramps, a 0.1 V step, rings after a boost and from rest), out_dc (MP's law), ab_dc (the
+   floating pair's and MN's laws), out_ac (capacitances, Cc, Rz, ng's pole, and ng's large-signal course with pg
+   stepped), switch (the SAR switch's Ron at 0.5, 0.9, 1.3 V and the sampling capacitance).
 2. The fit (fit_parameters): every parameter of model/driver.va from those figures and curves.
 3. The model's step and the transistors' step (model/step_model.spice, model/step_transistors.spice: the step bench's
    circuit): 0.5 to 1.3 V and back from 1 kOhm with 20 ns edges, the switch closed. Settling to 1 mV on the
@@ -19,8 +21,9 @@ model_settle_rise_us and model_settle_fall_us (the model's own settling), tran_s
 tran_settle_fall_us, and every fitted parameter (p_NAME, in SI units). Exits non-zero when a simulation fails
 or a fit has no data to work on.
 
-    python3 -m model.fit                     as signoff runs it
-    python3 -m model.fit --sweep OUT.csv     also the settling sweep against step size and position (make sweep)
+    python3 -m model.fit        as signoff runs it (MODEL_JOBS: block decks run at once, default 4)
+
+The settling sweep against step size and position is model/sweep.py (make sweep).
 """
 import argparse
 import concurrent.futures

@@ -160,7 +160,8 @@ boosted crossover and leaves 55.9 degrees.
 
 `make sweep` (model/sweep.py; not CI), recorded in docs/sweep.md: **the model** at the four corners, every step size
 from 0.1 to 0.8 V and every position with both ends in 0.5 to 1.3 V (36 steps, 72 edges a corner), fitted at each
-corner by the model bench on commit 36920cd; and **the transistors** (step bench's circuit, core extracted) at six
+corner by the model bench on commit 36920cd (the sweep's own script then carried the two changes that adbc028
+committed: its steps at 20 us, and reusing the fits); and **the transistors** (step bench's circuit, core extracted) at six
 of the same steps at tt and ss. Worst settling to 1 mV over all sizes, positions and both edges:
 
 | corner | model, worst (us) | at | transistors, worst of their points (us) |

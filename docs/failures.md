@@ -230,3 +230,11 @@ At tt the transistors settle in 0.84 us (rising) and 1.16 us (falling).
     six corners (ss slew_fall 1.92, 1.75, 1.57 V/us; ng_recover at ff_85C_1v98_rchigh 1.19 and 1.14 us): the
     figures follow when the boost cuts in and out, not a margin that moves smoothly with Rz. Left for the
     detector: a boost that fades instead of stopping, weighed against pm_boost (items 18 and 24).
+
+## The settling sweep (model/sweep.py)
+
+33. **The sweep's first transistor points read the reference's start-up as settling.** The first version stepped at
+    12 us, 2 us after the supply ramp ends, while the reference reaches 95% of its current only at 7.9 to 9.2 us
+    and settles for longer: every rising transistor point read 2.6 us at tt and 4.7 us at ss, whatever the step.
+    Fix: the steps come at 20 us and 26 us, as in the step bench, for the model too; the full step then reads
+    0.84 / 1.16 us at tt, as the step bench does.
