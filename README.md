@@ -57,7 +57,8 @@ Every row below runs the **core extracted** from its layout (build/gds/core.gds,
 otherwise **schematic** driver (ref, abbias, outstage, the SAR front end), as the specification asks. Figures are
 from `signoff run signoff/driver.toml` on commit e9fe121 (the circuit is that of ae88db5; the boost bench changed
 since, item 30 of docs/failures.md); the worst value of each corner over its conditions (vcm 0.5, 0.9, 1.3 V;
-switch closed and open). The model's rows come from the model bench (model/fit.py) in the same run.
+switch closed and open). The model's rows come from the model bench (model/fit.py) in the CI run of commit 7ed186f
+(the model's final fit; the other rows there gave the same figures).
 
 | row | limit | tt_27C_1v80 | ss_m20C_1v62 | sf_m20C_1v62 | ff_85C_1v98 | status |
 |---|---|---|---|---|---|---|
@@ -73,8 +74,8 @@ switch closed and open). The model's rows come from the model bench (model/fit.p
 | startup, reference at 95% (us) | <= 20 | 7.9 | 9.0 | 9.2 | 6.9 | met |
 | function_tt, sample error (mV) | <= 1 | 0.015 | | | | met |
 | function, sample error (mV) | <= 1 | 0.015 | 0.031 | 0.018 | 0.008 | met |
-| model_agreement, the model's settling against the transistors', worse edge (%) | <= 15 | 46.2 | 33.8 | 21.2 | 18.8 | **missed**: open in signoff/pending |
-| model_settle_rise / _fall, project rows: the model's own settling (us) | <= 2.5 | 1.23 / 1.36 | 1.48 / 1.61 | 1.08 / 1.33 | 0.86 / 1.14 | met |
+| model_agreement, the model's settling against the transistors', worse edge (%) | <= 15 | 46.2 | 34.0 | 17.4 | 20.5 | **missed**: open in signoff/pending |
+| model_settle_rise / _fall, project rows: the model's own settling (us) | <= 2.5 | 1.23 / 1.34 | 1.48 / 1.64 | 1.07 / 1.29 | 0.86 / 1.16 | met |
 | ng_recover_rise, project row (us) | <= 1.0 | 0.48 | 0.61 | 0.53 | 0.39 | met |
 | tail_peak_ratio, project row: tail peak after an edge over the DC clamp | <= 1.3 | 1.18 | 1.18 | 1.17 | 1.20 | met |
 | slew_rise_mismatch, 10 samples (V/us) | >= 2 | 3.23 | | | | met |
@@ -133,7 +134,7 @@ model/driver.va (OpenVAF, continuous time; `make model` writes build/model/drive
 first stage with its detector (sessile_core), the output side (sessile_out) and the SAR's switch and capacitor
 (sar_track). model/fit.py, the model bench, fits every parameter at the corner from block decks (model/fit/*.spice,
 biased by cells/ref.spice, the core extracted), then runs the model's step and the transistors' step and prints
-model.settle_err_pct. The agreement is not met: 46.2% at tt, 33.8% at ss, 21.2% at sf, 18.8% at ff against 15%.
+model.settle_err_pct. The agreement is not met: 46.2% at tt, 34.0% at ss, 17.4% at sf, 20.5% at ff against 15%.
 With the transistors' core and the model's output side the step agrees within 3.5% at tt and ss (docs/failures.md,
 item 29): what misses is the first stage's end of slew, where the detector's collapse on a few mV of overshoot sets
 the 1 mV settling time. The model's own settling (rows model_settle_rise and model_settle_fall) is met at every
@@ -166,7 +167,8 @@ Also: `make blocks` (the block benches at typical), `make plots` (the datasheet 
 specification's ranges, crossings/driver.toml, outside signoff/ and outside CI; writes docs/crossings.md).
 `bash .ci/run` installs what the checks use (make and patch from Debian, NumPy and pytest from PyPI) and runs
 `make check`. It needs ngspice, Magic, netgen, KLayout's Python module, OpenVAF, the sky130A kit under $PDK_ROOT
-and `signoff` on the machine. @CITIME@
+and `signoff` on the machine. A whole run of `bash .ci/run` on a clean clone of commit 7ed186f took 12.1 min of wall
+time (51 CPU-minutes) on 8 cores, the model bench and its fault at four corners included (DR-12).
 
 ## Layout of the repository
 

@@ -213,15 +213,15 @@ sessile_out joined at o1 = pg (model/step_model.spice). `make model` compiles it
 `signoff sim signoff/driver.toml model --corner C`) fits every parameter at the corner from block decks
 (model/fit/*.spice, biased by cells/ref.spice, core extracted) and prints them as p_NAME with the settling times.
 
-Agreement with the transistors on the step bench's step (sign-off run; model against transistors, rising /
-falling settling to 1 mV):
+Agreement with the transistors on the step bench's step (the model bench in the CI run of commit 7ed186f, core
+extracted; model against transistors, rising / falling settling to 1 mV):
 
 | corner | model (us) | transistors (us) | settle_err_pct (limit 15) |
 |---|---|---|---|
-| tt_27C_1v80 | 1.230 / 1.358 | 0.842 / 1.158 | 46.2, missed |
-| ss_m20C_1v62 | 1.481 / 1.613 | 1.107 / 1.505 | 33.8, missed |
-| sf_m20C_1v62 | 1.079 / 1.331 | 1.075 / 1.098 | 21.2, missed |
-| ff_85C_1v98 | 0.859 / 1.141 | 1.032 / 0.961 | 18.8, missed |
+| tt_27C_1v80 | 1.231 / 1.337 | 0.842 / 1.158 | 46.2, missed |
+| ss_m20C_1v62 | 1.484 / 1.635 | 1.107 / 1.505 | 34.0, missed |
+| sf_m20C_1v62 | 1.072 / 1.289 | 1.075 / 1.098 | 17.4, missed |
+| ff_85C_1v98 | 0.858 / 1.158 | 1.032 / 0.961 | 20.5, missed |
 
 **The model does not meet the agreement row**; it stays open in signoff/pending with its four recorded attempts
 (docs/failures.md, items 26 to 29). Its output side agrees with the transistors within 3.5% when the core is on

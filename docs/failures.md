@@ -188,7 +188,8 @@ At tt the transistors settle in 0.84 us (rising) and 1.16 us (falling).
     from the block step's common-mode edge); a block step with the driver's own edges and ramps of inn as a
     slewing loop drives it. signoff sim model at commit 404b2fa: tt 1.230 / 1.358 us against 0.842 / 1.158
     (46.2%), ss_m20C_1v62 1.481 / 1.613 against 1.107 / 1.505 (33.8%), sf_m20C_1v62 1.079 / 1.331 against
-    1.075 / 1.098 (21.2%), ff_85C_1v98 0.859 / 1.141 against 1.032 / 0.961 (18.8%). The block courses are now
+    1.075 / 1.098 (21.2%), ff_85C_1v98 0.859 / 1.141 against 1.032 / 0.961 (18.8%). With ng's capacitance then
+    taken from its large-signal course (commit 36920cd; CI run of 7ed186f): 46.2%, 34.0%, 17.4% and 20.5%. The block courses are now
     followed more closely (tail within 0.43 to 0.75 uA rms, o1 current within 0.17 to 0.23 uA rms), yet the worst
     corner is worse than attempt 3's; the row stays open. What is left is the first stage's end of slew, a
     threshold event (the detector's collapse on a 6 mV overshoot) that sets the 1 mV settling time by 0.3 to

@@ -20,7 +20,7 @@ drawn); those of R3-1 to R3-9 from the core extracted from layout/core.py inside
 | DR-9 | no bench closes the switch onto old charge | the sample bench steps half its inputs during hold, both signs | rows function_tt and function: at most 0.016 mV |
 | DR-10 | model omits phases that settling counts | model/driver.va carries the boost's build-up (the rectifier nodes charged by the sense imbalance, the rising edge's kick, the clamp's transient overshoot, the decay), the load mirror's doublet with its large-signal recovery, the pair's knee, p2 through the output side's devices (MP, MN, the floating pair and ng's pole), the Rz zero, the switch's Ron into the 5 pF and the offset; each fitted by model/fit.py from block decks at the corner (core boost law, a core boost step with the driver's own edges, core AC, output side DC, AC and ng's large-signal course, switch Ron) | row model_agreement at 4 corners (model bench, `signoff run`): open, unmet after the recorded attempts (docs/failures.md, items 26 to 29; signoff/pending). With the core on transistors and the output side on the model the step agrees within 1.4% (rising) and 0.3% (falling) at tt and 3.5% / 3.2% at ss (hand runs while designing, not CI): the first stage's model is what misses |
 | DR-11 | sampling switch weak at ss cold | lvt transmission gate, NMOS 13/0.15, PMOS 27/0.35 | blk_switch_ron at 4 corners (run while designing, not in CI): worst 759 ohm at ss |
-| DR-12 | CI time had no budget | benches aimed short; faults on the startup, step and sample benches and the core's LVS | .ci/run on a clean clone: 3.5 min of wall time, 17 CPU-minutes, on 8 cores (README.md) |
+| DR-12 | CI time had no budget | benches aimed short; faults on the startup, step, sample and model benches and the core's LVS; the model bench's block decks run four at a time | .ci/run on a clean clone of 7ed186f: 12.1 min of wall time, 51 CPU-minutes, on 8 cores (README.md) |
 | DR-13 | boost bench could not read the forced current | the boost bench reads the largest tail from two overdriven core copies at its own vcm (from their Rs voltages, and their o1 currents beside) and forces the difference at the tail test point; at vcm 0.5 the copies carry only what the tail's headroom passes (3.7 uA at tt), so forcing the 0.9 V figure there would pull the tail node below vss | row pm_boost |
 | R2-1 | the NMOS output gate can't shed its compensation charge on a rising step (held: in the split-Cc variant of blk_outstage_step ng takes 1.9 to 4.2 us and rising settling 2.2 to 4.4 us) | Cc and Rz from out to pg only; ng follows through the floating pair | the project's row ng_recover_rise (step bench, at most 1.0 us): 0.61 to 0.81 us; row settle_rise |
 | R2-2 | the sample bench reads 0 mV when the capacitor never tracks (held for the plan's measurement) | measure/sample.py gives no figure unless the capacitor ends each track within 5 mV of the input and starts it at least 0.7 V away | tests/test_measure.py; planted fault sample_clock_inverted fails function_tt |
