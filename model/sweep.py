@@ -50,6 +50,16 @@ def positions(size):
     return [round(0.5 + 0.1 * k, 1) for k in range(count)]
 
 
+# The analysis of both decks: the step's course on the capacitor, written for measure/step.py's settling
+RUN = f""".control
+save v(top)
+tran 10n {T_END:.6g} 0 10n
+wrdata step.txt v(top)
+.endc
+.end
+"""
+
+
 def stimulus(low, high):
     return (f"pwl(0 {low} {T_RISE:.6g} {low} {T_RISE + 20e-9:.6g} {high} {T_FALL:.6g} {high} "
             f"{T_FALL + 20e-9:.6g} {low})")
@@ -67,13 +77,7 @@ rin vin inp 1k
 ncore vdd 0 inp out pg drvcore
 nout vdd 0 pg out drvout
 nsar out top 0 sar
-.control
-save v(top)
-tran 10n {T_END:.6g} 0 10n
-wrdata step.txt v(top)
-.endc
-.end
-"""
+{RUN}"""
 
 
 def transistor_deck(fit, low, high):
@@ -91,13 +95,7 @@ vsar vdd_sar 0 {{vdd}}
 vclk clks 0 {{vdd}}
 rclk clks clk 100
 xsar vdd_sar 0 out top clk sar_front
-.control
-save v(top)
-tran 10n {T_END:.6g} 0 10n
-wrdata step.txt v(top)
-.endc
-.end
-"""
+{RUN}"""
 
 
 def run_point(job):
