@@ -1,18 +1,19 @@
 // sessile-driver: behavioural model of the unity-gain ADC driver, and of the SAR's switch and sampling capacitor.
 // Continuous time only (OpenVAF): no cross, timer, transition, idtmod or absdelay.
 // Every parameter is fitted by model/fit.py from block simulations at one corner (DR-10, R3-9); the defaults are
-// those of tt_27C_1v80 and serve only to make the module complete.
+// near those of tt_27C_1v80 and serve only to make the modules complete. A driver is one sessile_core and one
+// sessile_out joined at o1 = pg (model/step_model.spice).
 //
 // First stage (cells/pair.spice): a degenerated pair whose tail It is the boosted tail state below. Its main
 // devices carry ao1 It; with the differential input vd = v(inp) - v(inn) + vos
 //     I1 = ao1 It (1 + f(vd / Vs)) / 2,   I2 = ao1 It (1 - f(vd / Vs)) / 2,   Vs = ao1 It / gm(It),
 //     f(x) = x / (1 + |x|^pp)^(1/pp)        (degenerated: linear up to the knee, then one side cut off)
-// and the higher gate's side also carries the tail node's charging current, ao1 ct dvh/dt.
 //     gm(It) = gm1 (It / itr)^beta            (degeneration: gm1 grows slower than the tail)
+// and the higher gate's side also carries the tail node's charging current, ao1 ct dvh/dt.
 // I2 reaches o1 through the load mirror: its diode (an EKV law from its Vsg) on the gate line's capacitance cm, which
-// its own current charges and I2 drains; the output copies the diode's current. Its pole is fm at rest (the mirror
-// doublet) and moves with the current; after a slew has shut I2 off the line has floated up, and it must be pulled
-// down again before the copy follows. o1 (= pg) takes
+// its own current charges and I2 drains; the output copies the diode's current. Its pole, the diode's gm over cm,
+// makes the mirror doublet and moves with the current; after a slew has shut I2 off the line has floated up, and it
+// must be pulled down again before the copy follows. o1 (= pg) takes
 //     i_o1 = Imirror - I1 + io1r - (v(pg) - vo1h) / ro1
 // (io1r: the o1 current at balance with o1 held at vo1h, ro1 the output resistance there).
 //
@@ -137,7 +138,6 @@ module sessile_out(vdd, vss, pg, out);
     inout vdd, vss, pg, out;
     electrical vdd, vss, pg, out;
     electrical ng, z;
-
     parameter real cpg = 1.0e-12;        // pg's capacitance, Cc excluded (F)
     parameter real cng = 0.3e-12;        // ng's capacitance (F)
     parameter real cout = 0.75e-12;      // out's capacitance, Cc excluded (F)

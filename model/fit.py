@@ -288,11 +288,15 @@ def boost_course(t, vp, vn, p, x):
     return out
 
 
+def area(y, t):
+    """The integral of y over t (trapezoids; NumPy named the function trapz before 2.0)."""
+    return float((np.trapezoid if hasattr(np, "trapezoid") else np.trapz)(y, t))
+
+
 def lag_area(t, i, start, stop, rest, plateau):
     """The time constant of a first-order lag with the same area between the course and its end value."""
     w = (t >= start) & (t <= stop)
-    frac = (plateau - i[w]) / (plateau - rest)
-    return float(np.trapezoid(frac, t[w])) if hasattr(np, "trapezoid") else float(np.trapz(frac, t[w]))
+    return area((plateau - i[w]) / (plateau - rest), t[w])
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -440,8 +444,7 @@ def fit_parameters(runs, vdd):
     # the tail node's charge passes through Rs, where the tail is read: its area over the rise (R3-7)
     win = (t >= 9e-6) & (t <= 9.15e-6)
     base = avg(8.8e-6, 8.99e-6)
-    area = np.trapezoid(it[win] - base, t[win]) if hasattr(np, "trapezoid") else np.trapz(it[win] - base, t[win])
-    p["ct"] = max(float(area) / 0.4, 0.0)
+    p["ct"] = max(area(it[win] - base, t[win]) / 0.4, 0.0)
     # the load mirror's gate line: its capacitance, fitted to the o1 current of the same step (o1 held), the pair's
     # currents taken at the tail that flowed there (mirror_course mirrors model/driver.va); every segment counts here,
     # the returns from full overdrive most, where the mirror comes back from no current at all. Beside it, the value
@@ -555,10 +558,11 @@ def model_lines(p):
 # ---------------------------------------------------------------------------------------------------------------
 # The two steps
 
-def settling(folder, name):
-    """Rising and falling settling (us) from NAME.txt (time, v(top)) and the step bench's edges."""
-    t, (top,) = waves.load(folder / f"{name}.txt", 1)
-    rise, rise_end, fall, fall_end = 20e-6, 29.99e-6, 30e-6, 40e-6
+def settling(folder):
+    """Rising and falling settling (us) and slew (V/us) from a step deck's step.txt (time, v(top)) and step.times
+    (its edges), as measure/step.py takes them."""
+    rise, rise_end, fall, fall_end = stepm.read_times(folder / "step.times")
+    t, (top,) = waves.load(folder / "step.txt", 1)
     return (stepm.settle(t, top, rise, rise_end), stepm.settle(t, top, fall, fall_end),
             stepm.slew(t, top, rise, rise_end, True), stepm.slew(t, top, fall, fall_end, False))
 
@@ -584,8 +588,8 @@ def main():
             (runner.folder / "model.params").write_text(model_lines(p))
             model_folder, _ = runner.deck("step_model", "step_model", (("%MODEL%", model_lines(p)),), osdi=True)
             tran_folder, _ = judge.result()
-        m_rise, m_fall, m_srise, m_sfall = settling(model_folder, "step")
-        t_rise, t_fall, t_srise, t_sfall = settling(tran_folder, "step")
+        m_rise, m_fall, m_srise, m_sfall = settling(model_folder)
+        t_rise, t_fall, t_srise, t_sfall = settling(tran_folder)
     except (FitError, waves.MeasureError) as error:
         print(f"model/fit.py: {error}", file=sys.stderr)
         return 1

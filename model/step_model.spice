@@ -11,5 +11,6 @@ nsar out top 0 sar
 save v(top)
 tran 10n 40u 0 10n
 wrdata step.txt v(top)
+echo "20e-6 29.99e-6 30e-6 40e-6" > step.times
 .endc
 .end

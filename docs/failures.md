@@ -193,7 +193,10 @@ At tt the transistors settle in 0.84 us (rising) and 1.16 us (falling).
     followed more closely (tail within 0.43 to 0.75 uA rms, o1 current within 0.17 to 0.23 uA rms), yet the worst
     corner is worse than attempt 3's; the row stays open. What is left is the first stage's end of slew, a
     threshold event (the detector's collapse on a 6 mV overshoot) that sets the 1 mV settling time by 0.3 to
-    0.4 us.
+    0.4 us. On the way, the model's own operating point failed once: at sf_m20C_1v62 ngspice found no DC solution
+    with the mirror's gate line written as a node under vdd (a singular matrix at that node; the output sat at
+    0.05 V and the bench refused the step). The node now carries the diode's Vsg from vss, with a 1 pS leak, and
+    the operating point is found at every corner.
 
 ## Crossings of the specification's ranges (docs/crossings.md, core extracted)
 
