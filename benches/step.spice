@@ -1,16 +1,4 @@
-* step: slew rate and settling of the 0.8 V step on the sampling capacitor (rows slew_rise, slew_fall,
-* settle_rise, settle_fall; figures step.slew_*_vus, step.settle_*_us)
-* Unity gain; the input steps from 0.5 to 1.3 V at 20 us and back at 30 us, from a 1 kOhm source with 20 ns edges;
-* the SAR's switch stays closed, so the driver settles the 5 pF through it. The supply ramps over the first 10 us.
-* measure/step.py takes slew (10-90%) and settling to 1 mV on v(top) from step.txt and step.times, which are
-* written only when the reference voltage and the rest tail current lie in their windows just before the step.
-* It also gives the time the NMOS output gate ng takes to come back within 10 mV of its settled value after the
-* rising step (the project's row ng_recover_rise, from the second review of the plan, case 1), and the largest
-* overshoot (rising edge) and undershoot (falling edge) on the capacitor.
-* Boosted tail in transient (R3-1, R3-7): the largest tail current of each edge, read across the two Rs once the
-* 20 ns input edge has passed (while the input moves, the tail node's C dv/dt runs through Rs too), against the
-* DC clamp of this corner read here from two overdriven core copies (their own reference copy, o1 held at a pg
-* level, vcm 0.9 V, one of each sign; the larger), and their ratio (the project's row tail_peak_ratio).
+* step: the 0.8 V step on the sampling capacitor
 .include ../cells/driver.spice
 .include sar_front.spice
 .param rs_w=1 rs_l=36                     $ the degeneration resistor Rs of cells/pair.spice
@@ -26,7 +14,7 @@ rclk clks clk 100
 xsar vdd_sar 0 out top clk sar_front
 xrcal rcal 0 0 sky130_fd_pr__res_high_po w={rs_w} l={rs_l}
 ical 0 rcal dc 1u
-* DC clamp: overdriven copies at vcm 0.9 V (sources outside the IP), as the boost bench reads its largest tail
+* DC clamp: two overdriven core copies at vcm 0.9 V, one of each sign
 xrefc vdd 0 nbc pbc ref
 vghi ghi 0 0.9
 vglo glo 0 0.65
@@ -48,10 +36,11 @@ let vref_mv = vref*1e3
 let itail_ua = (vsa + vsb - 2*vtl)/vrc
 echo "vref_mv = $&vref_mv"
 echo "itail_ua = $&itail_ua"
-* the tail current in uA (vrc is the calibration resistor's drop at 1 uA), after each edge; the DC clamp
+* tail current in uA (vrc: the calibration drop at 1 uA)
 let itl = (v(xdut.xcore.xp_sa) + v(xdut.xcore.xp_sb) - 2*v(tail))/vrc
 let ic1 = (v(xc1.xp.sa) + v(xc1.xp.sb) - 2*v(t1))/vrc
 let ic2 = (v(xc2.xp.sa) + v(xc2.xp.sb) - 2*v(t2))/vrc
+* peaks after the 20 ns input edges, whose C dv/dt on the tail node runs through Rs
 meas tran pkr max itl from=20.03u to=22u
 meas tran pkf max itl from=30.03u to=32u
 meas tran dc1 avg ic1 from=18u to=19.9u
@@ -64,8 +53,9 @@ echo "tail_peak_rise_ua = $&tail_peak_rise_ua"
 echo "tail_peak_fall_ua = $&tail_peak_fall_ua"
 echo "tail_clamp_dc_ua = $&tail_clamp_dc_ua"
 echo "tail_peak_ratio = $&tail_peak_ratio"
+* waveforms only with the bias in its window
 if (vref_mv > 20) & (vref_mv < 200) & (itail_ua > 1) & (itail_ua < 4)
-  wrdata step.txt v(top) v(inp) v(xdut.ng)
+  wrdata step.txt v(top) v(inp) v(xdut.ng) itl
   echo "20e-6 29.99e-6 30e-6 40e-6" > step.times
 else
   echo "bias off its window: vref $&vref_mv mV, tail $&itail_ua uA" >> bias.off

@@ -1,25 +1,13 @@
-"""Slew rate (10% to 90%) and settling to 1 mV of a step, on the sampling capacitor.
-
-The step bench writes step.txt (wrdata: time, v(top), v(inp), v(ng)) and step.times (the start of the rising and of the
-falling input edge, in seconds, and the end of each window). For each edge:
-- slew: 80% of the step's swing over the time from its 10% to its 90% crossing, in V/us; the swing is taken from
-  the settled levels before and after the edge, so an offset does not move it;
-- settling: from the start of the input edge to the last time the capacitor is more than `tol` (1 mV) away from
-  its settled value (the mean of the last 5% of the window's samples), in us.
-- ng recovery: the same settling measure on the NMOS output gate ng after the rising edge, to a 10 mV band: the
-  time ng, pushed by the step, takes to come back (second review of the plan, case 1).
-- overshoot: how far the capacitor passes its settled value in the edge's own direction (up on the rising edge,
-  down on the falling one), in mV; 0 when it never passes it (R3-2 of the review of the first circuit).
-An edge whose output never crosses 10% and 90%, or still moves by more than tol/2 over the last 5% of the window,
-gives no figure.
-"""
+"""Figures of the step on the sampling capacitor, from the step bench's step.txt (wrdata: time, v(top), v(inp),
+v(ng), the pair's tail in uA) and step.times (each edge's start and window end, in seconds)."""
 import numpy as np
 
 from measure import waves
 
 
 def slew(t, v, start, stop, rising):
-    """10-90% slew rate of the edge within [start, stop] in V/us (positive for either edge)."""
+    """10-90% slew rate of the edge within [start, stop] in V/us (positive for either edge), on the swing from
+    the window's first sample to its settled value, so an offset does not move it."""
     tw, vw = waves.window(t, v, start, stop)
     before, (after, _) = vw[0], waves.settled(vw)
     swing = after - before
@@ -34,7 +22,8 @@ def slew(t, v, start, stop, rising):
 
 
 def settle(t, v, start, stop, tol=1e-3):
-    """Time in us from `start` until v stays within tol of its settled value up to `stop`."""
+    """Time in us from `start` until v stays within tol of its settled value (the mean of the window's last
+    5%) up to `stop`."""
     tw, vw = waves.window(t, v, start, stop)
     final, moving = waves.settled(vw)
     if moving > tol / 2:
@@ -61,6 +50,68 @@ def overshoot(t, v, start, stop, rising):
     return max(0.0, float(beyond)) * 1e3
 
 
+def half_crossing(t, v, start, stop, rising):
+    """t50: the first crossing, after `start`, of the level halfway between the window's first sample and its
+    settled value."""
+    tw, vw = waves.window(t, v, start, stop)
+    before, after = vw[0], waves.settled(vw)[0]
+    if (after > before) != rising or abs(after - before) < 1e-3:
+        raise waves.NoFigure(f"the edge from {start:g} s goes from {before:.4g} to {after:.4g} V, "
+                             f"expected a {'rising' if rising else 'falling'} step")
+    return _first_crossing(tw, vw, (before + after) / 2)
+
+
+def undershoot(t, v, start, stop, rising):
+    """The undershoot after the rising edge's boost, the rebound of the falling edge, in mV (design review, R4-9)."""
+    return trough(t, v, start, stop, rising)[0]
+
+
+def trough(t, v, start, stop, rising):
+    """(mV, time) of the largest move against the edge's direction from the running extreme since t50: below
+    the running maximum on the rising edge, above the running minimum on the falling one (its rebound).
+    (0, t50) for a monotonic edge."""
+    t50 = half_crossing(t, v, start, stop, rising)
+    tw, vw = waves.window(t, v, t50, stop)
+    ahead = vw if rising else -vw
+    against = np.maximum.accumulate(ahead) - ahead
+    k = int(np.argmax(against))
+    if against[k] <= 0:
+        return 0.0, t50
+    return float(against[k]) * 1e3, float(tw[k])
+
+
+def lobes(t, v, start, stop, rising, tol=1e-3):
+    """Runs of v outside tol of its settled value after the undershoot's trough, less the trough's own run;
+    a run that crosses the band to the other side counts twice."""
+    final, moving = waves.settled(waves.window(t, v, start, stop)[1])
+    if moving > tol / 2:
+        raise waves.NoFigure(f"the output still moves by {moving * 1e3:.3g} mV at the end of the window")
+    _, when = trough(t, v, start, stop, rising)
+    _, vw = waves.window(t, v, when, stop)
+    side = np.sign(vw - final) * (np.abs(vw - final) > tol)
+    opened = (side != 0) & (side != np.concatenate(([0], side[:-1])))
+    return int(np.sum(opened)) - int(side[0] != 0)
+
+
+def refire(t, v, tail, start, stop, rising, near=0.1, span=2e-6):
+    """The tail's largest excursion above rest (uA) from the boost's end to `span` later, once its decay has
+    stopped (the decay's last samples inside the band are not a re-fire). Rest: the settled tail; the boost's
+    end: the first time after v's t50 and the tail's peak that it is within `near` of rest."""
+    t50 = half_crossing(t, v, start, stop, rising)
+    tw, iw = waves.window(t, tail, start, stop)
+    rest, peak = waves.settled(iw)[0], int(np.argmax(iw))
+    if iw[peak] < 2 * rest:
+        raise waves.NoFigure(f"no boost fired: the tail peaks at {iw[peak]:.3g} uA against {rest:.3g} uA at rest")
+    back = np.nonzero((tw >= max(t50, tw[peak])) & (np.abs(iw - rest) <= near))[0]
+    if len(back) == 0:
+        raise waves.NoFigure(f"the boost never ends: the tail never comes back within {near} uA of {rest:.3g} uA")
+    end = back[0]
+    turns = np.nonzero(np.diff(iw[end:]) >= 0)[0]
+    low = tw[end + turns[0]] if len(turns) else tw[-1]  # the boost's decay stops
+    after = iw[(tw >= low) & (tw <= tw[end] + span)]
+    return float(np.max(after - rest, initial=0.0))
+
+
 def _first_crossing(t, v, level):
     times, _ = waves.crossings(t, v, level)
     if len(times) == 0:
@@ -80,14 +131,41 @@ def read_times(path):
 
 def main(folder):
     rise, rise_end, fall, fall_end = read_times(folder / "step.times")
-    t, (top, _inp, ng) = waves.load(folder / "step.txt", 3)
-    waves.figure("slew_rise_vus", slew(t, top, rise, rise_end, True))
-    waves.figure("slew_fall_vus", slew(t, top, fall, fall_end, False))
-    waves.figure("settle_rise_us", settle(t, top, rise, rise_end))
-    waves.figure("settle_fall_us", settle(t, top, fall, fall_end))
-    waves.figure("ng_recover_us", settle(t, ng, rise, rise_end, tol=10e-3))
-    waves.figure("overshoot_rise_mv", overshoot(t, top, rise, rise_end, True))
-    waves.figure("undershoot_fall_mv", overshoot(t, top, fall, fall_end, False))
+    t, (top, _inp, ng, tail) = waves.load(folder / "step.txt", 4)
+    shown("slew_rise_vus", slew, t, top, rise, rise_end, True)
+    shown("slew_fall_vus", slew, t, top, fall, fall_end, False)
+    shown("settle_rise_us", settle, t, top, rise, rise_end)
+    shown("settle_fall_us", settle, t, top, fall, fall_end)
+    shown("ng_recover_us", settle, t, ng, rise, rise_end, tol=10e-3)  # second review of the plan, case 1
+    shown("overshoot_rise_mv", overshoot, t, top, rise, rise_end, True)  # review of the first circuit, R3-2
+    shown("overshoot_fall_mv", overshoot, t, top, fall, fall_end, False)
+    shown("undershoot_rise_mv", undershoot, t, top, rise, rise_end, True)
+    shown("rebound_fall_mv", undershoot, t, top, fall, fall_end, False)
+    refires = [shown("refire_rise_ua", refire, t, top, tail, rise, rise_end, True),
+               shown("refire_fall_ua", refire, t, top, tail, fall, fall_end, False)]
+    shown("refire_ua", worse, refires)
+    counts = [shown("lobes_rise", lobes, t, top, rise, rise_end, True),
+              shown("lobes_fall", lobes, t, top, fall, fall_end, False)]
+    shown("lobes", worse, counts)
+
+
+def shown(name, measure, *args, **options):
+    """Print the measure as the figure `name` and return it; a figure the circuit never gave is withheld alone
+    (None), with its reason, and the others are still printed."""
+    try:
+        value = measure(*args, **options)
+    except waves.NoFigure as error:
+        print(f"step: no figure {name}: {error}")
+        return None
+    waves.figure(name, value)
+    return value
+
+
+def worse(values):
+    """The larger of the two edges' figures; none when either edge gave none."""
+    if None in values:
+        raise waves.NoFigure("an edge gave no figure")
+    return max(values)
 
 
 if __name__ == "__main__":

@@ -85,7 +85,8 @@ def test_step_main_reads_its_files(tmp_path, monkeypatch, capsys):
     down, _ = edge(t, 11 * US, 1.3, 0.5, 2.0, 0.05 * US)
     v = np.where(t < 11 * US, up, down)
     ng = np.where((t > 1 * US) & (t < 1.6 * US), 0.9, 0.5)  # ng pushed up for 0.6 us by the rising edge
-    write(tmp_path / "step.txt", t, v, t, v, t, ng)
+    tail = boost(t, 1 * US) + boost(t, 11 * US) - 2.0
+    write(tmp_path / "step.txt", t, v, t, v, t, ng, t, tail)
     (tmp_path / "step.times").write_text(f"{1e-6} {10.9e-6} {11e-6} {20e-6}\n")
     step.main(tmp_path)
     out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
@@ -93,7 +94,11 @@ def test_step_main_reads_its_files(tmp_path, monkeypatch, capsys):
     assert float(out["slew_fall_vus"]) == pytest.approx(2.0, rel=0.02)
     assert float(out["ng_recover_us"]) == pytest.approx(0.6, abs=0.01)
     assert float(out["overshoot_rise_mv"]) == pytest.approx(0.0, abs=0.01)
-    assert float(out["undershoot_fall_mv"]) == pytest.approx(0.0, abs=0.01)
+    assert float(out["overshoot_fall_mv"]) == pytest.approx(0.0, abs=0.01)
+    assert "undershoot_fall_mv" not in out
+    for name in ("undershoot_rise_mv", "rebound_fall_mv", "refire_rise_ua", "refire_fall_ua", "refire_ua",
+                 "lobes_rise", "lobes_fall", "lobes"):
+        assert float(out[name]) == pytest.approx(0.0, abs=0.01)
 
 
 def test_step_main_fails_on_missing_and_garbled_input(tmp_path):
@@ -106,6 +111,21 @@ def test_step_main_fails_on_missing_and_garbled_input(tmp_path):
     (tmp_path / "step.times").write_text("11e-6 20e-6 1e-6 10e-6\n")
     with pytest.raises(waves.MeasureError):
         step.main(tmp_path)
+
+
+def test_step_main_refuses_the_file_without_the_tail(tmp_path, monkeypatch):
+    t = np.linspace(0, 20 * US, 4001)
+    up, _ = edge(t, 1 * US, 0.5, 1.3, 4.0, 0.05 * US)
+    down, _ = edge(t, 11 * US, 1.3, 0.5, 2.0, 0.05 * US)
+    v = np.where(t < 11 * US, up, down)
+    write(tmp_path / "step.txt", t, v, t, v, t, v)  # time, v(top), v(inp), v(ng): no tail column
+    (tmp_path / "step.times").write_text(f"{1e-6} {10.9e-6} {11e-6} {20e-6}\n")
+    with pytest.raises(waves.MeasureError):
+        step.main(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        waves.main("step", step.main)
+    assert stop.value.code not in (0, None)
 
 
 def test_post_script_exits_nonzero_on_broken_input_and_zero_on_no_figure(tmp_path, monkeypatch, capsys):
@@ -126,6 +146,143 @@ def test_post_script_exits_nonzero_on_broken_input_and_zero_on_no_figure(tmp_pat
     (tmp_path / "bias.off").unlink()
     waves.main("startup", startup.main)
     assert "t95_us = 0" in capsys.readouterr().out
+
+
+# Step: undershoot, rebound, lobes and the tail's re-fire (design review, R4-9)
+
+def tt_rise(t, t0):
+    """Shaped like the step bench's rising edge at tt: a slew to 5 mV over 1.3 V, a dip to 65 mV under it
+    0.45 us after the edge, an exponential recovery."""
+    knees = t0 + np.array([0, 0.27, 0.45]) * US
+    v = np.interp(t, knees, [0.5, 1.305, 1.235])
+    return np.where(t < knees[-1], v, 1.3 - 0.065 * np.exp(-(t - knees[-1]) / (0.1 * US)))
+
+
+def sf_fall(t, t0):
+    """Shaped like the step bench's falling edge at sf: a 300 mV kick up at the input edge, a dive to 0.7 V, a
+    150 mV rebound, then a slew down to 0.5 V."""
+    knees = t0 + np.array([0, 0.05, 0.1, 0.25, 0.3]) * US
+    v = np.interp(t, knees, [1.3, 1.6, 1.6, 0.7, 0.85])
+    return np.where(t < knees[-1], v, 0.5 + 0.35 * np.exp(-(t - knees[-1]) / (0.1 * US)))
+
+
+def bump(t, at, mv):
+    return mv * 1e-3 * np.exp(-((t - at) / (0.1 * US)) ** 2)
+
+
+def ring(t, at, mv):
+    """One square cycle: mv up for 0.2 us, then straight across the band to mv down for 0.2 us."""
+    up, down = (t >= at) & (t < at + 0.2 * US), (t >= at + 0.2 * US) & (t < at + 0.4 * US)
+    return mv * 1e-3 * (up.astype(float) - down)
+
+
+def boost(t, t0, rest=2.0, peak=12.0, refire=0.0):
+    """A tail boosted to peak from 0.05 to 0.3 us after the edge, decaying with 50 ns to rest, and a re-fire of
+    `refire` uA at 1 us."""
+    on = (t >= t0 + 0.05 * US) & (t < t0 + 0.3 * US)
+    decay = np.where(t >= t0 + 0.3 * US, np.exp(-np.maximum(t - t0 - 0.3 * US, 0) / (50e-9)), 0.0)
+    return rest + (peak - rest) * (on + decay) + refire * np.exp(-((t - t0 - 1 * US) / (0.1 * US)) ** 2)
+
+
+T = np.linspace(0, 10 * US, 5001)  # 2 ns samples; the bench's are 10 ns at most
+
+
+def test_undershoot_of_the_tt_rising_edge():
+    v = tt_rise(T, 1 * US)
+    assert step.undershoot(T, v, 1 * US, 10 * US, True) == pytest.approx(70.0, abs=0.3)
+    assert step.trough(T, v, 1 * US, 10 * US, True)[1] == pytest.approx(1.45 * US, abs=0.01 * US)
+    with pytest.raises(waves.NoFigure):
+        step.undershoot(T, v, 1 * US, 10 * US, False)
+
+
+def test_lobes_after_the_tt_rising_edge():
+    v = tt_rise(T, 1 * US)
+    assert step.lobes(T, v, 1 * US, 10 * US, True) == 0  # the dip is the trough's own run
+    assert step.lobes(T, v + bump(T, 3 * US, 3), 1 * US, 10 * US, True) == 1
+    assert step.lobes(T, v + bump(T, 3 * US, 0.8), 1 * US, 10 * US, True) == 0
+    assert step.lobes(T, v + ring(T, 3 * US, 3), 1 * US, 10 * US, True) == 2  # across the band: two runs
+
+
+def test_rebound_of_the_sf_falling_edge_is_not_its_kick():
+    v = sf_fall(T, 1 * US)
+    assert step.undershoot(T, v, 1 * US, 10 * US, False) == pytest.approx(150.0, abs=0.3)
+    assert step.lobes(T, v, 1 * US, 10 * US, False) == 0
+    assert step.lobes(T, v - bump(T, 3 * US, 2), 1 * US, 10 * US, False) == 1
+
+
+def test_a_monotonic_edge_has_no_undershoot_rebound_or_lobes():
+    up, _ = edge(T, 1 * US, 0.5, 1.3, 4.0, 0.1 * US)
+    down, _ = edge(T, 1 * US, 1.3, 0.5, 2.0, 0.1 * US)
+    assert step.undershoot(T, up, 1 * US, 10 * US, True) == 0.0
+    assert step.undershoot(T, down, 1 * US, 10 * US, False) == 0.0
+    assert step.lobes(T, up, 1 * US, 10 * US, True) == 0
+    assert step.lobes(T, down, 1 * US, 10 * US, False) == 0
+
+
+def test_refire_of_a_known_tail():
+    v = tt_rise(T, 1 * US)
+    assert step.refire(T, v, boost(T, 1 * US, refire=1.5), 1 * US, 10 * US, True) == pytest.approx(1.5, abs=0.01)
+    assert step.refire(T, v, boost(T, 1 * US, refire=0.5), 1 * US, 10 * US, True) == pytest.approx(0.5, abs=0.01)
+    # the decay's last samples inside 0.1 uA of rest are the boost's own end, not a re-fire
+    assert step.refire(T, v, boost(T, 1 * US), 1 * US, 10 * US, True) == pytest.approx(0.0, abs=0.005)
+    # back at rest before t50 (0.13 us) is not the boost's end
+    notched = np.where((T >= 1.1 * US) & (T < 1.11 * US), 2.0, boost(T, 1 * US))
+    assert step.refire(T, v, notched, 1 * US, 10 * US, True) == pytest.approx(0.0, abs=0.005)
+    # a re-fire more than 2 us after the boost's end is outside the figure
+    late = boost(T, 1 * US) + 1.5 * np.exp(-((T - 4 * US) / (0.1 * US)) ** 2)
+    assert step.refire(T, v, late, 1 * US, 10 * US, True) == pytest.approx(0.0, abs=0.005)
+
+
+def test_refire_withheld_when_no_boost_fired_or_none_ended():
+    v = tt_rise(T, 1 * US)
+    with pytest.raises(waves.NoFigure):
+        step.refire(T, v, boost(T, 1 * US, peak=3.5), 1 * US, 10 * US, True)  # under twice rest
+    with pytest.raises(waves.NoFigure):
+        step.refire(T, v, np.where(T > 1.05 * US, 12.0, 2.0), 1 * US, 10 * US, True)  # held boosted
+    toggling = np.where(np.sin(2 * np.pi * T / (40e-9)) >= 0, 2.5, 1.5)
+    with pytest.raises(waves.NoFigure):
+        step.refire(T, v, np.where(T < 1.3 * US, boost(T, 1 * US), toggling), 1 * US, 10 * US, True)
+
+
+def two_edges(rise_extra=0.0, fall_extra=0.0):
+    t = np.linspace(0, 20 * US, 10001)
+    return t, np.where(t < 11 * US, tt_rise(t, 1 * US) + rise_extra, sf_fall(t, 11 * US) + fall_extra)
+
+
+def step_figures(folder, capsys, t, v, tail):
+    write(folder / "step.txt", t, v, t, v, t, v, t, tail)
+    (folder / "step.times").write_text(f"{1e-6} {10.9e-6} {11e-6} {20e-6}\n")
+    step.main(folder)
+    lines = capsys.readouterr().out.strip().split("\n")
+    return dict(line.split(" = ") for line in lines if " = " in line), lines
+
+
+def test_step_main_picks_the_worse_edge_in_both_orders(tmp_path, capsys):
+    t = np.linspace(0, 20 * US, 10001)
+    cases = (((bump(t, 4 * US, 3), ring(t, 14 * US, 3)), (1, 2), (1.5, 0.5)),
+             ((ring(t, 4 * US, 3), bump(t, 14 * US, 3)), (2, 1), (0.5, 1.5)))
+    for (rise_extra, fall_extra), lobes, (rise, fall) in cases:
+        _, v = two_edges(rise_extra, fall_extra)
+        tail = np.where(t < 11 * US, boost(t, 1 * US, refire=rise), boost(t, 11 * US, rest=1.8, refire=fall))
+        out, _ = step_figures(tmp_path, capsys, t, v, tail)
+        assert float(out["undershoot_rise_mv"]) == pytest.approx(70.0, abs=0.3)
+        assert float(out["rebound_fall_mv"]) == pytest.approx(150.0, abs=0.3)
+        assert float(out["refire_rise_ua"]) == pytest.approx(rise, abs=0.01)
+        assert float(out["refire_fall_ua"]) == pytest.approx(fall, abs=0.01)
+        assert float(out["refire_ua"]) == pytest.approx(1.5, abs=0.01)
+        assert (int(out["lobes_rise"]), int(out["lobes_fall"]), int(out["lobes"])) == (*lobes, 2)
+
+
+def test_step_main_withholds_only_the_refire_of_an_edge_without_boost(tmp_path, capsys):
+    t, v = two_edges()
+    tail = np.where(t < 11 * US, boost(t, 1 * US, peak=3.5), boost(t, 11 * US, rest=1.8, refire=0.5))
+    out, lines = step_figures(tmp_path, capsys, t, v, tail)
+    assert "refire_rise_ua" not in out and "refire_ua" not in out
+    assert any(line.startswith("step: no figure refire_rise_ua") for line in lines)
+    assert float(out["refire_fall_ua"]) == pytest.approx(0.5, abs=0.01)
+    assert float(out["undershoot_rise_mv"]) == pytest.approx(70.0, abs=0.3)
+    assert int(out["lobes_rise"]) == 0 and int(out["lobes"]) == 0
+    assert "settle_rise_us" in out and "slew_rise_vus" in out
 
 
 # AC: gain and phase margin

@@ -1,0 +1,248 @@
+Design review
+=============
+
+This table keeps every finding of the design reviews of sessile-driver: DR of the plan, R2 of its second round,
+R3 of the first circuit and R4 of the drawn core and the model. Each row gives the failing case, its severity, the
+fix or the reason for none, and the row, bench, planted fault or test that covers it. The figures stand in the
+datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - DR-1
+     - Tail forced to its boosted value, every corner. A weak-inversion gm1 grows with the tail, so the boosted
+       crossover passes p2 and the phase margin falls far under 55 deg.
+     - major
+     - The growth of gm1 is bounded by degeneration (Rs, res_high_po) and by a clamp mirrored from the reference.
+       The output stage's current is raised for p2, and the Rz zero sits on p2.
+     - row pm_boost (boost bench) at every corner, vcm and switch state; blk_core_ac at rest and forced
+   * - DR-2
+     - Slew at ss_m20C_1v62. The budget used typical I0 and Cc, and a detector gain near 0.8 multiplies its own
+       spread through 1/(1 - k).
+     - major
+     - The clamp sets the largest tail, and the detector's gain reaches it at every corner and sample. The slew
+       budget counts each corner's I0 and Cc, the build-up and the sense share.
+     - rows slew_rise and slew_fall (step bench); blk_core_law (the clamp is reached)
+   * - DR-3
+     - Every corner at rest. A load sized for offset puts the mirror pole near the unity-gain frequency, and its
+       doublet costs phase margin.
+     - major
+     - The rest tail is set so that the load keeps both its offset share and its pole, and the sense units are
+       separate from the mirror. The pole stays under the planned three times GBW, because the offset needs the
+       load's area.
+     - row pm (loop bench) at every corner and vcm; blk_core_ac prints the mirror pole
+   * - DR-4
+     - Input at 1.3 V, ss and sf cold at 1.62 V. The o1-side pair device sits under Vsg(MP), and pfet_01v8 leaves
+       it no headroom.
+     - major
+     - P devices are chosen from a simulated Vsg table, so the load, MP and the P translinear loop are
+       pfet_01v8_lvt and MP is wide for a low Vsg. sf_m20C_1v62 is locked as a corner.
+     - row gain (loop bench) at vcm 1.3 V at ss and sf; blk_vsg
+   * - DR-5
+     - Class-AB stack at ss cold, 1.62 V. Two pfet_01v8 Vsg and a Vdsat do not fit under the supply, so the
+       floating PMOS turns off and the falling slew collapses.
+     - major
+     - The whole P loop is pfet_01v8_lvt at one length and the N loop nfet_01v8 at one length. Each stack is
+       checked against the supply.
+     - row slew_fall (step bench) at ss and sf; blk_abbias (stack headroom)
+   * - DR-6
+     - Every step. With a mirror load only the diode side can be copied, so a PMOS copy reads I2 twice and the
+       boost never fires.
+     - major
+     - A sense unit on each side, a fraction of the pair on the same gates and sources, drains into the detector.
+     - blk_core_law (both signs reach the clamp); fault detector_sink_swapped
+   * - DR-7
+     - Offset at tt under mismatch. The class-AB bias's current imbalance is drawn from o1 and swamps the input
+       offset.
+     - major
+     - The floating current is cut to 0.2 uA with large mirrors. The pg source is mirrored from a local diode fed
+       by a twin of the ng sink, with its drain lifted near Vsg(MP).
+     - row offset_sigma (offset bench); the offset budget in the datasheet (sizing/core.py --offset)
+   * - DR-8
+     - A reference stuck at zero. Its t95 against its own final value passes, and AC benches may start from the
+       zero state.
+     - major
+     - No start-up figure is given below an absolute current floor. Every row bench prints the reference voltage
+       and the tail current and gives no figure outside their window.
+     - row startup (startup bench); fault startup_never_fires; blk_ref_zero
+   * - DR-9
+     - The SAR input steps during hold, so the switch closes onto old charge and the kick saturates o1. No bench
+       simulated it.
+     - moderate
+     - The sample bench steps half its inputs during hold, with both signs, and judges the error on the capacitor.
+     - rows function_tt and function (sample bench)
+   * - DR-10
+     - model_agreement at ss. The model had no boost lag, no mirror doublet and no switch RC, and a damping change
+       moves a 1 mV crossing by half a ringing period.
+     - major
+     - The model carries the boost's build-up and decay, the mirror's doublet, the pair's knee, p2 through the
+       output side, the Rz zero, the switch's Ron and the offset, each fitted from block decks at the corner.
+     - row model_agreement (model bench) at every corner
+   * - DR-11
+     - Sampling switch at 1.62 V and -20 C, mid-range input. Both switch devices sit near threshold, and Ron was
+       specified at typical only.
+     - moderate
+     - An lvt transmission gate, sized for a Ron of at most 1 kOhm over 0.5 to 1.3 V at every corner.
+     - blk_switch_ron at every corner (not in CI)
+   * - DR-12
+     - The mismatch samples, every corner, the model bench, extraction and the faults had no CI time budget.
+     - moderate
+     - Benches are kept short, faults are aimed at short benches and the model bench's block decks run in
+       parallel, against the specification's aim of 30 minutes.
+     - the CI time recorded in the README
+   * - DR-13
+     - Once the core is extracted no device current can be probed, so the boost bench cannot read the current to
+       force.
+     - moderate
+     - The largest tail is read from two overdriven core copies at the bench's own vcm (from their Rs voltages),
+       and the difference is forced at the tail test point.
+     - row pm_boost (boost bench)
+   * - R2-1
+     - Rising step with Cc split between the output gates. The only pull-down of ng is the floating-current sink,
+       so MN stays on for microseconds and rising settling misses.
+     - major
+     - Cc and Rz go from out to pg only, and ng follows through the floating pair.
+     - row ng_recover_rise (step bench); row settle_rise; blk_outstage_step
+   * - R2-2
+     - A sampling capacitor that never tracks. The sample bench read no error.
+     - major
+     - measure/sample.py gives no figure unless the capacitor ends each track near the input and starts it far
+       from it.
+     - tests/test_measure.py; fault sample_clock_inverted (row function_tt)
+   * - R3-1
+     - Step bench, every corner. The clamp's gate line is kicked at each boost, so the tail overshoots the DC clamp
+       after the edge, and forcing that peak leaves pm_boost under 55 deg.
+     - major
+     - The clamp's gates come from a local two-unit diode, and the clamp units are short, with little channel
+       charge. The step bench prints the peak over the clamp, and the boost bench forces each vcm's own peak.
+     - row tail_peak_ratio (step bench); row pm_boost (boost bench)
+   * - R3-2
+     - Step bench. The output rings two or three times, and the overshoot passes the dead zone and boosts again.
+     - moderate
+     - Follows from R3-1, since the bounded boost no longer overshoots its target. The overshoot and undershoot are
+       printed.
+     - overshoot_rise_mv and undershoot_fall_mv (step bench), in the datasheet
+   * - R3-3
+     - Mismatch only in the offset bench, while the detector's rest state and the boost's symmetry set the slew,
+       the settling and the idle current.
+     - moderate
+     - Project rows on ten fixed-seed samples at tt for the step and the idle current. The detector's rest output
+       is printed (idet_rest_na, idle bench) and stays negligible, so it has no row.
+     - rows slew_rise_mismatch, slew_fall_mismatch, settle_rise_mismatch and settle_fall_mismatch (step bench);
+       row iq_mismatch (idle bench)
+   * - R3-4
+     - Only the reference and switch benches had been run at the crossings of the specification's ranges.
+     - moderate
+     - None in the circuit. The crossings run outside signoff/, and the boost bench was mended at vcm 0.5 V. What
+       missed there stays in signoff/pending.
+     - make crossings (crossings/driver.toml) and its record
+   * - R3-5
+     - Once the core has a layout, a patch to cells/det.spice changes nothing that is simulated, so
+       detector_sink_swapped stops failing.
+     - moderate
+     - A slip in the core patches cells/det.spice and layout/core.py alike, built by make layout.
+     - fault detector_sink_swapped (row slew_rise, core extracted)
+   * - R3-6
+     - Boost bench at vcm 0.5 V. The tail's headroom passes less than at 0.9 V, so one forced figure for every vcm
+       pulls the tail node below vss and voids the run.
+     - moderate
+     - Each vcm forces its own DC maximum times the transient ratio, both read in the same deck.
+     - row pm_boost (boost bench) at vcm 0.5, 0.9 and 1.3 V
+   * - R3-7
+     - 20 ns input edges. The tail node's C dv/dt reads as tail current through Rs, and extraction adds to it.
+     - minor
+     - The peak is taken once each input edge has passed.
+     - row tail_peak_ratio (step bench)
+   * - R3-8
+     - Kind analog cannot hold the whole driver, so a core.toml bench with ref or outstage fails, and under a
+       layout fault only labelled top-cell nets can be probed.
+     - moderate
+     - signoff/core.toml has one DC row on the core alone (boost_ratio), and the layout fault is aimed at LVS.
+     - signoff/core.toml (DRC, LVS, row boost_ratio); fault sense_drain_on_o1
+   * - R3-9
+     - Model fit on an ideal IU, a typed gm1 and vcm 0.9 V only, with nothing fitted on the falling edge's path
+       through ng. A fault aimed at model_agreement cannot fail, because the model refits to the faulted blocks.
+     - major
+     - Fit decks are biased by cells/ref.spice, gm1 comes from the core's AC at three vcm, and the output stage is
+       fitted on a large-signal step. A project row on the model's own settling is the target of the model's fault.
+     - rows model_settle_rise and model_settle_fall (model bench); fault miller_cap_oversized; row model_agreement
+   * - R4-1
+     - Step at tt, every mismatch sample. The tail collapses while the load mirror still holds the boosted current,
+       so the output undershoots, and on recovery rectifier A fires again or not as mismatch decides.
+     - major
+     - The slew detector ends the boost before the pair balances. It compares the on side's sense current against
+       a multiple of the off side's, so the boost fades while the off side still carries a small share, and it
+       uses small sense devices that do not hold the off side's level. The load mirror then never carries the
+       boosted current on its diode side, and re-entry needs a real overdrive instead of a mismatch-sized margin.
+     - rows refire and lobes at every corner, refire_mismatch and lobes_mismatch on ten samples (step bench);
+       stretch rows settle_rise_spread and settle_fall_spread
+   * - R4-2
+     - Falling step at tt. ng jumps, MN dives the output, Cc pulls pg and the output rebounds above its final
+       value, so slew_fall reads by which side of the 90% level the trough lands.
+     - moderate
+     - no rebound: see the failures note
+     - rebound_fall_mv (step bench); rows slew_fall and slew_fall_mismatch
+   * - R4-3
+     - Boost bench at fs 85 C 1.98 V. Vsg(MP) is so small that the load's output devices leave saturation at the
+       forced tail, so pm_boost has no margin and the step overshoots.
+     - major
+     - fs_85C_1v98 locked as the fifth corner; see the failures note
+     - every row at fs_85C_1v98
+   * - R4-4
+     - Model bench at tt. The model's boost fires again after the slew where the nominal transistors' does not,
+       and its falling tail is too slow, so its settling misses the transistors'.
+     - major
+     - The model is refitted on the new core, with its boost ending where the transistors' does.
+     - row model_agreement (model bench) at five corners
+   * - R4-5
+     - Figures of the first circuit stood in the review table, the same figures were repeated in several
+       documents, and the review table was not where the specification puts it.
+     - minor
+     - doc/ is the one documents folder, with this table, and each figure stands once, in the datasheet.
+     - the documents
+   * - R4-6
+     - Cells and benches opened with summaries of ports and steps, the crossings runner hashed files and ran git
+       show, and the boost bench repeated its loop analysis.
+     - minor
+     - Files open with one line and devices carry short reasons. crossings/run.py is cut to its job, and
+       benches/boost.spice has one analysis block.
+     - reading
+   * - R4-7
+     - Step at ss. The falling dive carries the output past the 10% level. Without it the edge runs at the rising
+       mid-slew rate, near the 2 V/us limit, and under it on a sample at tt.
+     - major
+     - Keep a dive that lands without rebounding, or first give the tail headroom near 0.5 V.
+     - rows slew_fall and slew_fall_mismatch (step bench)
+   * - R4-8
+     - A 5% spread bar on ten samples. The estimator's choice and the confidence interval both straddle the bar, so
+       it cannot be decided.
+     - moderate
+     - The cliff is judged per sample (re-fire and lobe rows), and the spread is printed as stretch rows.
+     - rows refire, lobes, refire_mismatch and lobes_mismatch; stretch rows settle_rise_spread and
+       settle_fall_spread
+   * - R4-9
+     - The new step figures, worded loosely. At tt the trough stays above final, at sf a running minimum from the
+       edge reads the input's kick, under detector_sink_swapped no boost ends, and a failed meas voids the run.
+     - moderate
+     - The figures are computed in measure/step.py against running extremes from the edge's 50% crossing. A
+       monotonic edge gives 0, and no re-fire figure is given when no boost fired.
+     - tests/test_measure.py; rows refire, lobes and slew_fall and figure rebound_fall_mv (step bench)
+   * - R4-10
+     - Model fit at fs 85 C 1.98 V. The fit decks held o1 far under vdd and typed the mirror's saturation voltage,
+       while pg sits close to vdd there, so the model's mirror loses gain where the transistors stay saturated.
+     - major
+     - The model's fit decks hold o1 at the corner's own rest level of pg, and the mirror's loss of Vsd is fitted
+       at rest and at the boosted tail.
+     - row model_agreement (model bench) at fs_85C_1v98
+   * - R4-11
+     - Fitting the model by simulating it inside the fit's searches takes hundreds of model runs a corner and
+       could double the CI time.
+     - moderate
+     - Closed-form block fits, or a few tens of model runs a corner.
+     - the CI time recorded in the README
