@@ -7,7 +7,7 @@
 #   make layout  the drawn core, build/gds/core.gds (layout/core.py; checked by signoff/core.toml)
 #   make model   the Verilog-A model compiled by OpenVAF, build/model/driver.osdi (the model bench loads it)
 #   make sweep   settling against step size and position on the model at the four corners, with transistor points
-#                at tt and ss (model/sweep.py; not CI): docs/sweep.md and docs/plots/sweep.png
+#                at tt and ss (model/sweep.py; not CI): doc/sweep.md and doc/plots/sweep.png
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -41,25 +41,25 @@ pending:
 blocks: layout
 	$(SIGNOFF) sim signoff/driver.toml $(BLOCK_BENCHES) --corner $(TT)
 
-# The datasheet's plots (need matplotlib): the step bench at the four corners (docs/plots/step.py), the loop and boost
-# benches at each corner (docs/plots/loop.py), the drawn core (docs/plots/core_layout.py), and the settling sweep's
-# plot from its last run (docs/plots/sweep.py; make sweep makes build/sweep/sweep.csv).
+# The datasheet's plots (need matplotlib): the step bench at the four corners (doc/plots/step.py), the loop and boost
+# benches at each corner (doc/plots/loop.py), the drawn core (doc/plots/core_layout.py), and the settling sweep's
+# plot from its last run (doc/plots/sweep.py; make sweep makes build/sweep/sweep.csv).
 LOCKED_CORNERS := tt_27C_1v80 ss_m20C_1v62 sf_m20C_1v62 ff_85C_1v98
 plots: build/gds/core.gds
 	$(SIGNOFF) sim signoff/driver.toml step
-	$(PYTHON) docs/plots/step.py build/signoff/driver.sim.step/spec docs/plots/step.png
+	$(PYTHON) doc/plots/step.py build/signoff/driver.sim.step/spec doc/plots/step.png
 	for c in $(LOCKED_CORNERS); do $(SIGNOFF) sim signoff/driver.toml loop boost --corner $$c --out build/signoff/plots_loop/$$c --samples 0 || exit 1; done
-	$(PYTHON) docs/plots/loop.py $(addprefix build/signoff/plots_loop/,$(LOCKED_CORNERS)) docs/plots/loop.png
-	$(PYTHON_EXE) docs/plots/core_layout.py build/gds/core.gds docs/plots/core_layout.png
-	$(PYTHON) docs/plots/sweep.py build/sweep/sweep.csv docs/plots/sweep.png
+	$(PYTHON) doc/plots/loop.py $(addprefix build/signoff/plots_loop/,$(LOCKED_CORNERS)) doc/plots/loop.png
+	$(PYTHON_EXE) doc/plots/core_layout.py build/gds/core.gds doc/plots/core_layout.png
+	$(PYTHON) doc/plots/sweep.py build/sweep/sweep.csv doc/plots/sweep.png
 
 # Settling against step size and position on the model at the four corners, transistor points at tt and ss
-# (model/sweep.py; not CI): docs/sweep.md and docs/plots/sweep.png.
+# (model/sweep.py; not CI): doc/sweep.md and doc/plots/sweep.png.
 .PHONY: sweep
 sweep: layout model
 	rm -rf build/sweep
 	$(PYTHON) -m model.sweep
-	$(PYTHON) docs/plots/sweep.py build/sweep/sweep.csv docs/plots/sweep.png
+	$(PYTHON) doc/plots/sweep.py build/sweep/sweep.csv doc/plots/sweep.png
 
 # The drawn core (KLayout's Python): build/gds/core.gds; signoff/core.toml checks it (drc, lvs, one DC row).
 .PHONY: layout
@@ -80,7 +80,7 @@ clean:
 	rm -rf build
 
 # The block benches and the row benches step, loop and boost once at the crossings of the specification's ranges
-# (crossings/driver.toml; not CI, and not a sign-off): writes docs/crossings.md.
+# (crossings/driver.toml; not CI, and not a sign-off): writes doc/crossings.md.
 .PHONY: crossings
 crossings: layout
 	SIGNOFF=$(SIGNOFF) $(PYTHON) crossings/run.py

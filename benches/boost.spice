@@ -1,26 +1,8 @@
-* boost: phase margin with the tail forced to its largest boosted current (row pm_boost; figure boost.pm_deg)
-* As the loop bench, with a current forced out of the tail test point so that the pair carries its largest
-* boosted tail (DR-1, DR-13, R3-1, R3-6). That tail is read in this deck, since benches share no results:
-* - the DC maximum at this row's vcm, from two overdriven core copies (their own reference copy, o1 held at a pg
-*   level, one of each sign; the larger). The tail follows the higher gate, so at 0.5 V it is what the tail
-*   node's headroom passes, and forcing the 0.9 V figure there would pull the tail node below vss;
-* - the transient ratio: a second driver in unity gain into its own SAR front end takes the 0.5 to 1.3 V step
-*   and back (1 kOhm, 20 ns edges); its largest tail once each input edge has passed, over the DC maximum of two
-*   more copies at vcm 0.9 V, as the step bench prints it (tail_peak_ratio).
-* The forced current is DC maximum x ratio less what the driver's own tail mirror carries at the forced point.
-* At 0.9 and 1.3 V that is its rest tail. At 0.5 V the tail node sits 40 to 60 mV above vss, the mirror's eight
-* units are in triode and carry less as the forced current pulls the node lower (at fs -20 C 1.62 V, 0.35 uA less
-* than at rest), so forcing DC maximum x ratio less the rest tail left the pair short of its target, and the bias
-* check withheld the figure with the node still 43 mV above vss. A replica of the mirror (eight
-* N units on the copies' nb, drain held at the driver's tail voltage) reads that shortfall, and the forced current
-* makes it up, so the pair carries the target. Only the mirror's shortfall is made up: current that the detector
-* adds inside the loop still shows as a tail above its window, and the bias check still withholds the figure.
-* The sources that overdrive and hold the copies, step the second driver and hold the replica's drain are outside
-* the IP.
+* boost: phase margin with the tail forced to its largest boosted current
 .include ../cells/driver.spice
 .include sar_front.spice
 .param vcm=0.9
-.param rs_w=1 rs_l=36                     $ the degeneration resistor Rs of cells/pair.spice
+.param rs_w=1 rs_l=36                     $ Rs of cells/pair.spice
 .param vod=0.25
 
 vsup vdd 0 {vdd}
@@ -31,7 +13,7 @@ xdut vdda 0 inp inn out tail driver
 lbrk out inn 1e6                           $ loop closed at DC only
 cbrk inn vac 1                             $ AC drive of inn
 vac  vac 0 dc 0 ac 1
-ifrc tail 0 dc 0                           $ the forced extra tail current, set below
+ifrc tail 0 dc 0                           $ forced extra tail current
 vsar vdd_sar 0 {vdd}
 vclk clks 0 {vdd}
 rclk clks clk 100
@@ -39,8 +21,10 @@ xsar vdd_sar 0 out top clk sar_front
 xrcal rcal 0 0 sky130_fd_pr__res_high_po w={rs_w} l={rs_l}
 ical 0 rcal dc 1u
 
-* Overdriven copies at this vcm: the high gate at vcm, the other vod below it, each sign. The tail follows the high
-* gate, so each copy carries the largest boosted tail that the core reaches at this common mode.
+* The sources that hold and drive the copies, the replica and the stepped driver lie outside the IP.
+
+* Overdriven copies at this vcm, one of each sign
+* The tail follows the higher gate, so at 0.5 V the copies carry only what the tail node's headroom passes.
 xrefc vdd 0 nbc pbc ref
 vghi ghi 0 {vcm}
 vglo glo 0 {vcm-vod}
@@ -48,33 +32,37 @@ vh1 h1 0 {vdd-0.6}
 vh2 h2 0 {vdd-0.6}
 xc1 vdd 0 ghi glo h1 nbc t1 core
 xc2 vdd 0 glo ghi h2 nbc t2 core
-* replica of the driver's tail mirror (pair.spice: eight nfet_01v8 1/4 on nb); the control section sets its drain
-* to the driver's tail voltage of each operating point
+
+* Replica of the driver's tail mirror
+* At 0.5 V the driver's tail mirror is in triode and carries less at the forced point than at rest. The replica,
+* its drain held at the driver's tail voltage, reads that shortfall so that the forced current makes it up.
 vrm rmx 0 dc 0
-xrm1 rmx nbc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica tail unit 1 of 8
-xrm2 rmx nbc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica tail unit 2 of 8
-xrm3 rmx nbc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica tail unit 3 of 8
-xrm4 rmx nbc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica tail unit 4 of 8
-xrm5 rmx nbc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica tail unit 5 of 8
-xrm6 rmx nbc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica tail unit 6 of 8
-xrm7 rmx nbc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica tail unit 7 of 8
-xrm8 rmx nbc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica tail unit 8 of 8
-* the same at vcm 0.9 V, the reference of the transient ratio
+xrm1 rmx nbc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit 1 of 8
+xrm2 rmx nbc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit 2 of 8
+xrm3 rmx nbc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit 3 of 8
+xrm4 rmx nbc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit 4 of 8
+xrm5 rmx nbc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit 5 of 8
+xrm6 rmx nbc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit 6 of 8
+xrm7 rmx nbc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit 7 of 8
+xrm8 rmx nbc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit 8 of 8
+
+* Copies at vcm 0.9 V, the reference of the transient ratio
 vgm gm 0 0.9
 vgl gl 0 0.65
 vh3 h3 0 {vdd-0.6}
 vh4 h4 0 {vdd-0.6}
 xc3 vdd 0 gm gl h3 nbc t3 core
 xc4 vdd 0 gl gm h4 nbc t4 core
-* the stepped driver: input from 0.5 to 1.3 V at 2 us and back at 6 us, unity gain, switch closed
+
+* Stepped driver, switch closed
 vst vst 0 pwl(0 0.5 2u 0.5 2.02u 1.3 6u 1.3 6.02u 0.5)
 rst vst inps 1k
 xstp vdd 0 inps outs outs tails driver
 xsars vdd_sar 0 outs tops clk sar_front
 
 .control
-* The transient runs with the measured driver unpowered: ngspice stalls on the two drivers together (the open
-* loop through lbrk and cbrk is no circuit for a transient), and it takes no part in the ratio.
+* The measured driver is unpowered during the transient, because ngspice stalls on both drivers together (the
+* open loop through lbrk and cbrk is no circuit for a transient).
 alter vsupa dc = 0
 tran 5n 10u
 let vdd_v = v(vdd)[0]
@@ -82,6 +70,8 @@ alter vsupa dc = $&vdd_v
 let ist = (v(xstp.xcore.xp_sa) + v(xstp.xcore.xp_sb) - 2*v(tails))/(v(rcal)/1e-6)
 meas tran pkr max ist from=2.03u to=4u
 meas tran pkf max ist from=6.03u to=8u
+
+* Largest tail, DC maximum times the transient ratio
 op
 let rs = v(rcal)/1e-6
 let itail_rest = (v(xdut.xcore.xp_sa) + v(xdut.xcore.xp_sb) - 2*v(tail))/rs
@@ -113,59 +103,37 @@ alter vrm dc = $&vtail_rest
 op
 let irm_rest = -i(vrm)
 set irest = "$&irm_rest"
-* Switch closed, then open; each state's operating point is checked (reference window, tail at its forced value),
-* and the stepped driver's boost must have reached the clamp (a ratio under 0.9 means it never fired, and forcing
-* that little would judge the loop at too small a tail).
-alter ifrc dc = $ifirst
-repeat 3
+
+* Switch closed, then open
+* The stepped driver's boost must have reached the clamp: a ratio under 0.9 means it never fired, and forcing that
+* little would judge the loop at too small a tail.
+foreach result loop_closed.txt loop_open.txt
+  alter ifrc dc = $ifirst
+  repeat 3
+    op
+    let vt = v(tail)
+    alter vrm dc = $&vt
+    op
+    let iforce = $ifirst + $irest + i(vrm)
+    alter ifrc dc = $&iforce
+  end
   op
   let vt = v(tail)
   alter vrm dc = $&vt
   op
-  let iforce = $ifirst + $irest + i(vrm)
-  alter ifrc dc = $&iforce
-end
-op
-let vt = v(tail)
-alter vrm dc = $&vt
-op
-let short_ua = ($irest + i(vrm))*1e6
-echo "mirror_short_ua = $&short_ua"
-let vref_mv = v(xdut.xref.ra)*1e3
-let itail_ua = (v(xdut.xcore.xp_sa) + v(xdut.xcore.xp_sb) - 2*v(tail))/v(rcal)
-echo "itail_ua = $&itail_ua"
-if (vref_mv > 20) & (vref_mv < 200) & (itail_ua > 0.9*$imax) & (itail_ua < 1.1*$imax) & ($ratio > 0.9)
-  ac dec 40 10 1g
-  let t = -v(out)/v(inn)
-  wrdata loop_closed.txt t
-else
-  echo "bias off its window: vref $&vref_mv mV, tail $&itail_ua uA, peak ratio $ratio" >> bias.off
-end
-alter vclk dc = 0
-alter ifrc dc = $ifirst
-repeat 3
-  op
-  let vt = v(tail)
-  alter vrm dc = $&vt
-  op
-  let iforce = $ifirst + $irest + i(vrm)
-  alter ifrc dc = $&iforce
-end
-op
-let vt = v(tail)
-alter vrm dc = $&vt
-op
-let short_ua = ($irest + i(vrm))*1e6
-echo "mirror_short_ua = $&short_ua"
-let vref_mv = v(xdut.xref.ra)*1e3
-let itail_ua = (v(xdut.xcore.xp_sa) + v(xdut.xcore.xp_sb) - 2*v(tail))/v(rcal)
-echo "itail_ua = $&itail_ua"
-if (vref_mv > 20) & (vref_mv < 200) & (itail_ua > 0.9*$imax) & (itail_ua < 1.1*$imax) & ($ratio > 0.9)
-  ac dec 40 10 1g
-  let t = -v(out)/v(inn)
-  wrdata loop_open.txt t
-else
-  echo "bias off its window: vref $&vref_mv mV, tail $&itail_ua uA, peak ratio $ratio" >> bias.off
+  let short_ua = ($irest + i(vrm))*1e6
+  echo "mirror_short_ua = $&short_ua"
+  let vref_mv = v(xdut.xref.ra)*1e3
+  let itail_ua = (v(xdut.xcore.xp_sa) + v(xdut.xcore.xp_sb) - 2*v(tail))/v(rcal)
+  echo "itail_ua = $&itail_ua"
+  if (vref_mv > 20) & (vref_mv < 200) & (itail_ua > 0.9*$imax) & (itail_ua < 1.1*$imax) & ($ratio > 0.9)
+    ac dec 40 10 1g
+    let t = -v(out)/v(inn)
+    wrdata $result t
+  else
+    echo "bias off its window: vref $&vref_mv mV, tail $&itail_ua uA, peak ratio $ratio" >> bias.off
+  end
+  alter vclk dc = 0
 end
 .endc
 .end

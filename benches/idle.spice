@@ -1,15 +1,11 @@
-* idle: quiescent supply current of the whole driver (row iq_tt, figure idle.iq_ua)
-* The supply ramps from 0 to vdd in 10 us (the reference starts as in use), then the driver rests 50 us in unity
-* gain at 0.9 V with the SAR's switch closed. iq_ua is the mean current drawn from the driver's own supply over the
-* last 10 us; the SAR's clock buffer has its own supply and is not counted. The figure is printed only when the
-* reference voltage and the tail current lie in their windows (no zero-current state).
-* It also prints the voltage at rest on y, the clamp's drain under both boost outputs (R3-3): the detector's rest
-* output current flows through the clamp array, in triode at rest, so y is that current times about 2.6 kOhm at
-* tt (40 units, each at IU = 0.25 uA in weak inversion: Ut / 40 IU); idet_rest_na is that estimate.
+* idle: quiescent supply current of the whole driver at rest
+
+* The voltage on y, the clamp's drain under both boost outputs, estimates the detector's rest output. The clamp
+* array is in triode at rest, about 2.6 kOhm at tt, so idet_rest_na is y over that.
 .include ../cells/driver.spice
 .include sar_front.spice
 .param vcm=0.9
-.param rs_w=1 rs_l=36                     $ the degeneration resistor Rs of cells/pair.spice
+.param rs_w=1 rs_l=36                     $ Rs of cells/pair.spice
 
 vsup vsrc 0 pwl(0 0 10u {vdd})
 rsup vsrc vdd 10                           $ supply source resistance
@@ -20,7 +16,7 @@ vsar vdd_sar 0 {vdd}
 vclk clks 0 {vdd}                          $ track: switch closed
 rclk clks clk 100
 xsar vdd_sar 0 out top clk sar_front
-* Calibration of the degeneration resistor at this corner: the same res_high_po carrying 1 uA.
+* Rs calibration at this corner
 xrcal rcal 0 0 sky130_fd_pr__res_high_po w={rs_w} l={rs_l}
 ical 0 rcal dc 1u
 

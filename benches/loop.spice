@@ -1,13 +1,11 @@
-* loop: open-loop gain and phase margin at quiescent bias (rows gain and pm; figures loop.gain_db, loop.pm_deg)
-* The unity-gain loop is broken at inn: a large L closes it at DC (so the operating point is the one in use, at
-* inp = vcm) and a large C drives inn with the AC signal. The loop gain is T = -v(out)/v(inn), into the SAR's 5 pF
-* behind its switch, with the switch closed and then open (the clock held high, then low). These L and C are
-* outside the IP. measure/ac.py reads the two files; they are written only when the reference voltage and the
-* tail current lie in their windows.
+* loop: open-loop gain and phase margin at quiescent bias
+
+* The unity-gain loop is broken at inn. A large L closes it at DC, so the operating point is the one in use, and a
+* large C drives inn with the AC signal. Both lie outside the IP.
 .include ../cells/driver.spice
 .include sar_front.spice
 .param vcm=0.9
-.param rs_w=1 rs_l=36                     $ the degeneration resistor Rs of cells/pair.spice
+.param rs_w=1 rs_l=36                     $ Rs of cells/pair.spice
 
 vsup vdd 0 {vdd}
 vin  vin 0 {vcm}
@@ -24,7 +22,7 @@ xrcal rcal 0 0 sky130_fd_pr__res_high_po w={rs_w} l={rs_l}
 ical 0 rcal dc 1u
 
 .control
-* Switch closed (clock high), then open (clock low); each state's operating point is checked before its AC run.
+* Switch closed, then open
 op
 let vref_mv = v(xdut.xref.ra)*1e3
 let itail_ua = (v(xdut.xcore.xp_sa) + v(xdut.xcore.xp_sb) - 2*v(tail))/v(rcal)

@@ -1,11 +1,8 @@
-* offset: untrimmed input offset in unity gain at 0.9 V, one value a mismatch sample (row offset_sigma; figure
-* offset.vos_mv). The supply ramps over 10 us; the driver then rests with the SAR's switch closed; measure/offset.py
-* takes the mean of v(out) - v(inp) over the last 5 us. The detector is in place, so its share is counted. The file
-* is written only when the reference voltage and the rest tail current lie in their windows.
+* offset: untrimmed input offset in unity gain at 0.9 V, one value a mismatch sample
 .include ../cells/driver.spice
 .include sar_front.spice
 .param vcm=0.9
-.param rs_w=1 rs_l=36                     $ the degeneration resistor Rs of cells/pair.spice
+.param rs_w=1 rs_l=36                     $ Rs of cells/pair.spice
 
 vsup vsrc 0 pwl(0 0 10u {vdd})
 rsup vsrc vdd 10                           $ supply source resistance

@@ -1,15 +1,10 @@
-* sample: the main function, SAR cycles of hold 2.5 us then track 12.5 us (rows function_tt and function;
-* figure sample.err_mv)
-* Unity gain, 1 kOhm source with 20 ns edges, the SAR's switch and 5 pF driven by its clock (high = track) through
-* the kit's inverters. Every cycle steps the input by 0.8 V, both ways: cycles 1 and 4 during hold, so that the
-* switch closes onto 0.8 V of old charge (DR-9); cycles 2 and 3 at the start of track. measure/sample.py takes each
-* sample (the capacitor at 2.5 us of track) against the capacitor at the end of the track, gives no figure unless
-* that end value is within 5 mV of the input and each track starts at least 0.7 V away from it, and prints the
-* largest error. The files are written only when the reference voltage and the rest tail current lie in their
-* windows before the first cycle.
+* sample: SAR cycles of hold 2.5 us and track 12.5 us, the error of each sample
+
+* The input steps by 0.8 V every cycle. Cycles 1 and 4 step during hold, so that the switch closes onto old
+* charge, and cycles 2 and 3 step at the start of track.
 .include ../cells/driver.spice
 .include sar_front.spice
-.param rs_w=1 rs_l=36                     $ the degeneration resistor Rs of cells/pair.spice
+.param rs_w=1 rs_l=36                     $ Rs of cells/pair.spice
 
 vsup vsrc 0 pwl(0 0 10u {vdd})
 rsup vsrc vdd 10                           $ supply source resistance
@@ -17,7 +12,7 @@ vin  vin 0 pwl(0 0.5 21u 0.5 21.02u 1.3 37.5u 1.3 37.52u 0.5 52.5u 0.5 52.52u 1.
 rin  vin inp 1k                            $ the SAR input's 1 kOhm source
 xdut vdd 0 inp out out tail driver
 vsar vdd_sar 0 {vdd}
-* The SAR's clock: track until 20 us, then four cycles of hold 2.5 us and track 12.5 us; 1 ns edges.
+* SAR clock, high to track
 vclk clks 0 pwl(0 {vdd} 20u {vdd} 20.001u 0 22.5u 0 22.501u {vdd} 35u {vdd} 35.001u 0 37.5u 0 37.501u {vdd}
 + 50u {vdd} 50.001u 0 52.5u 0 52.501u {vdd} 65u {vdd} 65.001u 0 67.5u 0 67.501u {vdd} 80u {vdd} 80.001u 0)
 rclk clks clk 100

@@ -1,8 +1,4 @@
-* startup: the reference's start-up in the whole driver (row startup; figure startup.t95_us)
-* The supply ramps from 0 to vdd in 10 us through 10 ohm; the input sits at 0.9 V, unity gain, switch closed. The
-* reference current is read as the voltage across its resistor, v(ra) (its low end is vss); measure/startup.py gives the time
-* from the start of the ramp after which it stays at 95% of its final value or more, and no figure when the final
-* value is below an absolute floor (a reference left in its zero-current state, DR-8).
+* startup: the reference's start-up in the whole driver, on a 10 us supply ramp
 .include ../cells/driver.spice
 .include sar_front.spice
 
@@ -15,14 +11,14 @@ vsar vdd_sar 0 {vdd}
 vclk clks 0 {vdd}
 rclk clks clk 100
 xsar vdd_sar 0 out top clk sar_front
-.param rs_w=1 rs_l=36                     $ the degeneration resistor Rs of cells/pair.spice
+.param rs_w=1 rs_l=36                     $ Rs of cells/pair.spice
 xrcal rcal 0 0 sky130_fd_pr__res_high_po w={rs_w} l={rs_l}
 ical 0 rcal dc 1u
 
 .control
 save v(xdut.xref.ra) v(tail) v(rcal) v(xdut.xcore.xp_sa) v(xdut.xcore.xp_sb)
 tran 20n 60u 0 50n uic
-* The bias it ends at, printed beside the figure (the figure itself is refused below the floor in measure/startup.py).
+* Bias at the end, printed beside the figure
 meas tran vref avg v(xdut.xref.ra) from=55u to=60u
 meas tran vsa avg v(xdut.xcore.xp_sa) from=55u to=60u
 meas tran vsb avg v(xdut.xcore.xp_sb) from=55u to=60u

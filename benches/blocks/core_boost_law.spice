@@ -1,29 +1,23 @@
-* core_boost_law: DC boost law of the core (pair + slew detector), o1 held
-* The differential input vd is swept about vcm (inp = vcm + vd/2, inn = vcm - vd/2) from 0 to each sign's full
-* overdrive (|vd| up to 0.8 V, cut so the inputs stay within 0.1 and 1.4 V: the range 0.5-1.3 V and its edges). The tail current is read from the
-* voltages across the two degeneration resistors (nodes sa, sb and the tail pin) over a replica res_high_po of the
-* same geometry. Prints itail_rest_ua, itail_max_pos_ua, itail_max_neg_ua, itail_max_ua, boost_ratio,
-* deadzone_pos_mv, deadzone_neg_mv, deadzone_mv, io1_max_ua, and the bias it ran at (iu_ua); no figure when the
-* rest tail is off its window (1 to 4 uA).
+* core_boost_law: DC boost law of the core, o1 held
 .param vcm = 0.9
-.param vdmax = {min(0.8, min(2*(vcm-0.1), 2*(1.4-vcm)))}
+.param vdmax = {min(0.8, min(2*(vcm-0.1), 2*(1.4-vcm)))} $ inputs kept within 0.1 and 1.4 V
 
 Vdd vdd 0 {vdd}
 
-* Stand-in for the reference (cells/ref.spice not yet in the project): an ideal current IU into the diode N unit
-* that makes nb. IU = 0.25 uA at 27 C scaled as the beta multiplier's I0 = n Ut ln(K) / R: with absolute
-* temperature, and against the kit's res_high_po read at this corner (XRrep, which is also the replica of Rs).
+* Reference stand-in
+* An ideal IU into the N unit diode, scaled as the beta multiplier's I0 = n Ut ln(K) / R with absolute temperature
+* and with the kit's res_high_po at this corner (XRrep, which is also the replica of Rs).
 Vrep rep 0 1
-XRrep rep 0 0 sky130_fd_pr__res_high_po w=1 l=36 $ replica of Rs (cells/pair.spice): 1 V across it gives 1/Rs at this corner
-.param rs_tt = 12073 $ XRrep at tt, 27 C (core_ac.spice prints rs_kohm)
+XRrep rep 0 0 sky130_fd_pr__res_high_po w=1 l=36 $ replica of Rs, 1 V across it reads 1/Rs
+.param rs_tt = 12073 $ XRrep at tt, 27 C
 Bnb 0 nb I = 0.25u * (temper + 273.15) / 300.15 * rs_tt * (-i(Vrep))
-XMnb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the reference's N unit
+XMnb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ N unit of the reference
 
-* differential input from one swept control voltage x in [-1, 1]
+* Differential input, swept by x from -1 to 1
 Vx x 0 0
 Binp inp 0 V = {vcm} + v(x) * {vdmax} / 2
 Binn inn 0 V = {vcm} - v(x) * {vdmax} / 2
-* o1 held at a realistic pg level (vdd - 0.6 V: the output PMOS's gate), as a stand-in for the second stage
+* o1 held at a pg level, standing in for the second stage
 Vo1 o1 0 {vdd - 0.6}
 
 xdut vdd 0 inp inn o1 nb tail core
@@ -46,14 +40,14 @@ echo "itail_rest_ua = $&itail_rest_ua"
 echo "icore_rest_ua = $&icore_rest_ua"
 echo "io1_rest_na = $&io1_rest_na"
 echo "vsg_load_v = $&vsg_load"
-* headroom at rest (DR-4): drain-source of the o1-side device, of the diode-side device, and of the tail sink
+* headroom at rest
 let vds_m1_mv = (v(o1) - v(xdut.xp.sa)) * 1000
 let vds_m2_mv = (v(xdut.xp.dm) - v(xdut.xp.sb)) * 1000
 let vds_tail_mv = v(tail) * 1000
 echo "vds_m1_rest_mv = $&vds_m1_mv"
 echo "vds_m2_rest_mv = $&vds_m2_mv"
 echo "vds_tail_rest_mv = $&vds_tail_mv"
-* positive side: from balance to inp - inn = +full overdrive
+* positive side, balance to full overdrive
 dc vx 0 1 0.005
 let itp = (v(xdut.xp.sa) + v(xdut.xp.sb) - 2 * v(tail)) / $rsv
 let np = length(itp)

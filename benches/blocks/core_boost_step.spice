@@ -1,32 +1,24 @@
 * core_boost_step: build-up and decay of the tail boost after a large differential step, o1 held
-* The differential input steps from 0 to +0.8 V at 1 us and back to 0 at 3 us, then to -0.8 V at 5 us and back at
-* 7 us, about vcm (inp = vcm + vd/2, inn = vcm - vd/2), with 20 ns edges through 1 kOhm source resistances. o1 is
-* held at a realistic pg level (vdd - 0.6 V), standing in for the second stage. The tail current is read from the
-* voltages across the two degeneration resistors over a replica res_high_po of the same geometry.
-* Prints itail_rest_ua (the bias it ran at), itail_clamp_ua (the boosted tail on the plateau), t_build_us (from the
-* start of the edge to 90% of the way from rest to the plateau) and t_decay_us (from the start of the return edge
-* to 10% of the way), each the larger of the two signs, with the figures of each sign; no figure when the rest
-* tail is off its window (1 to 4 uA).
 .param vcm = 0.9
 
 Vdd vdd 0 {vdd}
 
-* Stand-in for the reference (cells/ref.spice not yet in the project): an ideal current IU into the diode N unit
-* that makes nb. IU = 0.25 uA at 27 C scaled as the beta multiplier's I0 = n Ut ln(K) / R: with absolute
-* temperature, and against the kit's res_high_po read at this corner (XRrep, which is also the replica of Rs).
+* Reference stand-in
+* An ideal IU into the N unit diode, scaled as the beta multiplier's I0 = n Ut ln(K) / R with absolute temperature
+* and with the kit's res_high_po at this corner (XRrep, which is also the replica of Rs).
 Vrep rep 0 1
-XRrep rep 0 0 sky130_fd_pr__res_high_po w=1 l=36 $ replica of Rs (cells/pair.spice): 1 V across it gives 1/Rs at this corner
-.param rs_tt = 12073 $ XRrep at tt, 27 C (printed as rs_kohm)
+XRrep rep 0 0 sky130_fd_pr__res_high_po w=1 l=36 $ replica of Rs, 1 V across it reads 1/Rs
+.param rs_tt = 12073 $ XRrep at tt, 27 C
 Bnb 0 nb I = 0.25u * (temper + 273.15) / 300.15 * rs_tt * (-i(Vrep))
-XMnb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the reference's N unit
+XMnb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ N unit of the reference
 
-* the differential step, 20 ns edges, each input through 1 kOhm (the specification's source)
+* Differential step of 0.8 V each sign, 20 ns edges, 1 kOhm sources
 Vd x 0 PWL(0 0 1u 0 1.02u 1 3u 1 3.02u 0 5u 0 5.02u -1 7u -1 7.02u 0 9u 0)
 Binp inps 0 V = {vcm} + v(x) * 0.4
 Binn inns 0 V = {vcm} - v(x) * 0.4
 Rsp inps inp 1k
 Rsn inns inn 1k
-* o1 held at a realistic pg level (vdd - 0.6 V: the output PMOS's gate), as a stand-in for the second stage
+* o1 held at a pg level, standing in for the second stage
 Vo1 o1 0 {vdd - 0.6}
 
 xdut vdd 0 inp inn o1 nb tail core
@@ -42,6 +34,7 @@ echo "rs_kohm = $&rs_kohm"
 meas tran itail_rest_ua avg itu from = 0.5u to = 0.99u
 meas tran iplus_ua avg itu from = 2.7u to = 2.99u
 meas tran iminus_ua avg itu from = 6.7u to = 6.99u
+* build-up to 90% of the plateau, decay to 10%, from the start of each edge
 let hp = itail_rest_ua + 0.9 * (iplus_ua - itail_rest_ua)
 let lp = itail_rest_ua + 0.1 * (iplus_ua - itail_rest_ua)
 let hn = itail_rest_ua + 0.9 * (iminus_ua - itail_rest_ua)

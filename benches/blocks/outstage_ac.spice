@@ -1,21 +1,14 @@
-* outstage_ac: loop gain of the output side (abbias + outstage) in unity gain, at rest and boosted
-* Two copies of the loop in one deck: the first stage is an ideal stand-in (bench only), a transconductor of gm1
-* from inn - inp into pg (o1) with 50 MOhm of output resistance: 15 uS at rest, 36 uS for the boosted tail
-* (core_ac at tt: gm1_rest 15.1 uS, gm1_boost 36.3 uS).
-* The loop is broken at inn by a large L (DC closed) and driven there through a large C; T = -v(out)/v(inn).
-* Load: the SAR's front end (benches/sar_front.spice), its switch closed (clk held high: track) and its 5 pF.
-* Prints pm_deg, gbw_mhz (rest) and pm_boost_deg, gbw_boost_mhz, and p2_mhz = gm_out/(2 pi C_L): gm_out read
-* from a third copy whose pg is driven (at loop 1's DC level) with out held at that level, C_L from a copy of the
-* sampling capacitor. Also the ng doublet: the low-frequency ratio v(ng)/v(pg), ng_ratio, and the pole of that
-* ratio, ng_pole_mhz (the doublet's zero lies above it, where the MN share of gm_out returns).
+* outstage_ac: loop gain of the output side in unity gain, at rest and boosted
+
+* The first stage is an ideal transconductor standing in for the core, at gm1 of the core at rest and boosted (tt).
 .param vcm=0.9 iu=0.25u
 .include ../sar_front.spice
 vsar vdd_sar 0 {vdd}                       $ the SAR's own supply
-vclk clks 0 {vdd}                          $ track: switch closed throughout
+vclk clks 0 {vdd}                          $ track, switch closed
 rclk clks clk 100
 
 vsup vdd 0 {vdd}
-* Stand-in for the reference (ideal, bench only): IU into an N unit diode (nb) and out of a P unit diode (pb).
+* Reference stand-in, an ideal IU into an N unit diode and out of a P unit diode
 inb vdd nbi {iu}
 vnb nbi nb 0                               $ reads IU
 xun nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -23,19 +16,19 @@ ipb pb 0 {iu}
 xup pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vcm inp 0 {vcm}
 
-* --- loop 1: at rest, gm1 = 15 uS ---
+* Loop 1, at rest
 vso1 vdd vdd1 0                            $ reads the output stage's current
 xab1 vdd 0 nb pb pg1 pg1 ng1 abbias
 xout1 vdd1 0 pg1 ng1 out1 outstage
-g1 0 pg1 inn1 inp 15u                      $ first-stage stand-in: inn up pulls o1 (pg) up
-r1 pg1 pa1 50meg                           $ its output resistance, to an AC ground at pg's DC level
+g1 0 pg1 inn1 inp 15u                      $ first-stage stand-in, inn up pulls pg up
+r1 pg1 pa1 50meg                           $ its output resistance, to an AC ground at pg's level
 ca1 pa1 0 1
-lb1 out1 inn1 1g                           $ loop break: closed at DC
+lb1 out1 inn1 1g                           $ loop break, closed at DC
 cb1 inn1 ac1 1
 vac1 ac1 0 dc 0 ac 1
 xsar1 vdd_sar 0 out1 top1 clk sar_front
 
-* --- loop 2: boosted, gm1 = 36 uS ---
+* Loop 2, boosted
 vso2 vdd vdd2 0
 xab2 vdd 0 nb pb pg2 pg2 ng2 abbias
 xout2 vdd2 0 pg2 ng2 out2 outstage
@@ -47,14 +40,14 @@ cb2 inn2 ac2 1
 vac2 ac2 0 dc 0 ac 1
 xsar2 vdd_sar 0 out2 top2 clk sar_front
 
-* --- copy 3: gm_out, pg driven at loop 1's DC level, out held at loop 1's output level ---
+* Copy 3 for gm_out, pg driven and out held at loop 1's levels
 e3 pg3x 0 pg1 0 1
 vac3 pg3 pg3x dc 0 ac 1
 xab3 vdd 0 nb pb pg3 pg3 ng3 abbias
 xout3 vdd 0 pg3 ng3 out3 outstage
 e4 out3x 0 out1 0 1
 vo3 out3 out3x dc 0                        $ reads the output current
-* --- 5 pF of cap_mim_m3_1 (50 x 50 um, the area of the SAR's capacitor), to read C_L at this corner ---
+* C_L at this corner, 5 pF of cap_mim_m3_1
 xcl4 c4 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 vc4 c4 0 dc 0 ac 1
 

@@ -1,19 +1,14 @@
-* outstage_step: the 0.8 V step through the output side (abbias + outstage) in unity gain, and ng's recovery
-* The first stage is an ideal slew-limited stand-in (bench only): a current Imax*tanh(gm1*(vout - vin)/Imax)
-* into pg (o1), gm1 = 20 uS, Imax = 6 uA, with 50 MOhm of output resistance. vin steps 0.5 -> 1.3 V at 5 us
-* and back at 10 us with 20 ns edges (the stand-in draws no input current, so no source resistance is needed).
-* Load: the SAR's front end (benches/sar_front.spice), its switch closed (clk held high: track) and its 5 pF.
-* Prints settle_rise_us, settle_fall_us (to 1 mV of the final value on the capacitor, from the input edge) and
-* ng_recover_us (ng back within 10 mV of its final value after the rising edge; ng_recover_fall_us likewise).
-* A second loop (the review's case) uses outstage_split, a bench-only variant of the output stage with Cc split
-* into two halves, out to pg and out to ng: it prints the same figures with the suffix _split.
+* outstage_step: the 0.8 V step through the output side in unity gain, and the recovery of ng
+
+* The first stage is an ideal slew-limited stand-in, Imax tanh(gm1 (vout - vin) / Imax) into pg. It draws no
+* input current, so vin needs no source resistance.
 .param vcm=0.9 iu=0.25u imax=6u gm1=20u
 .include ../sar_front.spice
 vsar vdd_sar 0 {vdd}                       $ the SAR's own supply
-vclk clks 0 {vdd}                          $ track: switch closed throughout
+vclk clks 0 {vdd}                          $ track, switch closed
 rclk clks clk 100
 
-* bench-only variant: as cells/outstage.spice, but Cc split in two halves, out to pg and out to ng
+* Bench-only variant with Cc split between pg and ng, at the first output stage's sizes
 .subckt outstage_split vdd vss pg ng out
 xmp out pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=1 ad=16.24 as=16.24 pd=112.58 ps=112.58
 xmn out ng vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
@@ -26,7 +21,7 @@ Cw_czn czn vss 5f
 .ends outstage_split
 
 vsup vdd 0 {vdd}
-* Stand-in for the reference (ideal, bench only): IU into an N unit diode (nb) and out of a P unit diode (pb).
+* Reference stand-in, an ideal IU into an N unit diode and out of a P unit diode
 inb vdd nbi {iu}
 vnb nbi nb 0                               $ reads IU
 xun nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -34,16 +29,16 @@ ipb pb 0 {iu}
 xup pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vin vin 0 pwl(0 0.5 5u 0.5 5.02u 1.3 10u 1.3 10.02u 0.5)
 
-* --- the design: Cc and Rz from out to pg only ---
+* The design, Cc and Rz to pg only
 vso1 vdd vdd1 0                            $ reads the output stage's current
 xab1 vdd 0 nb pb pg1 pg1 ng1 abbias
 xout1 vdd1 0 pg1 ng1 out1 outstage
 b1 0 pg1 i = {imax}*tanh({gm1}*(v(out1) - v(vin))/{imax})
-r1 pg1 pa1 50meg                           $ first-stage output resistance, to an AC ground at pg's level
+r1 pg1 pa1 50meg                           $ first-stage output resistance
 ca1 pa1 0 1n
 xsar1 vdd_sar 0 out1 top1 clk sar_front
 
-* --- the review's case: Cc split between pg and ng ---
+* Cc split between pg and ng
 xab2 vdd 0 nb pb pg2 pg2 ng2 abbias
 xout2 vdd 0 pg2 ng2 out2 outstage_split
 b2 0 pg2 i = {imax}*tanh({gm1}*(v(out2) - v(vin))/{imax})
@@ -60,7 +55,7 @@ let iu_ua = iu*1e6
 let iq_out_ua = iq*1e6
 echo "iu_ua = $&iu_ua"
 echo "iq_out_ua = $&iq_out_ua"
-* final values: the last 0.48 us of each half; a crossing search runs only where the error leaves its band
+* final values
 meas tran vr1 avg v(top1) from=9.5u to=9.98u
 meas tran vf1 avg v(top1) from=14.5u to=14.98u
 meas tran gr1 avg v(ng1) from=9.5u to=9.98u
@@ -77,7 +72,8 @@ let er2 = abs(v(top2) - vr2)
 let ef2 = abs(v(top2) - vf2)
 let nr2 = abs(v(ng2) - gr2)
 let nf2 = abs(v(ng2) - gf2)
-* where the error never leaves its band, the time is that of the edge
+* settling to 1 mV and ng's recovery to 10 mV
+* Where the error never leaves its band, the time is that of the edge, because a crossing search would fail.
 meas tran mx_tsr1 max er1 from=5u to=9.98u
 if mx_tsr1 > 1e-3
   meas tran tsr1 when er1=1m cross=last from=5u to=9.98u

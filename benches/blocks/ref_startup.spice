@@ -1,40 +1,27 @@
 * ref_startup: the reference from a 10 us supply ramp, its gate lines loaded by stand-in consumers
-*
-* The supply ramps 0 to {vdd} in 10 us through 10 Ohm. nb carries 40 N units (the core's tail, boost clamp and
-* detector mirrors, as one device of the same gate area) and pb 10 P units, both drawing from the ramped
-* supply: stand-ins for the consumers, ideal only in that they are one device each.
-* Prints:
-*   iref_ua     the reference current at 80 us: v(ra) over R, with R read from a copy of the resistor (below)
-*   iu_ua       one N unit mirrored from nb (drain at vdd/2); iup_ua: one P unit from pb (drain at vdd/2)
-*   t95_us      from the start of the ramp to the last time the reference current is outside 95-105% of its
-*               final value; given only when the final current is above a floor of 0.1 uA (DR-8: a reference
-*               stuck at zero gives no figure, so the row fails)
-*   startup_na  what the start-up draws once running: the ref's supply current less its two branches
-*               (the ra branch is v(ra)/R; the nb branch is read from a copy of the nb diode at v(nb))
 
 .param tramp=10u tend=80u
-* Gear integration: the trapezoidal rule leaves a ringing of tens of nA on the start-up node after it
-* fires (seen at ss cold as a 35 nA start-up current that an operating point does not have).
+* Gear integration, because the trapezoidal rule leaves a ringing of tens of nA on the start-up node after it fires.
 .option method=gear
 
 Vsup sup 0 PWL(0 0 {tramp} {vdd})
-Rsup sup vdd 10 $ the supply's source resistance
-Vam vdd vddr 0 $ ammeter: the reference's own supply current
+Rsup sup vdd 10 $ supply source resistance
+Vam vdd vddr 0 $ the reference's own supply current
 
 xref vddr 0 nb pb ref
 
-* Stand-in consumers on the lines.
+* Consumers, one device each
 XLN vdd nb 0 0 sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 40 N units of gate load
 XLP 0 pb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 P units of gate load
 
-* One N unit and one P unit, each with its drain held at vdd/2 by an ideal source (a consumer's drain).
+* One N and one P unit, drains held at vdd/2
 Emid mid 0 vdd 0 0.5
 Vun mid dn 0
 XUN dn nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one N unit on nb
 Vup dp mid 0
 XUP dp pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one P unit on pb
 
-* A copy of the nb diode (4 units) at the same Vds (drain held at v(nb)): the current of the ref's nb branch.
+* Copy of the nb diode at v(nb), for the nb branch's current
 Ediode ed 0 nb 0 1
 Vdiode ed dd 0
 XDD1 dd nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XMNB1
@@ -42,7 +29,7 @@ XDD2 dd nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $
 XDD3 dd nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XMNB3
 XDD4 dd nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of XMNB4
 
-* Ruler: the reference resistor's copy (6 segments of w=0.35 l=55.5) carrying 0.25 uA gives R at this corner.
+* Copy of the reference resistor, R at this corner
 Iruler 0 q0 0.25u
 XQ1 q0 q1 0 sky130_fd_pr__res_high_po w=0.35 l=55.5
 XQ2 q1 q2 0 sky130_fd_pr__res_high_po w=0.35 l=55.5
@@ -66,7 +53,7 @@ meas tran idd_fin find i(vdiode) at=79u
 let iref_ua = ir_fin * 1e6
 let iu_ua = iun_fin * 1e6
 let iup_ua = iup_fin * 1e6
-* i(vam) flows into the supply pin; branches: ra branch (iref) and nb branch (copy of XMNB).
+* start-up current, the supply current less the ra and nb branches
 let startup_na = (iam_fin - ir_fin - idd_fin) * 1e9
 let rref_kohm = rr / 1e3
 echo "rref_kohm = $&rref_kohm"

@@ -1,30 +1,17 @@
-* switch_ron: the SAR front end's switch resistance over the input range, and the charge it kicks at opening
-*
-* Part 1 (DC): the front end with clk held high (track), `in` swept 0.5 to 1.3 V by an ideal source (the
-* driver's stand-in), 1 uA pushed into top by an ideal source; Ron = (v(top) - v(in)) / 1 uA.
-*   ron_max_ohm  the largest over the range (DR-11: at most 1000 at every corner)
-*   ron_mid_ohm  at 0.9 V
-*   ron_at_v     the input at which the largest falls
-* Part 2 (transient): three more front ends, `in` held by ideal sources at 0.5, 0.9 and 1.3 V, track from the
-* operating point, then clk falls (200 ps edge through 100 Ohm: the SAR's clock as a real logic edge). The
-* step on top from just before the edge to 100 ns after it, times the corner's 5 pF (read from a copy of one
-* plate charged by a known current), is the charge kicked onto the capacitor:
-*   qkick050_fc, qkick090_fc, qkick130_fc   (negative: charge taken off top)
-* and the charge that the source on `in` takes in over the same time is what the switch kicks onto `in`:
-*   qin050_fc, qin090_fc, qin130_fc         (positive: charge pushed into the source)
+* switch_ron: the SAR switch's resistance over the input range, and the charge it kicks at opening
 
 .include ../sar_front.spice
 
 Vsar vdd_sar 0 {vdd}
 
-* Part 1: clk high through the clock source's 100 Ohm.
+* Ron, track, 1 uA pushed into top
 Vck1 ck1 0 {vdd}
 Rck1 ck1 clk1 100
 Vin1 in1 0 0.9
 Itest 0 top1 1u
 X1 vdd_sar 0 in1 top1 clk1 sar_front
 
-* Part 2: clk falls at 200 ns with a 200 ps edge.
+* Charge kick, clk falls at 200 ns with a 200 ps edge
 Vck2 ck2 0 PWL(0 {vdd} 200n {vdd} 200.2n 0)
 Rck2 ck2 clk2 100
 Vin05 in05 0 0.5
@@ -34,7 +21,7 @@ X05 vdd_sar 0 in05 top05 clk2 sar_front
 X09 vdd_sar 0 in09 top09 clk2 sar_front
 X13 vdd_sar 0 in13 top13 clk2 sar_front
 
-* Capacitor ruler: one plate of the sampling capacitor charged by 1 uA for 100 ns (4 plates make the 5 pF).
+* One plate charged by 1 uA for 100 ns, the capacitance at this corner
 Icr 0 cr PWL(0 0 10n 0 10.01n 1u 110n 1u 110.01n 0)
 XCR cr 0 sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 Rcr cr 0 1G
@@ -66,7 +53,7 @@ let qkick130_fc = (t13b - t13a) * cs * 1e15
 echo "qkick050_fc = $&qkick050_fc"
 echo "qkick090_fc = $&qkick090_fc"
 echo "qkick130_fc = $&qkick130_fc"
-* i(vinXX) is the current into the source's + terminal (from `in`): charge pushed into it by the switch.
+* charge pushed into the sources on in
 meas tran q05 integ i(vin05) from=199n to=300n
 meas tran q09 integ i(vin09) from=199n to=300n
 meas tran q13 integ i(vin13) from=199n to=300n

@@ -1,13 +1,9 @@
-* vsg_table: Vsg of the P candidates for the class-AB translinear loop at their operating currents (DR-4, DR-5)
-* Each candidate is diode-connected and fed by an ideal current (bench only), body at vdd:
-*   vsg_<device>_l<L>_mv       the output PMOS MP: W = 56 um per um of L, at 7.5 uA (the typical quiescent current)
-*   vsgd_<device>_l<L>_mv      a stack diode: W = 10 um per um of L, at 0.25 uA (one unit)
-*   vgs_nfet_01v8_l0p5_mv      the output NMOS MN (24/0.5 at 7.5 uA) and vgsd_nfet_01v8_l0p5_mv, a stack diode (4/0.5)
-* The currents are the typical ones at every corner; abbias_iq gives Vsg(MP) at the corner's own currents.
-* Run at ss_m20C_1v62 and sf_m20C_1v62 (the kit's sf: fast N, slow P by its parameters), and tt, ff for reference.
-* The stacks fit when vdd >= 2 Vsgd + Vdsat and vdd >= Vsg(MP) + Vgs(MN) + Vdsat (Vdsat about 4 Ut, 90 mV cold).
+* vsg_table: Vsg of the P candidates for the class-AB loop at their operating currents
+
+* The currents are the typical ones at every corner. abbias_iq gives Vsg(MP) at the corner's own currents.
 
 vsup vdd 0 {vdd}
+* P candidates, MP at 7.5 uA and a stack diode at one unit
 x1 g1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58
 i1 g1 0 7.5u
 x2 g2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -32,7 +28,7 @@ x11 g11 g11 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=2 ad=32.48 as=32.48 pd=2
 i11 g11 0 7.5u
 x12 g12 g12 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 i12 g12 0 0.25u
-* N candidates (the loop's N side): MN and a stack diode
+* N candidates, MN and a stack diode
 xn1 gn1 gn1 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 in1 vdd gn1 7.5u
 xn2 gn2 gn2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

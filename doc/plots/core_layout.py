@@ -1,12 +1,12 @@
 # Renders the drawn core (build/gds/core.gds) to a small PNG for the datasheet: one colour a layer, no text,
 # turned a quarter (the core is drawn tall, with its net spine at the left; here the spine is at the bottom).
-# Run with KLayout's Python: $PYTHON_EXE docs/plots/core_layout.py [GDS] [PNG] [WIDTH_PX]
+# Run with KLayout's Python: $PYTHON_EXE doc/plots/core_layout.py [GDS] [PNG] [WIDTH_PX]
 import sys
 import klayout.db as db
 import klayout.lay as lay
 
 gds = sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds"
-png = sys.argv[2] if len(sys.argv) > 2 else "docs/plots/core_layout.png"
+png = sys.argv[2] if len(sys.argv) > 2 else "doc/plots/core_layout.png"
 width = int(sys.argv[3]) if len(sys.argv) > 3 else 1200
 
 # (layer, datatype): fill colour, drawn bottom to top

@@ -1,6 +1,6 @@
-"""Draw the datasheet's loop-gain plot (docs/plots/loop.png) from loop- and boost-bench runs.
+"""Draw the datasheet's loop-gain plot (doc/plots/loop.png) from loop- and boost-bench runs.
 
-    python3 docs/plots/loop.py FOLDER [FOLDER ...] docs/plots/loop.png
+    python3 doc/plots/loop.py FOLDER [FOLDER ...] doc/plots/loop.png
 
 Each FOLDER is the --out folder of one corner's run of
 

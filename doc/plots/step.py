@@ -1,4 +1,4 @@
-"""Draw the datasheet's step-response plot (docs/plots/step.png) from step-bench runs.
+"""Draw the datasheet's step-response plot (doc/plots/step.png) from step-bench runs.
 
     make plots
 

@@ -1,10 +1,10 @@
-"""Settling against step size and position: docs/plots/sweep.png, from model/sweep.py's build/sweep/sweep.csv.
+"""Settling against step size and position: doc/plots/sweep.png, from model/sweep.py's build/sweep/sweep.csv.
 
 Left: the worst settling over every position against the step's size, each corner on the model (lines) and the
 transistor points at tt and ss (markers; their worst over the positions run). Right: at typical, settling against
 the step's lower level for each size, rising and falling edge. The 2.5 us limit is drawn on both.
 
-    python3 docs/plots/sweep.py build/sweep/sweep.csv docs/plots/sweep.png
+    python3 doc/plots/sweep.py build/sweep/sweep.csv doc/plots/sweep.png
 """
 import csv
 import sys

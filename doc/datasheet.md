@@ -16,8 +16,8 @@ A two-stage Miller amplifier in unity gain, in subthreshold at about 15 uA. Alon
 first stage uses **dynamic tail biasing**: a slew detector reads the input pair's imbalance through sense units (a
 fifth of each side's current), rectifies it past a dead zone of about 25 mV of input, and pulls up to 60 times that
 excess out of the pair's tail, bounded by a clamp mirrored from the reference (about 6 times the rest tail). The
-boost flows only while the pair is overdriven; at rest the detector is off and the loop is an ordinary two-stage
-amplifier with 70 to 72 degrees of margin. The second stage is a push-pull common-source output (PMOS 210/1.5 lvt,
+boost flows only while the pair is overdriven. At rest the detector is off and the loop is an ordinary two-stage
+amplifier. The second stage is a push-pull common-source output (PMOS 210/1.5 lvt,
 NMOS 45/0.75) biased by a floating translinear (Monticelli) class-AB pair, compensated by Cc 2.6 pF (cap_mim_m3_1)
 and Rz 19 kOhm (res_high_po) from the output to the PMOS gate only. A beta-multiplier reference with a start-up that
 turns itself off sets every bias (IU = 0.25 uA at tt).
@@ -72,19 +72,20 @@ each corner's figure is the worst over its conditions.
 
 Mismatch at tt, 10 fixed-seed samples each (step and idle benches, same run): rising slew at least 3.23 V/us,
 falling at least 2.03 V/us, rising settling at most 1.30 us, falling at most 1.23 us, idle current at most 16.6 uA.
-Stretch goals (1.5 us settling, 1.0 mV offset): settling met except the falling edge at ss (1.505 us); offset
-missed (1.078 mV).
+Of the stretch goals (1.5 us settling, 1.0 mV offset), settling is met except on the falling edge at ss (1.505 us),
+and offset is missed.
 
 ## Quiescent current at every corner
 
 Idle bench (`signoff sim signoff/driver.toml idle --corner C`, core extracted; the circuit of commit ae88db5, which
 has not changed since): 14.53 uA at tt_27C_1v80, 10.93 at ss_m20C_1v62, 11.42 at sf_m20C_1v62, 19.85 at
-ff_85C_1v98. Only tt is a row (iq_tt, at most 20 uA). Of the 14.5 uA at tt: output stage 8.4, first stage and
+ff_85C_1v98. The figure is the mean supply current over the last 10 us of a 50 us rest in unity gain at 0.9 V, and
+the SAR's clock inverters, on their own supply, are not counted. Only tt is a row (iq_tt, at most 20 uA). Of the 14.5 uA at tt: output stage 8.4, first stage and
 detector about 4.0 (the tail 2.0, the detector's rest branches 1.75), class-AB bias 0.9, reference about 1.0.
 
 ## Offset and its contributions
 
-Offset bench, 40 fixed-seed mismatch samples at tt (sign-off run, core extracted): sigma 1.078 mV (limit 1.5).
+The offset bench's sigma over 40 fixed-seed mismatch samples at tt is in the characteristics table above.
 Budget from the DC sensitivity of the whole driver to each device's threshold times the kit's mismatch sigma
 (`python3 sizing/core.py --offset`, schematic, tt, vcm 0.9 V):
 
@@ -100,14 +101,17 @@ Budget from the DC sensitivity of the whole driver to each device's threshold ti
 | systematic, no mismatch | 0.064 |
 | total (root sum of squares) | 1.09 |
 
-The load mirror dominates: its 240 um2 a side is set by this budget (docs/failures.md).
+The load mirror dominates, and its 240 um2 a side is set by this budget (see Design failures, Whole driver).
 
 ## Reference start-up
 
-Startup bench (sign-off run): the reference current reaches 95% of its final value 7.9 us (tt), 9.0 (ss), 9.2
-(sf) and 6.9 us (ff) after the start of a 10 us supply ramp (limit 20 us), with no figure below an absolute floor
-(DR-8). The start-up branch turns itself off: 17 nA at tt, 66 nA at ff_85C_1v98 once running (blk_ref_startup,
-schematic).
+The startup bench times the reference current to 95% of its final value from the start of a 10 us supply ramp, and
+gives no figure below an absolute floor. Its times are in the characteristics table. Once the reference runs, the
+start-up branch turns itself off, and its remaining current is in the block benches' table (blk_ref_startup).
+The start-up is a single path, so a slip in any of its three parts leaves the reference at zero past the 20 us of
+the start-up row. blk_ref_zero holds the copy without start-up at zero for its 40 us at every corner, and leakage
+alone lifts a reference whose start-up never fires only after about 36 us at ff 85 C (blk_ref_startup with XMS3's
+gate tied to vss) and after milliseconds at tt.
 
 ## Input-referred noise (an estimate from a small-signal analysis)
 
@@ -128,6 +132,12 @@ the driver's density peaking near 170 nV/rtHz around 2 MHz, near the loop's cros
 not cut. 0.26 to 0.40 mVrms is a sizeable part of an LSB at 12 bits on 1.8 V (0.44 mV); the specification sets no
 noise limit.
 
+The input-referred figure is integrated only up to the closed-loop bandwidth, because above it the input-referred
+density grows as the gain falls. The noise on the capacitor is integrated up to 1 GHz, well past the switch's RC
+pole with the 5 pF (about 40 MHz), where the density has fallen below 1 nV/rtHz. Below the lower edge of 1 Hz the
+flicker noise is slow drift rather than noise between samples, and at tt the band below 1 kHz holds only about
+4 uVrms of the total. The switch's charge kick as it opens is not noise and is left out.
+
 ## Step on the capacitor: overshoot and undershoot
 
 Step bench (sign-off run, core extracted): 0.5 to 1.3 V and back from 1 kOhm with 20 ns edges, switch closed.
@@ -140,7 +150,9 @@ Step bench (sign-off run, core extracted): 0.5 to 1.3 V and back from 1 kOhm wit
 | DC clamp of the tail (uA) | 11.5 | 8.7 | 9.8 | 15.6 |
 
 At the start of each edge the output stage moves the output ahead of the Miller loop through ng, which Cc (on pg
-only) does not hold; the loop then catches up. The plot below is from `make plots` (the step bench at the four
+only) does not hold, and the loop then catches up. With the boost bounded in transient the capacitor no longer rings.
+The first circuit, whose boost overshot its clamp, went 93 mV over and 181 mV under, and the same over-boost made its
+falling slew of 11 to 16.5 V/us. The plot below is from `make plots` (the step bench at the four
 corners, core extracted).
 
 ![Step on the sampling capacitor at the four corners](plots/step.png)
@@ -154,11 +166,13 @@ among vcm 0.5, 0.9 and 1.3 V and switch closed and open; the red line is the 55 
 loop and boost benches' ugf figures, over vcm and switch state): at rest 0.80 to 0.90 MHz at tt, 0.60 to 0.72 at
 ss, 0.80 to 0.87 at sf, 1.02 to 1.12 at ff; boosted 1.5 to 2.7 MHz at tt, 1.0 to 2.2 at ss, 1.6 to 2.4 at sf, 1.9
 to 2.3 at ff (gm1 grows 2.4 times while the tail grows about 6 times). At ff, vcm 1.3 V the ng doublet sits at the
-boosted crossover and leaves 55.9 degrees.
+boosted crossover and leaves the least boosted margin. The doublet comes from the floating pair, through which ng
+follows pg at 0.59 to 0.95 of its swing with a pole at 1.0 (ff) to 2.4 MHz (ss), 1.7 MHz at tt (blk_outstage_ac,
+schematic), and the Rz zero covers it.
 
 ## Settling against step size and position (model)
 
-`make sweep` (model/sweep.py; not CI), recorded in docs/sweep.md: **the model** at the four corners, every step size
+`make sweep` (model/sweep.py; not CI), recorded in "Settling against step size and position" (doc/sweep.md): **the model** at the four corners, every step size
 from 0.1 to 0.8 V and every position with both ends in 0.5 to 1.3 V (36 steps, 72 edges a corner), fitted at each
 corner by the model bench on commit 36920cd (the sweep's own script then carried the two changes that adbc028
 committed: its steps at 20 us, and reusing the fits); and **the transistors** (step bench's circuit, core extracted) at six
@@ -174,7 +188,7 @@ of the same steps at tt and ss. Worst settling to 1 mV over all sizes, positions
 No point passes 2.5 us. The full step at the bottom of the range is the worst case on both sources: the falling
 edge ends at 0.5 V, where the tail node's headroom caps the boost. Small steps (0.1 V) never boost; the model and
 transistors agree there within 16% on the rising edge and within 42% on the falling one (ss); on larger steps the
-model is up to 52% slow on the rising edge (docs/sweep.md lists every pair), as at the model's own agreement row.
+model is up to 52% slow on the rising edge (the sweep's record lists every pair), as at the model's own agreement row.
 
 ![Settling against step size and position](plots/sweep.png)
 
@@ -183,7 +197,7 @@ model is up to 52% slow on the rising edge (docs/sweep.md lists every pair), as 
 `make crossings` (crossings/run.py, not CI and not a sign-off; core extracted), run on commit e9fe121 (the circuit and benches as now): each row
 bench and block bench once at eight crossings of the ranges (ss hot at 1.62 V; ff cold at 1.98 V and hot at 1.62 V;
 sf hot at 1.62 V; fs cold at 1.62 V and hot at 1.98 V; ss cold at 1.62 V with res and cap low; ff hot at 1.98 V
-with res and cap high). Worst over the eight (docs/crossings.md has every figure):
+with res and cap high). Worst over the eight (the crossings' record, doc/crossings.md, has every figure):
 
 | parameter | limit | worst at a crossing | where |
 |---|---|---|---|
@@ -199,8 +213,8 @@ with res and cap high). Worst over the eight (docs/crossings.md has every figure
 | tail peak over clamp | <= 1.3 | 1.23 | ss_m20C_1v62_rclow |
 
 The three misses (pm_boost at fs 85 C 1.98 V, ng recovery at ff hot with res and cap high, the falling slew under
-mismatch there and at fs cold) stay in signoff/pending with their attempts outside the core (docs/failures.md,
-items 31 and 32); mending them needs a change in the drawn core.
+mismatch there and at fs cold) stay in signoff/pending with their attempts outside the core (see Design failures,
+Crossings of the specification's ranges). Mending them needs a change in the drawn core.
 
 ## The behavioural model
 
@@ -224,10 +238,32 @@ extracted; model against transistors, rising / falling settling to 1 mV):
 | ff_85C_1v98 | 0.858 / 1.158 | 1.032 / 0.961 | 20.5, missed |
 
 **The model does not meet the agreement row**; it stays open in signoff/pending with its four recorded attempts
-(docs/failures.md, items 26 to 29). Its output side agrees with the transistors within 3.5% when the core is on
+(see Design failures, The behavioural model). Its output side agrees with the transistors within 3.5% when the core is on
 transistors (hand runs at tt and ss); its first stage misses at the end of the slew, where whether the detector
 stops at once on a few mV of overshoot decides 0.3 to 0.4 us of the 1 mV settling time. Use it for trends (the
-sweep below), not for a settling figure closer than about 50%.
+settling sweep), not for a settling figure closer than about 50%.
+
+The model's own settling is a project row (model_settle_rise and model_settle_fall in the results), and the planted
+fault miller_cap_oversized (Cc drawn 72 x 72 um) is aimed at it. Under that fault the refitted model settles in
+4.6 us at tt.
+
+## Block benches
+
+`signoff sim signoff/driver.toml BENCH` at the four locked corners (tt / ss / sf / ff), run while designing and not
+in CI. The core's benches (blk_core_law, blk_core_step, blk_core_ac) run its extracted netlist on this circuit. The
+other rows are schematic figures of the first circuit, whose blocks did not change.
+
+| bench | figure | tt | ss | sf | ff |
+|---|---|---|---|---|---|
+| blk_switch_ron | worst Ron over 0.5 to 1.3 V (ohm) | 282 | 759 | 558 | 191 |
+| blk_ref_startup | reference current (uA) | 0.251 | 0.200 | 0.221 | 0.327 |
+| blk_ref_startup | start-up current once running (nA) | 17 | 1.0 | 0.8 | 66 |
+| blk_abbias | output quiescent current, ideal IU (uA) | 8.34 | 7.45 | 6.86 | 9.36 |
+| blk_abbias | Vsg(MP) (mV) / smallest stack headroom (mV) | 440 / 585 | 613 / 294 | 663 / 217 | 252 / 894 |
+| blk_core_law | largest boosted tail (uA) / ratio to rest | 11.8 / 5.96 | 8.54 / 5.69 | 9.71 / 5.70 | 16.5 / 6.18 |
+| blk_core_law | dead zone (mV of input) / core's rest current (uA) | 24 / 4.0 | 20 / 3.0 | 20 / 3.4 | 28 / 5.5 |
+| blk_core_step | boost build-up / decay (us) | 0.10 / 0.19 | 0.12 / 0.23 | 0.11 / 0.20 | 0.08 / 0.17 |
+| blk_core_ac | gm1 at rest / boosted (uS); mirror pole (MHz) | 15.1 / 36.3; 1.75 | 13.1 / 31.8; 1.63 | 14.7 / 35.8; 1.85 | 17.5 / 41.7; 1.86 |
 
 ## Drawn core
 

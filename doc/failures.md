@@ -198,7 +198,7 @@ At tt the transistors settle in 0.84 us (rising) and 1.16 us (falling).
     0.05 V and the bench refused the step). The node now carries the diode's Vsg from vss, with a 1 pS leak, and
     the operating point is found at every corner.
 
-## Crossings of the specification's ranges (docs/crossings.md, core extracted)
+## Crossings of the specification's ranges (doc/crossings.md, core extracted)
 
 30. **The boost bench gave no figure at vcm 0.5 at fs -20 C 1.62 V and at ss -20 C 1.62 V with res and cap low.**
     It forced DC maximum x transient ratio less the driver's rest tail (2.55 and 3.15 uA in all), and the pair

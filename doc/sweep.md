@@ -100,4 +100,4 @@ The model is model/driver.va fitted at each corner by the model bench (model/fit
 
 None.
 
-Plot: docs/plots/sweep.png (docs/plots/sweep.py, from build/sweep/sweep.csv).
+Plot: doc/plots/sweep.png (doc/plots/sweep.py, from build/sweep/sweep.csv).
