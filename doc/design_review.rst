@@ -127,7 +127,7 @@ datasheet.
      - moderate
      - Follows from R3-1, since the bounded boost no longer overshoots its target. The overshoot and undershoot are
        printed.
-     - overshoot_rise_mv and undershoot_fall_mv (step bench), in the datasheet
+     - overshoot_rise_mv and overshoot_fall_mv (step bench), in the datasheet
    * - R3-3
      - Mismatch only in the offset bench, while the detector's rest state and the boost's symmetry set the slew,
        the settling and the idle current.

@@ -12,10 +12,10 @@ the size in 0.1 V steps (every position in the input range), a rising edge and t
 extracted) take a few of the same steps. Settling to 1 mV is measured as measure/step.py measures it.
 
 Writes build/sweep/sweep.csv (corner, source, size, low, edge, settle_us, or the reason when there is no figure) and
-docs/sweep.md (the table, the worst point of each corner and source, and what failed), with the run's commit.
+doc/sweep.md (the table, the worst point of each corner and source, and what failed), with the run's commit.
 
     python3 -m model.sweep [--jobs 4] [--reuse-fits] [--report]
-        --reuse-fits takes the fits already in build/sweep; --report writes docs/sweep.md again from the CSV
+        --reuse-fits takes the fits already in build/sweep; --report writes doc/sweep.md again from the CSV
 """
 import argparse
 import concurrent.futures
@@ -233,8 +233,8 @@ def report():
     lines += ["", "## Points with no figure", ""]
     lines += [f"- {r['corner']}, {r['source']}, {r['size']} V from {r['low']} V, {r['edge']}: {r['note']}"
               for r in failures] or ["None."]
-    lines += ["", "Plot: docs/plots/sweep.png (docs/plots/sweep.py, from build/sweep/sweep.csv).", ""]
-    (ROOT / "docs" / "sweep.md").write_text("\n".join(lines))
+    lines += ["", "Plot: doc/plots/sweep.png (doc/plots/sweep.py, from build/sweep/sweep.csv).", ""]
+    (ROOT / "doc" / "sweep.md").write_text("\n".join(lines))
 
 
 def main():
