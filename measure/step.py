@@ -93,22 +93,22 @@ def lobes(t, v, start, stop, rising, tol=1e-3):
     return int(np.sum(opened)) - int(side[0] != 0)
 
 
-def refire(t, v, tail, start, stop, rising, near=0.1, span=2e-6):
-    """The tail's largest excursion above rest (uA) from the boost's end to `span` later, once its decay has
-    stopped (the decay's last samples inside the band are not a re-fire). Rest: the settled tail; the boost's
-    end: the first time after v's t50 and the tail's peak that it is within `near` of rest."""
+def refire(t, v, tail, start, stop, rising, near=0.1, settle=100e-9, span=2e-6, edge=30e-9):
+    """The tail's largest excursion above rest (uA) from the boost's end to `span` later. Rest: the settled tail;
+    the boost's end: the first time after v's t50 and the tail's peak that it is within `near` of rest. The
+    collapse's own ring in its first `settle` is not a re-fire, nor is the input edge's kick in its first `edge`."""
     t50 = half_crossing(t, v, start, stop, rising)
     tw, iw = waves.window(t, tail, start, stop)
-    rest, peak = waves.settled(iw)[0], int(np.argmax(iw))
+    rest = waves.settled(iw)[0]
+    boosted = tw >= start + edge
+    peak = int(np.argmax(np.where(boosted, iw, -np.inf)))
     if iw[peak] < 2 * rest:
         raise waves.NoFigure(f"no boost fired: the tail peaks at {iw[peak]:.3g} uA against {rest:.3g} uA at rest")
     back = np.nonzero((tw >= max(t50, tw[peak])) & (np.abs(iw - rest) <= near))[0]
     if len(back) == 0:
         raise waves.NoFigure(f"the boost never ends: the tail never comes back within {near} uA of {rest:.3g} uA")
-    end = back[0]
-    turns = np.nonzero(np.diff(iw[end:]) >= 0)[0]
-    low = tw[end + turns[0]] if len(turns) else tw[-1]  # the boost's decay stops
-    after = iw[(tw >= low) & (tw <= tw[end] + span)]
+    end = tw[back[0]]
+    after = iw[(tw >= end + settle) & (tw <= end + span)]
     return float(np.max(after - rest, initial=0.0))
 
 

@@ -98,7 +98,7 @@ def test_step_main_reads_its_files(tmp_path, monkeypatch, capsys):
     assert "undershoot_fall_mv" not in out
     for name in ("undershoot_rise_mv", "rebound_fall_mv", "refire_rise_ua", "refire_fall_ua", "refire_ua",
                  "lobes_rise", "lobes_fall", "lobes"):
-        assert float(out[name]) == pytest.approx(0.0, abs=0.01)
+        assert float(out[name]) == pytest.approx(0.0, abs=0.02)
 
 
 def test_step_main_fails_on_missing_and_garbled_input(tmp_path):
@@ -223,14 +223,22 @@ def test_refire_of_a_known_tail():
     v = tt_rise(T, 1 * US)
     assert step.refire(T, v, boost(T, 1 * US, refire=1.5), 1 * US, 10 * US, True) == pytest.approx(1.5, abs=0.01)
     assert step.refire(T, v, boost(T, 1 * US, refire=0.5), 1 * US, 10 * US, True) == pytest.approx(0.5, abs=0.01)
-    # the decay's last samples inside 0.1 uA of rest are the boost's own end, not a re-fire
-    assert step.refire(T, v, boost(T, 1 * US), 1 * US, 10 * US, True) == pytest.approx(0.0, abs=0.005)
+    # a 50 ns decay leaves 0.1 uA x exp(-2) after the boost's end and its ring time
+    assert step.refire(T, v, boost(T, 1 * US), 1 * US, 10 * US, True) == pytest.approx(0.0135, abs=0.002)
+    # the collapse's own ring, gone within 100 ns of the boost's end, is not a re-fire
+    ringing = boost(T, 1 * US) + np.where(T > 1.3 * US, 0.3 * np.sin(2 * np.pi * (T - 1.3 * US) / 60e-9)
+                                          * np.exp(-(T - 1.3 * US) / 30e-9), 0.0)
+    assert step.refire(T, v, ringing, 1 * US, 10 * US, True) == pytest.approx(0.0135, abs=0.002)
+    # the input edge's kick in its first 30 ns is no boost
+    kicked = boost(T, 1 * US, peak=3.5) + np.where((T > 1 * US) & (T < 1.02 * US), 3.0, 0.0)
+    with pytest.raises(waves.NoFigure):
+        step.refire(T, v, kicked, 1 * US, 10 * US, True)
     # back at rest before t50 (0.13 us) is not the boost's end
     notched = np.where((T >= 1.1 * US) & (T < 1.11 * US), 2.0, boost(T, 1 * US))
-    assert step.refire(T, v, notched, 1 * US, 10 * US, True) == pytest.approx(0.0, abs=0.005)
+    assert step.refire(T, v, notched, 1 * US, 10 * US, True) == pytest.approx(0.0135, abs=0.002)
     # a re-fire more than 2 us after the boost's end is outside the figure
     late = boost(T, 1 * US) + 1.5 * np.exp(-((T - 4 * US) / (0.1 * US)) ** 2)
-    assert step.refire(T, v, late, 1 * US, 10 * US, True) == pytest.approx(0.0, abs=0.005)
+    assert step.refire(T, v, late, 1 * US, 10 * US, True) == pytest.approx(0.0135, abs=0.002)
 
 
 def test_refire_withheld_when_no_boost_fired_or_none_ended():
