@@ -2,13 +2,13 @@
 .include ../cells/driver.spice
 .include sar_front.spice
 .param vcm=0.9
-.param rs_w=1 rs_l=36                     $ Rs of cells/pair.spice
+.param rs_w=1 rs_l=42                     $ Rs of cells/pair.spice
 .param vod=0.25
 
 vsup vdd 0 {vdd}
 vin  vin 0 {vcm}
 rin  vin inp 1k                            $ the SAR input's 1 kOhm source
-vsupa vdda 0 {vdd}                         $ the measured driver's own supply, off during the transient
+vsupa vdda 0 {vdd}                         $ the measured driver's own supply
 xdut vdda 0 inp inn out tail driver
 lbrk out inn 1e6                           $ loop closed at DC only
 cbrk inn vac 1                             $ AC drive of inn
@@ -61,12 +61,13 @@ xstp vdd 0 inps outs outs tails driver
 xsars vdd_sar 0 outs tops clk sar_front
 
 .control
-* The measured driver is unpowered during the transient, because ngspice stalls on both drivers together (the
-* open loop through lbrk and cbrk is no circuit for a transient).
-alter vsupa dc = 0
+* During the transient the measured driver is a plain follower (lbrk and cbrk made small), since ngspice stalls
+* on the open loop through a 1 MH and 1 F break, and an unpowered driver left some runs stalled too.
+alter lbrk = 1e-9
+alter cbrk = 1e-15
 tran 5n 10u
-let vdd_v = v(vdd)[0]
-alter vsupa dc = $&vdd_v
+alter lbrk = 1e6
+alter cbrk = 1
 let ist = (v(xstp.xcore.xp_sa) + v(xstp.xcore.xp_sb) - 2*v(tails))/(v(rcal)/1e-6)
 meas tran pkr max ist from=2.03u to=4u
 meas tran pkf max ist from=6.03u to=8u

@@ -5,7 +5,7 @@
 .include ../cells/driver.spice
 .include sar_front.spice
 .param vcm=0.9
-.param rs_w=1 rs_l=36                     $ Rs of cells/pair.spice
+.param rs_w=1 rs_l=42                     $ Rs of cells/pair.spice
 
 vsup vsrc 0 pwl(0 0 10u {vdd})
 rsup vsrc vdd 10                           $ supply source resistance

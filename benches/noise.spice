@@ -6,7 +6,7 @@
 .include ../cells/driver.spice
 .include sar_front.spice
 .param vcm=0.9
-.param rs_w=1 rs_l=36                     $ Rs of cells/pair.spice
+.param rs_w=1 rs_l=42                     $ Rs of cells/pair.spice
 
 vsup vdd 0 {vdd}
 vin  vin 0 dc {vcm} ac 1

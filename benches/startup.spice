@@ -11,7 +11,7 @@ vsar vdd_sar 0 {vdd}
 vclk clks 0 {vdd}
 rclk clks clk 100
 xsar vdd_sar 0 out top clk sar_front
-.param rs_w=1 rs_l=36                     $ Rs of cells/pair.spice
+.param rs_w=1 rs_l=42                     $ Rs of cells/pair.spice
 xrcal rcal 0 0 sky130_fd_pr__res_high_po w={rs_w} l={rs_l}
 ical 0 rcal dc 1u
 

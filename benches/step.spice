@@ -1,7 +1,7 @@
 * step: the 0.8 V step on the sampling capacitor
 .include ../cells/driver.spice
 .include sar_front.spice
-.param rs_w=1 rs_l=36                     $ the degeneration resistor Rs of cells/pair.spice
+.param rs_w=1 rs_l=42                     $ the degeneration resistor Rs of cells/pair.spice
 
 vsup vsrc 0 pwl(0 0 10u {vdd})
 rsup vsrc vdd 10                           $ supply source resistance

@@ -13,13 +13,21 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds"
 
 # Clamp section of cells/det.spice (XMc*, its bias XNcf, XPcd, XPcc*, XNcd*, and XCcl): the counts and sizes
 # that may change. Each entry: (w, l) of one unit; every unit is its own instance.
-NCLAMP, CLAMP_WL = 40, (1.0, 0.5)         # XMc1..XMcN, nfet_01v8, gates ncl, drains y, sources vss
+NCLAMP, CLAMP_WL = 44, (1.0, 0.5)         # XMc1..XMcN, nfet_01v8, gates ncl, drains y, sources vss
 NCLD, CLD_WL = 2, (1.0, 0.5)              # XNcd*: the clamp's diode (ncl), the same unit, in the clamp rows
 CF_WL = (1.0, 4.0)                        # XNcf: IU from nb into pcl (the reference's N unit)
 NPCC, PC_WL = 2, (2.0, 4.0)               # XPcd (pcl diode) and XPcc* (pcl -> ncl), pfet_01v8_lvt
-CCL_W, CCL_L = 20.0, 20.0                 # XCcl, cap_mim_m3_1, top plate ncl, bottom plate vss
-RXC = 1.5                                 # XCxa, XCxb: cap_mim_m3_1 RXC x RXC, vss to xa / xb
-CLAMP_ROW = 21                            # units in a clamp row
+CCL_W, CCL_L = 24.0, 24.0                 # XCcl, cap_mim_m3_1, top plate ncl, bottom plate vss
+CLAMP_ROW = 23                            # units in a clamp row
+# Detector section (XD*, XPa1*, XPb2*, XPc*, XNc*, XNa2_*, XNb1_*, XNz*, XNr*, XNo*): (w, l) of one unit.
+P_WL = (3.0, 1.0)                         # sense diodes and their copies, pfet_01v8_lvt
+NSINK, SINK_WL = 8, (1.0, 0.5)            # a rectifier's sinks, nfet_01v8, gates on the other side's N diode
+NSINK_B = 3                               # rectifier B's sinks in use; its other slots hold dummies
+RS_L = 42.0                               # Rs, res_high_po 1 x RS_L
+NC_WL = (1.0, 1.0)                        # XNc1, XNc2: the N diodes, nfet_01v8
+DZ_WL = (1.0, 4.0)                        # XNza, XNzb: the dead zone, nfet_01v8 (the reference's N unit)
+NR_WL = (0.5, 2.0)                        # XNra, XNrb: the rectifier diodes, nfet_01v8_lvt
+NO_WL = (3.0, 0.5)                        # XNoa, XNob: the boost outputs, nfet_01v8_lvt
 
 LY = dict(diff=(65, 20), tap=(65, 44), nwell=(64, 20), poly=(66, 20), licon=(66, 44), li=(67, 20),
           mcon=(67, 44), m1=(68, 20), via1=(68, 44), m2=(69, 20), via2=(69, 44), m3=(70, 20), via3=(70, 44),
@@ -71,11 +79,12 @@ COL = {"vdd": 0.6, "vss": 2.0}             # the supplies get 1 um lines
 for i, n in enumerate(NETS[2:]):
     COL[n] = 3.2 + i * PITCH_SP
 X0 = COL[NETS[-1]] + 2.5                   # left edge of the devices' rings
-# The detector: side A's slots 0..6 from XA at the l = 2 units' pitch PP, side B its mirror image about XM. The
+# The detector: side A from XA, side B its mirror image about XM; the P row at the pitch PP of its units. The
 # rectifier nodes xa, xb carry no met3 and no track: met1 bars and two short met2 drops (detector_p, nblock).
-PP = 3.18
-XA = X0 + 4.47                             # gate of side A's slot 0; a dummy in slot -1
+PP = P_WL[1] + 0.58 + 0.6
+XA = X0 + 4.47                             # centre of side A's dead-zone unit, the N row's left end
 XM = XA + 25.0                             # mirror axis: room between the boost outputs for the c1, c2 columns
+XP = XM - 0.45 - 0.29 - P_WL[1] - 8 * PP   # gate of side A's P slot 0; dummies in slots -1 and 8, by the axis
 COL.update(s1=XA - 3.0, s2=2 * XM - XA + 3.0, c1=XM - 0.8, c2=XM + 0.8)
 col_y = {}                                 # net -> [ymin, ymax] reached by its tracks
 
@@ -90,23 +99,25 @@ def track(net, y, x2, x1=None):
 
 
 # ---- devices ----------------------------------------------------------------------------------------------
-def mos(x, y, w, l, down=False, ends=(None, None)):
+def mos(x, y, w, l, down=False, ends=(None, None), hc=None):
     """One MOS finger: gate from x to x+l, diffusion from y to y+w, poly head (contact) above the diffusion
-    (below it if down). Returns the x of the source strap (left), of the drain strap (right) and of the gate,
-    and the head's y; the row draws the met1 straps to its tracks, the implants and lvtn. A source or drain
-    whose end is "t" or "b" is contacted in its top or bottom 0.75 um only (little fringe to the gate)."""
+    (below it if down), its contact centred at hc (default the gate's centre). Returns the x of the source strap
+    (left), of the drain strap (right) and of the gate, and the head's y; the row draws the met1 straps to its
+    tracks, the implants and lvtn. A source or drain whose end is "t" or "b" is contacted in its top or bottom
+    0.75 um only (little fringe to the gate)."""
+    hc = x + l / 2 if hc is None else hc
     R("diff", x - 0.29, y, x + l + 0.29, y + w)
     R("poly", x, y - (0.75 if down else 0.13), x + l, y + w + (0.13 if down else 0.75))
     # gate contact on the head, 0.37 um clear of the diffusion
     hy = y - 0.6 if down else y + w + 0.37
     nlc = max(1, int((l - 0.16 + 0.17) // 0.34))
-    cuts("licon", x + 0.08, hy + 0.03, x + l - 0.08, hy + 0.20, 0.17, 0.17)
-    xs = (x + l / 2) - (nlc * 0.34 - 0.17) / 2
+    cuts("licon", hc - l / 2 + 0.08, hy + 0.03, hc + l / 2 - 0.08, hy + 0.20, 0.17, 0.17)
+    xs = hc - (nlc * 0.34 - 0.17) / 2
     R("li", xs - 0.08, hy, xs + nlc * 0.34 - 0.17 + 0.08, hy + 0.23)
     R("npc", min(xs - 0.1, x), hy - 0.07, max(xs + nlc * 0.34 - 0.07, x + l), hy + 0.30)
     nmc = max(1, int((nlc * 0.34 - 0.17 + 0.19) // 0.36))
     cuts("mcon", xs, hy + 0.03, xs + nlc * 0.34 - 0.17, hy + 0.20, 0.17, 0.19)
-    mx = (x + l / 2) - (nmc * 0.36 - 0.19) / 2
+    mx = hc - (nmc * 0.36 - 0.19) / 2
     R("m1", mx - 0.06, hy, mx + nmc * 0.36 - 0.19 + 0.06, hy + 0.23)
     # source and drain: a column of licons, li over them, mcons, met1 strap
     for sx, e in zip((x - 0.29, x + l), ends):
@@ -114,7 +125,7 @@ def mos(x, y, w, l, down=False, ends=(None, None)):
         cuts("licon", sx + 0.06, y1 + 0.06, sx + 0.23, y2 - 0.06, 0.17, 0.17)
         R("li", sx + 0.06, y1 - 0.02, sx + 0.23, y2 + 0.02)
         cuts("mcon", sx + 0.06, y1 + 0.06, sx + 0.23, y2 - 0.06, 0.17, 0.19)
-    return x - 0.145, x + l + 0.145, x + l / 2, hy + 0.115
+    return x - 0.145, x + l + 0.145, hc, hy + 0.115
 
 
 def row(x, ytop, w, l, kind, units, extra=(), xend=None, gap=0.6):
@@ -252,7 +263,14 @@ def place(units, ytop, to):
     for (x, w, l, gn, ln, rn, dn) in units:
         y = ytop - w
         end = lambda n: ("b" if to[n][1] < y else "t") if n in LIGHT and w > 1.0 else None
-        xs, xd, xc, yh = mos(x, y, w, l, dn, (end(ln), end(rn)))
+        past = [to[n][1] < y if dn else to[n][1] > ytop for n in (ln, rn)]   # straps that run past the head
+        hc = x + l / 2                              # a short gate's contact 0.14 um clear of a passing strap
+        if past == [True, False]:
+            hc = max(hc, x + 0.285)
+        elif past == [False, True]:
+            hc = min(hc, x + l - 0.285)
+        xs, xd, xc, yh = mos(x, y, w, l, dn, (end(ln), end(rn)), hc)
+        spans = []
         for sx, net, yo in ((xc, gn, yh), (xs, ln, None), (xd, rn, None)):
             kind, yt = to[net]
             if yo is None and end(net):             # met1 only over the contacted end
@@ -263,11 +281,15 @@ def place(units, ytop, to):
                 y1, y2 = min(yo - 0.115, yt), max(yo + 0.115, yt)
             e = 0.16 if kind == "t" else 0
             R("m1", sx - 0.145, y1 - e, sx + 0.145, y2 + e)
+            spans.append((y1 - e, y2 + e))
             if kind == "t":
                 via1(sx, yt)
                 lo, hi = reach.get((net, yt), (sx, sx))
                 reach[net, yt] = (min(lo, sx), max(hi, sx))
             at.setdefault(net, []).append(sx)
+        if gn == ln == rn:                          # a shorted dummy: one met1 plate over its three straps
+            common = (max(a for a, _ in spans), min(b for _, b in spans))
+            R("m1", xs - 0.145, common[0], xd + 0.145, common[1])
     return at, reach
 
 
@@ -278,23 +300,26 @@ def tracks(reach):
 
 
 def detector_p(ytop):
-    """The detector's P row under the load: per side the two sense diode units at its ends, the four copies into
-    xa in two pairs that share a drain gap, the copy into c1 at the centre (common centroid about the diodes),
-    a dummy at each end of a side. Gates, diodes, c1, c2 up to tracks, sources up to a vdd strip; below: xa, xb."""
-    dv = lambda x: (x, 7.5, 2, "vdd", "vdd", "vdd", False)
-    a = [dv(XA - PP), dv(XA + 7 * PP)] + [(XA + k * PP, 7.5, 2, "s1", ln, rn, False) for k, (ln, rn) in enumerate(
-        [("vdd", "s1"), ("vdd", "xa"), ("xa", "vdd"), ("vdd", "c1"), ("vdd", "xa"), ("xa", "vdd"), ("s1", "vdd")])]
+    """The detector's P row under the load: per side the two sense diode units at the centre, a copy into c1 on
+    either side of them and the four copies into xa in two pairs at the ends that share a drain gap (common
+    centroid about the diodes), a dummy at each end of a side. Gates, diodes, c1, c2 up to tracks, sources up to
+    a vdd strip; below: xa, xb."""
+    w, l = P_WL
+    dv = lambda x: (x, w, l, "vdd", "vdd", "vdd", False)
+    a = [dv(XP - PP), dv(XP + 8 * PP)] + [(XP + k * PP, w, l, "s1", ln, rn, False) for k, (ln, rn) in enumerate(
+        [("vdd", "xa"), ("xa", "vdd"), ("vdd", "c1"), ("vdd", "s1"), ("s1", "vdd"), ("c1", "vdd"), ("vdd", "xa"),
+         ("xa", "vdd")])]
     units = a + [side_b(u) for u in a]
     yv = ytop - 0.51                                # the vdd strip's bottom (its nsdm 0.38 from the load's)
     ys = yv - 3 * 0.65                              # s1 | s2 (split at XM), c1 | c2 a free track above it
     yc = ys + 1.3
     yd = ys - 0.15 - 0.4 - 0.75                     # top of the diffusions
     at, reach = place(units, yd, {"vdd": ("b", yv + 0.2), "s1": ("t", ys), "s2": ("t", ys), "c1": ("t", yc),
-                                  "c2": ("t", yc), "xa": ("b", yd - 7.5 - 0.45), "xb": ("b", yd - 7.5 - 0.45)})
+                                  "c2": ("t", yc), "xa": ("b", yd - w - 0.45), "xb": ("b", yd - w - 0.45)})
     tracks(reach)
-    x1, x2 = XA - PP - 0.29, 2 * XM - XA + PP + 0.29
+    x1, x2 = XP - PP - 0.29, 2 * XM - XP + PP + 0.29
     tapstrip(X0, yv, x2, yv + 0.41, "n", "vdd")     # joins the ring
-    yb = yd - 7.5
+    yb = yd - w
     R("psdm", x1 - 0.125, yb - 0.125, x2 + 0.125, yd + 0.125)
     R("lvtn", x1 - 0.18, yb - 0.18, x2 + 0.18, yd + 0.18 + 0.75)
     drops = []
@@ -333,16 +358,16 @@ def pair(ytop):
     xres = x + len(r1) * (3.5 + 0.58 + 0.6) + 1.5    # right of the array, clear of its diffusion
     y1, xr, bus1 = row(x, ytop - 0.71, 14, 3.5, "nlvt", r1, xend={"sa": xres + 0.7, "sb": xres + 2.7})
     y2, xr, bus2 = row(x, y1, 14, 3.5, "nlvt", r2, extra=("tail",), xend={"tail": xres + 2.7})
-    # Rs (res_high_po 1 x 36), straight, side by side, the same way up: heads sa / sb at the top, tail below
-    ybody = bus2["tail"] + 3.0
+    # Rs (res_high_po 1 x RS_L), straight, side by side, the same way up: heads sa / sb at the top, tail below
+    ybody = min(bus2["tail"] + 3.0, ytop - 0.41 - 1.2 - 2.19 - RS_L)   # the top head inside the ring
     for k, (net, bus) in enumerate((("sa", bus1), ("sb", bus1))):
         rx = xres + k * 2.0
-        res_seg(rx, ybody, 1.0, 36.0)
-        R("m1", rx + 0.325, bus[net] - 0.16, rx + 0.675, ybody + 36.0)     # top head down to its source track
+        res_seg(rx, ybody, 1.0, RS_L)
+        R("m1", rx + 0.325, bus[net] - 0.16, rx + 0.675, ybody + RS_L)     # top head down to its source track
         via1(rx + 0.5, bus[net])
         R("m1", rx + 0.325, bus2["tail"] - 0.16, rx + 0.675, ybody)        # bottom head down to the tail track
         via1(rx + 0.5, bus2["tail"])
-    rpm(xres, ybody - 2.08, xres + 3.0, ybody + 38.08)
+    rpm(xres, ybody - 2.08, xres + 3.0, ybody + RS_L + 2.08)
     x2 = max(xr, xres + 3.0 + 1.5)
     y = min(y2, ybody - 2.08 - 1.0)
     ring(X0, y - 0.5, x2, ytop, "p", "vss")
@@ -351,23 +376,39 @@ def pair(ytop):
 
 def nblock(ytop, drops):
     """The detector's N devices and the tail, in one p+ ring. Per side, under its P copies: the dead-zone unit, the
-    four 1:4 sinks about their diode (pairs sharing a drain gap under the P pairs), the rectifier diode and the
-    boost output; heads down on the gates from c1, c2 and nb, except the diode's and the output's, which face xa.
-    Above the row only xa: two met1 bars a side, met by the P pairs' met2 drops, joined by a met2 link mid-gap."""
+    eight sinks about their diode (pairs sharing a drain gap), the rectifier diode and the boost output; heads
+    down on the gates from c1, c2 and nb, except the diode's and the output's, which face xa. Above the row only
+    xa: a met1 bar either side of the N diode, each met by a P pair's met2 drop, joined by a met2 link mid-gap."""
     yb = ytop - 0.41 - 1.0 - 0.3                    # the xa, xb bars, 1 um under the ring
     yd = yb - 1.0                                   # top of the diffusions: the bars 0.85 um over the gates' ends
-    a = [(XA - 2.0, 1, 4, "nb", "vss", "xa", True)] + \
-        [(XA + k * PP, 2, 2, "c2", ln, rn, True) for k, (ln, rn) in
-         enumerate([("vss", "xa"), ("xa", "vss"), ("vss", "c2"), ("vss", "xa"), ("xa", "vss")], 1)] + \
-        [(XA + 6 * PP, 0.5, 2, "xa", "xa", "vss", False), (XA + 7 * PP, 7.5, 0.5, "xa", "y", "tail", False)]
-    units = a + [side_b(u) for u in a]
-    yg = yd - 2.0 - 0.75 - 0.5                      # c2 (side A's gates), c1, a free track, nb, vss, tail, y
+    sink = lambda ln, rn: (*SINK_WL, "c2", ln, rn, True)
+    pairs = [sink("vss", "xa"), sink("xa", "vss")] * (NSINK // 4)
+    spec = [(*DZ_WL, "nb", "vss", "xa", True)] + pairs + [(*NC_WL, "c2", "vss", "c2", True)] + pairs + \
+        [(*NR_WL, "xa", "xa", "vss", False), (*NO_WL, "xa", "y", "tail", False)]
+    a, x = [], XA - DZ_WL[1] / 2                    # left to right, 0.6 um between diffusions
+    for u in spec:
+        a.append((x,) + u)
+        x += u[1] + 0.58 + 0.6
+    b = [side_b(u) for u in a]
+    # rectifier B keeps the sinks nearest its diode (the last of the first group, the first of the second) and
+    # one more; the other slots are shorted dummies, so both sides keep the same shapes
+    nb = 1 + len(pairs)
+    keep = {nb - 1, nb + 1, nb + 2}
+    assert len(keep) == NSINK_B
+    for k in range(1, 1 + 2 * len(pairs) + 1):
+        if k != nb and k not in keep:
+            b[k] = b[k][:3] + ("vss", "vss", "vss", b[k][6])
+    units = a + b
+    wdown = max(u[1] for u in a if u[6])            # the widest unit whose head is down
+    wmax = max(u[1] for u in a)
+    yg = yd - wdown - 0.75 - 0.5                    # c2 (side A's gates), c1, a free track, nb, vss, tail, y
     tk = {n: ("t", yg - i * TP) for i, n in enumerate(("c2", "c1", "", "nb", "vss", "tail", "y")) if n}
     at, reach = place(units, yd, dict(tk, xa=("b", yb), xb=("b", yb)))
     tracks(reach)
-    for n in ("xa", "xb"):                          # two bars a side, each on a pair of sinks (none over XNc*)
+    xnc = a[1 + len(pairs)][0]                      # side A's N diode
+    for n, xc in (("xa", xnc), ("xb", 2 * XM - xnc)):   # a bar either side of the diode (none over XNc*)
         xs = sorted(at[n])
-        for part in ((xs[:3], xs[3:]) if n == "xa" else (xs[:-3], xs[-3:])):
+        for part in ([v for v in xs if v < xc], [v for v in xs if v > xc]):
             R("m1", min(part) - 0.145, yb - 0.15, max(part) + 0.145, yb + 0.15)
     for (xg, yg0) in drops:                         # the P pairs' drops, met2 over both rings
         via1(xg, yg0)
@@ -375,27 +416,15 @@ def nblock(ytop, drops):
         R("m2", xg - 0.15, yb - 0.16, xg + 0.15, yg0 + 0.16)
     for k in (0, 2):                                # and a met2 link between a side's drops, mid-gap
         R("m2", drops[k][0] - 0.15, ytop + 0.85, drops[k + 1][0] + 0.15, ytop + 1.15)
-    # XCxa, XCxb (cap_mim_m3_1 2 x 2, the rectifier nodes' capacitors) over each side's sinks: the bottom plate
-    # (met3) on xa at the first pair's drop, the top plate (met4) down to a met3 island on the vss track
-    yv = yg - 4 * TP
-    for k in (0, 2):
-        xg, cy0 = drops[k][0], yv + 2.0            # capm 1.5 um clear of the island (capm.11)
-        mim(xg - RXC / 2, cy0, RXC, RXC)
-        R("m3", xg - 0.2, cy0 + RXC, xg + 0.2, yb + 0.2)
-        via2(xg, yb)
-        R("m4", xg - 0.5, yv - 0.5, xg + 0.5, cy0 + 0.6)   # over the top plate's own m4
-        R("m3", xg - 0.5, yv - 0.5, xg + 0.5, yv + 0.5)
-        cuts("via3", xg - 0.4, yv - 0.4, xg + 0.4, yv + 0.4, 0.2, 0.2)
-        via2(xg, yv)
-    x1, x2 = XA - 2.29, 2 * XM - XA + 2.29
-    R("nsdm", x1 - 0.125, yd - 7.5 - 0.125, x2 + 0.125, yd + 0.125)
-    xl = XA + 6 * PP - 0.29                         # lvtn over each side's diode and output
-    xr = XA + 7 * PP + 0.5 + 0.29
+    x1, x2 = a[0][0] - 0.29, 2 * XM - a[0][0] + 0.29
+    R("nsdm", x1 - 0.125, yd - wmax - 0.125, x2 + 0.125, yd + 0.125)
+    xl = a[-2][0] - 0.29                            # lvtn over each side's diode and output
+    xr = a[-1][0] + a[-1][2] + 0.29
     for (u1, u2) in ((xl, xr), (2 * XM - xr, 2 * XM - xl)):
-        R("lvtn", u1 - 0.18, yd - 7.5 - 0.18, u2 + 0.18, yd + 0.18 + 0.75)
-    # tail: eight units from nb, dummies at both ends
+        R("lvtn", u1 - 0.18, yd - wmax - 0.18, u2 + 0.18, yd + 0.18 + 0.75)
+    # tail: eight units from nb, dummies at both ends, under the detector's tracks
     d = ("dummy", "vss", "vss", "vss")
-    y, xr3, _ = row(X0 + 1.0, yd - 7.85, 1, 4, "n", [d] + [("XMt", "nb", "vss", "tail")] * 8 + [d])
+    y, xr3, _ = row(X0 + 1.0, yg - 6 * TP - 0.7, 1, 4, "n", [d] + [("XMt", "nb", "vss", "tail")] * 8 + [d])
     x2 = max(x2 + 0.6, xr3) + 0.5
     ring(X0, y - 0.5, x2, ytop, "p", "vss")
     return y - 0.5, x2
@@ -403,8 +432,8 @@ def nblock(ytop, drops):
 
 def clamp(ytop):
     """The clamp (det.spice, DR-2): NCLAMP units on ncl with the NCLD diode units of the same size at the centre
-    of their rows (the 20:1 mirror's ratio is the units' count), XNcf, then the P mirror that feeds the diode in
-    its own nwell; XCcl sits over the clamp rows, its vss bottom plate shielding them."""
+    of their rows (the mirror's ratio NCLAMP : NCLD is the units' count), XNcf, then the P mirror that feeds the
+    diode in its own nwell; XCcl sits over the clamp rows, its vss bottom plate shielding them."""
     x = X0 + 1.0
     d = ("dummy", "vss", "vss", "vss")
     nrows = -(-(NCLAMP + NCLD) // CLAMP_ROW)
@@ -423,6 +452,7 @@ def clamp(ytop):
         buses.append(bus)
     y, xr_f, _ = row(x, y, *CF_WL, "n", [d, ("XNcf", "nb", "vss", "pcl"), d])
     x2 = max(xr, xr_f, x + CCL_W + 6.0) + 0.5
+    y = min(y, cy - 0.5)                            # the ring 1 um round XCcl
     ring(X0, y - 0.5, x2, ytop, "p", "vss")
     # XCcl over the clamp rows, 4 um in from the ring: the bottom plate's tab on the left lands on the rows' vss
     # tracks, the top plate reaches past the capm's right edge to a met3 island over an ncl track
