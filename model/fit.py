@@ -4,22 +4,26 @@ Run by signoff as the command of the bench `model` (signoff/driver.toml), once a
 with SIGNOFF_HEADER (models, corner, temperature, vdd), SIGNOFF_NETLIST (the cells: the core extracted from its
 layout, the others on their schematic, the SAR clock's inverters), SIGNOFF_DIR (the run's folder) and SIGNOFF_VDD.
 
-1. Block decks (model/fit/*.spice), each biased by the reference cells/ref.spice at the corner (R3-9):
-   core_dc (the boost law and the pair's transfer against vd, the load mirror diode's Vsg; the largest and the rest
-   tail against the higher gate), core_ac at vcm 0.5, 0.9 and 1.3 V (gm1 at rest and boosted, the mirror pole, o1's
-   resistance and capacitance, the tail node's capacitance), core_step (the tail's and o1's courses through the
-   driver's own edges, ramps, a 0.1 V step, rings after a boost and from rest), out_dc (MP's law), ab_dc (the
-   floating pair's and MN's laws), out_ac (capacitances, Cc, Rz, ng's pole, and ng's large-signal course with pg
-   stepped), switch (the SAR switch's Ron at 0.5, 0.9, 1.3 V and the sampling capacitance).
-2. The fit (fit_parameters): every parameter of model/driver.va from those figures and curves.
+1. Block decks (model/fit/*.spice), each biased by the reference cells/ref.spice at the corner. out_dc first: the
+   output side's law and pg_q, the corner's rest level of pg, at which every core deck then holds o1 (design
+   review, R4-10). Then core_dc (slow ramps: the pair's transfer, the ratio test's threshold, the sense diodes'
+   and the load mirror diode's laws, the largest and the rest tail against the higher gate, the mirror's loss of
+   Vsd at rest and boosted), core_ac (gm1 at rest and boosted, the mirror's pole, o1's resistance and capacitance,
+   the tail node's capacitance), core_step (the boost's course on the driver's own edges), diodes (the laws of the
+   core's diode-connected devices, copied from the netlist onto rulers), ab_dc (the floating
+   pair's and MN's laws), out_ac (capacitances, Cc, Rz, Cn, ng's capacitance at 5 MHz) and switch (the SAR
+   switch's Ron and the sampling capacitance).
+2. The fit (fit_parameters): every parameter in closed form or by least squares on those curves; then the sense
+   nodes' capacitances and the boost's build-up and fade, by a few runs of the model's first stage on core_step's
+   inputs (core_step_model.spice) against the transistors' fire delays and edges (design review, R4-11).
 3. The model's step and the transistors' step (model/step_model.spice, model/step_transistors.spice: the step bench's
    circuit): 0.5 to 1.3 V and back from 1 kOhm with 20 ns edges, the switch closed. Settling to 1 mV on the
    capacitor as measure/step.py takes it. The transistors' step is only the judge, never an input of the fit.
 
 Prints, as "name = number": settle_err_pct (the worse edge's |model - transistors| / transistors, in percent),
 model_settle_rise_us and model_settle_fall_us (the model's own settling), tran_settle_rise_us and
-tran_settle_fall_us, and every fitted parameter (p_NAME, in SI units). Exits non-zero when a simulation fails
-or a fit has no data to work on.
+tran_settle_fall_us, every fitted parameter (p_NAME, in SI units) and a few figures of the fit beside them. Exits
+non-zero when a simulation fails or a fit has no data to work on.
 
     python3 -m model.fit        as signoff runs it (MODEL_JOBS: block decks run at once, default 4)
 
@@ -42,8 +46,10 @@ from measure import waves
 ROOT = Path(__file__).resolve().parent.parent
 FIT = ROOT / "model" / "fit"
 OSDI = ROOT / "build" / "model" / "driver.osdi"
-VCMS = ("0.5", "0.9", "1.3")
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+IFORCE = 4e-6          # the current drawn from copy xf's tail pin in core_dc.spice
+EDGES = {"rise": 1e-6, "fall": 5e-6, "ramp_rise": 9e-6, "ramp_fall": 12e-6}   # core_step.spice's input edges
+ROUNDS = 11            # runs of the model's first stage on core_step's inputs
 
 
 class FitError(Exception):
@@ -59,22 +65,35 @@ class Runner:
         text = Path(netlist).read_text()
         # the extracted core keeps its inner nets as xp_sa; the schematic as xp.sa
         self.prefix = "xp_" if re.search(r"\bxp_sa\b", text) else "xp."
+        self.dprefix = "xd_" if re.search(r"\bxd_c1\b", text) else "xd."
         self.rulers = _outstage_rulers(text)
+        self.diodes, self.copies = _diode_rulers(text)
+        rs = re.search(r"^x\S*\s+(?:xp_sa|sa)\s+tail\s+\S+\s+(sky130_fd_pr__res_high_po\s.*)$", text, re.M | re.I)
+        if not rs:
+            raise FitError("the netlist has no degeneration resistor from sa to tail to copy")
+        self.rs = f"XRrep rep 0 0 {rs.group(1).split('$')[0].strip()}"
+        self.pgq = None
 
-    def deck(self, name, tag, subs=(), osdi=False):
-        """Run model/fit/NAME.spice (or a model/ deck) as TAG in its own folder; return (folder, figures)."""
+    def deck(self, name, tag, subs=(), model=None):
+        """Run model/fit/NAME.spice (or a model/ deck) as TAG in its own folder; return (folder, figures). With
+        model (the .model lines), the deck runs the Verilog-A model alone, without the kit."""
         source = FIT / f"{name}.spice" if (FIT / f"{name}.spice").exists() else ROOT / "model" / f"{name}.spice"
         body = source.read_text().split("\n", 1)[1]
-        for old, new in list(subs) + [("%P%", self.prefix), ("%VDDM%", f"{self.vdd - 0.1:.4g}"),
-                                       ("%VDD%", f"{self.vdd:.4g}"), ("%RULERS%", self.rulers)]:
+        pgq = f"{self.pgq:.5g}" if self.pgq is not None else "%PGQ%"
+        for old, new in list(subs) + [("%P%", self.prefix), ("%D%", self.dprefix), ("%VDDM%", f"{self.vdd - 0.1:.4g}"), ("%PGQ%", pgq),
+                                       ("%VDD%", f"{self.vdd:.4g}"), ("%RULERS%", self.rulers), ("%DIODES%", self.diodes), ("%RS%", self.rs),
+                                       ("%MODEL%", model or "")]:
             body = body.replace(old, new)
+        if "%PGQ%" in body:
+            raise FitError(f"{tag}: the deck needs pg_q before out_dc has given it")
         folder = self.folder / tag
         folder.mkdir(parents=True, exist_ok=True)
         head = [f"* {tag}: {source.relative_to(ROOT)} at this corner"]
-        if osdi:
-            head += [".control", f"pre_osdi {OSDI}", ".endc"]
-        head += [f".include {self.header}", f".include {self.netlist}",
-                 f".include {ROOT / 'cells' / 'driver.spice'}", f".include {ROOT / 'benches' / 'sar_front.spice'}"]
+        if model is not None:
+            head += [".control", f"pre_osdi {OSDI}", ".endc", f".param vdd={self.vdd:.6g}"]
+        else:
+            head += [f".include {self.header}", f".include {self.netlist}",
+                     f".include {ROOT / 'cells' / 'driver.spice'}", f".include {ROOT / 'benches' / 'sar_front.spice'}"]
         (folder / "run.sp").write_text("\n".join(head) + "\n" + body)
         run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
         log = run.stdout + run.stderr
@@ -95,17 +114,42 @@ class Runner:
 
 
 def _outstage_rulers(text):
-    """Copies of the output stage's Cc and Rz (cells/outstage.spice's xcc and xrz as the netlist has them), on the
-    ruler nodes of out_ac.spice: whatever the netlist holds is what is measured."""
+    """Copies of the output stage's Cc, Rz and Cn (cells/outstage.spice's xcc, xrz and xcn as the netlist has them)
+    on the ruler nodes of out_ac.spice: whatever the netlist holds is what is measured. Without xcn, Cn's ruler is
+    left open."""
     body = re.search(r"^\.subckt outstage .*?^\.ends", text, re.S | re.M | re.I)
     if not body:
         raise FitError("the netlist has no outstage subcircuit")
     cc = re.search(r"^xcc\s+\S+\s+\S+\s+(sky130_fd_pr__cap_mim_m3_1\s.*)$", body.group(0), re.M | re.I)
     rz = re.search(r"^xrz\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__res_high_po\s.*)$", body.group(0), re.M | re.I)
+    cn = re.search(r"^xcn\s+\S+\s+\S+\s+(sky130_fd_pr__cap_mim_m3_1\s.*)$", body.group(0), re.M | re.I)
     if not cc or not rz:
         raise FitError("the outstage subcircuit has no xcc (cap_mim_m3_1) or xrz (res_high_po) line to copy")
     strip = lambda line: line.split("$")[0].strip()
-    return f"xccr cr 0 {strip(cc.group(1))}\nxrzr rr 0 0 {strip(rz.group(1))}"
+    lines = [f"xccr cr 0 {strip(cc.group(1))}", f"xrzr rr 0 0 {strip(rz.group(1))}"]
+    lines.append(f"xcnr cnr 0 {strip(cn.group(1))}" if cn else "Rcnr cnr 0 1e12")
+    return "\n".join(lines)
+
+
+def _diode_rulers(text):
+    """Copies of the core's diode-connected devices (the sense diode of side 1, the N diode c1 that copies its current,
+    rectifier A's diode xa, the load mirror's diode dm) on the ruler nodes of diodes.spice, every unit of each; and
+    the number of copies of the sense current that rectifier A takes, in units of the sense diode (devices gated by s1
+    into xa, over the sense diode's). A device is a diode of node N when its gate and its drain or source are N."""
+    device = re.compile(r"^x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\S+)\s+(.*)$", re.M | re.I)
+    devices = [m for m in device.finditer(text)]
+    lines, count = [], {}
+    for names, tag, ruler in ((("s1",), "s", "0 0 ps ps"), (("xd_c1", "c1"), "c", "cn cn 0 0"),
+                              (("xd_xa", "xa"), "x", "cx cx 0 0"), (("xp_dm", "dm"), "m", "0 0 pm pm")):
+        found = [m for m in devices if m.group(2) in names and m.group(2) in (m.group(1), m.group(3))]
+        if not found:
+            raise FitError(f"the netlist has no diode-connected device on {' or '.join(names)}")
+        lines += [f"xr{tag}{k} {ruler} {m.group(5)} {m.group(6).split('$')[0].strip()}" for k, m in enumerate(found)]
+        count[tag] = len(found)
+    copies = [m for m in devices if m.group(2) == "s1" and {"xd_xa", "xa"} & {m.group(1), m.group(3)}]
+    if not copies:
+        raise FitError("the netlist has no copy of the sense current s1 into rectifier A (xa)")
+    return "\n".join(lines), len(copies) / count["s"]
 
 
 def need(figures, tag, *names):
@@ -151,6 +195,12 @@ def ekv(v, vt, m):
     return np.log1p(np.exp(np.clip((v - vt) / m, -60, 60))) ** 2
 
 
+def dekv(v, vt, m):
+    """d ekv / dv."""
+    x = np.clip((v - vt) / m, -60, 60)
+    return 2 * np.log1p(np.exp(x)) / (1 + np.exp(-x)) / m
+
+
 def fit_ekv(v, i, what):
     """is, vt, m of i = is ln(1 + exp((v - vt)/m))^2, least squares on log i (is solved for each vt, m)."""
     keep = i > 0
@@ -159,12 +209,12 @@ def fit_ekv(v, i, what):
         raise FitError(f"{what}: fewer than 8 points to fit")
     best = None
     for m in np.linspace(0.03, 0.25, 45):
-        for vt in np.linspace(v.min() - 0.3, v.max(), 120):
-            shape = np.log(ekv(v, vt, m) + 1e-300)
-            lis = np.mean(li - shape)
-            err = np.mean((li - shape - lis) ** 2)
-            if best is None or err < best[0]:
-                best = (err, math.exp(lis), vt, m)
+        shapes = np.log(ekv(v[None, :], np.linspace(v.min() - 0.3, v.max(), 120)[:, None], m) + 1e-300)
+        lis = np.mean(li[None, :] - shapes, axis=1)
+        err = np.mean((li[None, :] - shapes - lis[:, None]) ** 2, axis=1)
+        k = int(np.argmin(err))
+        if best is None or err[k] < best[0]:
+            best = (err[k], math.exp(lis[k]), float(np.linspace(v.min() - 0.3, v.max(), 120)[k]), m)
     err, is_, vt, m = best
     refine, _ = nelder_mead(lambda x: np.mean((li - np.log(x[0]) - np.log(ekv(v, x[1], x[2]) + 1e-300)) ** 2)
                             if x[0] > 0 and x[2] > 0.005 else 1e9, [is_, vt, m], [is_ * 0.2, 0.01, 0.005])
@@ -179,113 +229,9 @@ def ihead(vh, gh, vh0, wh):
     return gh * wh * np.log1p(np.exp(np.clip((vh - vh0) / wh, -60, 60))) + 1e-12
 
 
-def boost_h(u, pb):
-    """The boost's share of the clamp against the excess u that the detector's diode carries (as model/driver.va)."""
-    u = np.maximum(u, 0.0)
-    return u / (1 + u ** pb) ** (1 / pb)
-
-
-def mirror_course(t, vd, it, p, cm):
-    """The o1 current (o1 held at vo1h) against time for a differential input vd(t) at tail it(t), as model/driver.va:
-    the load mirror's gate line (the diode's Vsg u) on cm by backward Euler."""
-    sh = pair(it, vd, p)
-    i1 = 0.5 * p["ao1"] * it * (1 + sh)
-    i2 = 0.5 * p["ao1"] * it * (1 - sh)
-    idio = lambda u: p["isd"] * math.log1p(math.exp(min((u - p["vtd"]) / p["md"], 60))) ** 2
-    u = p["vtd"]
-    for _ in range(60):   # the rest: Id(u) = I2 at the start
-        u -= (idio(u) - i2[0]) / (p["isd"] * _dekv(u, p["vtd"], p["md"]) + 1e-15)
-    out = np.empty_like(t)
-    for n in range(len(t)):
-        dt = t[n] - t[n - 1] if n else 0.0
-        if dt > 0:
-            un = u
-            for _ in range(30):   # Newton on u' = u - dt (Id(u') - I2) / cm
-                f = un - u + dt * (idio(un) - i2[n]) / cm
-                fp = 1 + dt * p["isd"] * _dekv(un, p["vtd"], p["md"]) / cm
-                step = f / fp
-                un -= step
-                if abs(step) < 1e-9:
-                    break
-            u = un
-        out[n] = idio(u) - i1[n] + p["io1r"]
-    return out
-
-
 def shape(x, pp):
     """The degenerated pair's transfer (as model/driver.va): linear up to its knee, then one side cut off."""
     return x / (1 + np.abs(x) ** pp) ** (1 / pp)
-
-
-def pair(it, vd, p):
-    """The pair's imbalance at tail it (as model/driver.va): (I1 - I2) / (ao1 it)."""
-    vs = p["ao1"] * it / (p["gm1"] * (it / p["itr"]) ** p["beta"])
-    return shape(vd / vs, p["pp"])
-
-
-def excesses(it, vd, p, vdz, sw):
-    """Rectifier A's and B's excess (as model/driver.va), without the kick."""
-    share = it / p["itr"] * pair(it, vd, p)
-    t0 = math.tanh(vdz * p["gm1"] / (p["ao1"] * p["itr"]))
-    return (share - t0) / sw, (-share - t0) / sw
-
-
-def law(vd, vh, p, vdz, sw, pb, rounds=60):
-    """The DC boost law (as model/driver.va at rest, D = r+): the tail against vd and the higher gate, a fixed point
-    since the excess grows with the tail that flows; from the rest tail, half steps."""
-    rest = p["itr"] * (1 + p["lr"] * (vh - 0.9))
-    head = ihead(vh, p["gh"], p["vh0"], p["wh"])
-    it = smin(head, rest, p["ph"])
-    for _ in range(rounds):
-        ra, rb = excesses(it, vd, p, vdz, sw)
-        new = smin(head, rest + (p["icl"] - p["itr"]) * boost_h(np.maximum(ra, 0) + np.maximum(rb, 0), pb), p["ph"])
-        it = 0.5 * (it + new)
-    return it
-
-
-def boost_course(t, vp, vn, p, x):
-    """The model's tail current against time for inputs vp(t), vn(t) (as model/driver.va): the rectifier nodes by
-    backward Euler (their diodes are stiff), the tail state by exact steps of its lag.
-    x = (tq, tqd, m, kk, tupr, tupf, tdn, ko, tko)."""
-    tq, tqd, m, kk, tupr, tupf, tdn, ko, tko = x
-    vd, vh = vp - vn, np.maximum(vp, vn)
-    kick = kk * np.gradient(vh, t) * 1e-9
-    head = ihead(vh, p["gh"], p["vh0"], p["wh"])
-    y = [-0.15, -0.15]
-    ts, hz = None, 0.0
-    out = np.empty_like(t)
-    it = float(smin(head[0], p["itr"] * (1 + p["lr"] * (vh[0] - 0.9)), p["ph"]))
-    for k in range(len(t)):
-        dt = t[k] - t[k - 1] if k else 0.0
-        sa = 0.5 * (1 + math.tanh(vd[k] / 5e-3))
-        ra, rb = excesses(it, vd[k], p, p["vdz"], p["sw"])
-        rs = (float(ra) + kick[k] * sa, float(rb) + kick[k] * (1 - sa))
-        if dt > 0:
-            for side in (0, 1):
-                r = rs[side]
-                w = 0.5 * (1 + math.tanh(r / 0.01))
-                yo, yn = y[side], y[side]
-                for _ in range(30):   # Newton on y' = y + dt ((r+ - D(y')) / tq + (r- + rail(y')) / tqd)
-                    rail = 1e-3 * math.exp(min(-yn / 0.02, 60))
-                    d = math.exp(min((yn - 1) / m, 60))
-                    f = yn - yo - dt * ((r * w - d) / tq + (r * (1 - w) + rail) / tqd)
-                    fp = 1 - dt * (-d / m / tq - rail / 0.02 / tqd)
-                    step = f / fp
-                    yn -= step
-                    if abs(step) < 1e-9:
-                        break
-                y[side] = yn
-        dio = math.exp(min((y[0] - 1) / m, 60)) + math.exp(min((y[1] - 1) / m, 60))
-        h = float(boost_h(dio, p["pb"]))
-        hz = h if k == 0 else hz + (h - hz) * (1 - math.exp(-dt / tko))
-        drive = p["itr"] * (1 + p["lr"] * (vh[k] - 0.9)) + (p["icl"] - p["itr"]) * h + p["icl"] * ko * max(h - hz, 0)
-        ts = drive if ts is None else ts
-        up = tupf + (tupr - tupf) * sa
-        tau = tdn + (up - tdn) * 0.5 * (1 + math.tanh((drive - ts) * 1e6 / 0.1))
-        ts += (drive - ts) * (1 - math.exp(-dt / tau))
-        it = float(smin(head[k], ts, p["ph"]))
-        out[k] = it
-    return out
 
 
 def area(y, t):
@@ -293,182 +239,102 @@ def area(y, t):
     return float((np.trapezoid if hasattr(np, "trapezoid") else np.trapz)(y, t))
 
 
-def lag_area(t, i, start, stop, rest, plateau):
-    """The time constant of a first-order lag with the same area between the course and its end value."""
-    w = (t >= start) & (t <= stop)
-    return area((plateau - i[w]) / (plateau - rest), t[w])
+def ratio_test(d_off, d_on, boost):
+    """A rectifier's m, kdz and kx from points where its ratio test holds the boost at DC (model/driver.va, with
+    kx = k a and kdz = k idz): boost = kx (d_on - m d_off) - kdz, d_on being the on side's sense current and d_off
+    the other's. Linear least squares; the points must come from more than one copy whose boost is not its tail
+    less a common rest, or the fit is degenerate."""
+    if len(d_off) < 6:
+        raise FitError("the ratio test: fewer than 6 points where it holds the boost")
+    a = np.c_[d_on, -d_off, -np.ones_like(d_on)]
+    (kx, kxm, kdz), *_ = np.linalg.lstsq(a, boost, rcond=None)
+    if kx <= 0 or kxm <= kx:
+        raise FitError(f"the ratio test: no sensible fit (kx {kx:.3g}, m {kxm / kx if kx else float('nan'):.3g})")
+    return float(kxm / kx), float(kdz), float(kx)
+
+
+def saturation_scale(vsd, share):
+    """vm of share = 1 - exp(-vsd / vm), least squares on the lost share where it is over 2%."""
+    lost = 1 - share
+    keep = (lost > 0.02) & (lost < 0.9) & (vsd > 0)
+    if keep.sum() < 3:
+        raise FitError("the mirror's loss of Vsd: fewer than 3 points")
+    # log(lost) = -vsd / vm: a line through the origin
+    return float(-np.sum(vsd[keep] ** 2) / np.sum(vsd[keep] * np.log(lost[keep])))
+
+
+def crossing_time(t, y, level, start, rising=True):
+    """The first time after start at which y crosses level upwards (or downwards), by linear interpolation; None if
+    it never does."""
+    k0 = max(int(np.searchsorted(t, start)), 1)
+    s = (y >= level) if rising else (y <= level)
+    hit = np.flatnonzero(s[k0:] & ~s[k0 - 1:-1])
+    if len(hit) == 0:
+        return None
+    k = k0 + hit[0]
+    return float(t[k - 1] + (level - y[k - 1]) * (t[k] - t[k - 1]) / (y[k] - y[k - 1]))
+
+
+def boost_features(t, it, rest, top):
+    """The boost's timing on core_step's edges: for each step, the times (from its edge) at which the tail passes
+    10, 50 and 90% of the way from rest to top, and for each ramp the times at which it comes down through 90, 50
+    and 10%; None where it never does. With the rising step's peak and the tail's area above top after it (the
+    clamp's overshoot)."""
+    out = {}
+    for name in ("rise", "fall"):
+        edge = EDGES[name]
+        times = [crossing_time(t, it, rest + q * (top - rest), edge + 25e-9) for q in (0.1, 0.5, 0.9)]
+        out[name] = None if None in times else [x - edge for x in times]
+    for name in ("ramp_rise", "ramp_fall"):
+        edge = EDGES[name]
+        start = crossing_time(t, it, rest + 0.9 * (top - rest), edge + 25e-9)
+        times = [None] if start is None else \
+            [crossing_time(t, it, rest + q * (top - rest), start, rising=False) for q in (0.9, 0.5, 0.1)]
+        out[name] = None if None in times else [x - edge for x in times]
+    w = (t > EDGES["rise"]) & (t < EDGES["rise"] + 1.9e-6)
+    k = int(np.argmax(np.where(w, it, -1.0)))
+    out["peak"] = float(it[k])
+    after = (t >= t[k]) & (t < EDGES["rise"] + 1.9e-6)
+    out["over_area"] = area(np.maximum(it[after] - top, 0.0), t[after])
+    return out
 
 
 # ---------------------------------------------------------------------------------------------------------------
 # The fit
 
-def block_runs(runner, jobs=4):
-    """Every block deck of the fit, a few at a time; returns {tag: (folder, figures)}."""
-    work = [("core_dc", "core_dc", ()), ("ab_dc", "ab_dc", ()), ("out_dc", "out_dc", ()),
-            ("out_ac", "out_ac", ()), ("switch", "switch", ()), ("core_step", "core_step", ())]
-    for vcm in VCMS:
-        work.append(("core_ac", f"core_ac_{vcm}", ((".param vcm = 0.9", f".param vcm = {vcm}"),)))
-    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
-        futures = {tag: pool.submit(runner.deck, name, tag, subs) for name, tag, subs in work}
-        return {tag: future.result() for tag, future in futures.items()}
+def stimulus():
+    """core_step.spice's two input sources (before their 1 kOhm), as lines for core_step_model.spice."""
+    deck = (FIT / "core_step.spice").read_text().replace("\n+", " ")
+    lines = [line for line in deck.splitlines() if re.match(r"^V[pn]\s+inp?n?s\s+0\s+PWL\(", line, re.I)]
+    if len(lines) != 2:
+        raise FitError("model/fit/core_step.spice has no Vp and Vn PWL sources")
+    return "\n".join(lines)
 
 
-# The input edges of model/fit/core_step.spice (s), less the returns to balance from full overdrive at 3 and 7 us
-EDGES = (1e-6, 5e-6, 9e-6, 11e-6, 13e-6, 15e-6, 16e-6, 16.15e-6, 16.6e-6, 18e-6, 18.45e-6, 19.5e-6, 20e-6, 23e-6)
-
-
-def _pwl(source):
-    """The PWL of model/fit/core_step.spice's input source SOURCE (before its 1 kOhm), as (times, volts)."""
-    deck = (FIT / "core_step.spice").read_text()
-    match = re.search(rf"^{source}\s+\S+\s+0\s+PWL\(([^)]*)\)", deck.replace("\n+", " "), re.M | re.I)
-    if not match:
-        raise FitError(f"model/fit/core_step.spice has no PWL source {source}")
-    words = match.group(1).split()
-    times = [float(w.replace("u", "e-6")) for w in words[0::2]]
-    return np.array(times), np.array([float(w) for w in words[1::2]])
-
-
-def fit_parameters(runs, vdd):
-    p, info = {}, {}
-    # --- first stage at rest and boosted (core_ac at 0.9 V; the other common modes are printed beside it)
-    for vcm in VCMS:
-        _, f = runs[f"core_ac_{vcm}"]
-        g0, gb, ir, ifo, fm, fmb, ro, co, vos, ctl = need(f, f"core_ac_{vcm}", "gm1_rest_us", "gm1_boost_us",
-                                                          "itail_rest_ua", "itail_forced_ua", "fmirror_mhz",
-                                                          "fmirror_boost_mhz", "ro1_mohm", "co1_ff", "vos_core_mv",
-                                                          "ctail_ff")
-        info[f"gm1_rest_us_{vcm[0]}{vcm[2]}"] = g0
-        info[f"gm1_boost_us_{vcm[0]}{vcm[2]}"] = gb
-        if vcm == "0.9":
-            p["gm1"], p["fm"], p["ro1"] = g0 * 1e-6, fm * 1e6, ro * 1e6
-            p["beta"] = math.log(gb / g0) / math.log(ifo / ir)
-            info["fmirror_boost_mhz"] = fmb
-            info["ctail_ff"] = ctl
-            p["io1r"] = vos * 1e-3 * g0 * 1e-6
-            p["vo1h"] = vdd - 0.6
-            co1 = co * 1e-15
-    # --- boost law (core_dc): rest and largest tail against the higher gate, then against vd
-    folder, _ = runs["core_dc"]
-    vh_data = waves.load(folder / "core_dc_vh.txt", 4)
-    vh, itp, itn, itz, iop = vh_data[0], *vh_data[1]
-    imax = 0.5 * (itp + itn)
-    at = lambda x, y: float(np.interp(x, vh, y))
-    itr = at(0.9, itz)
-    p["itr"] = itr
-    p["lr"] = (at(1.3, itz) - at(0.9, itz)) / (0.4 * itr)
-    p["icl"] = at(1.3, imax) - itr * p["lr"] * 0.4
-    use = (vh >= 0.35) & (vh <= 1.4)
-    rest_line = lambda v: itr * (1 + p["lr"] * (v - 0.9))
-    full_line = lambda v: p["icl"] + itr * p["lr"] * (v - 0.9)
-
-    def head_cost(x):
-        gh, vh0, wh, ph = x
-        if gh <= 0 or wh <= 0.002 or ph < 1:
-            return 1e9
-        a = smin(ihead(vh[use], gh, vh0, wh), full_line(vh[use]), ph)
-        b = smin(ihead(vh[use], gh, vh0, wh), rest_line(vh[use]), ph)
-        return np.mean(np.log(a / imax[use]) ** 2) + np.mean(np.log(b / itz[use]) ** 2)
-    (gh, vh0, wh, ph), _ = nelder_mead(head_cost, [35e-6, 0.42, 0.04, 4.0], [5e-6, 0.03, 0.01, 1.0], 1500)
-    p.update(gh=gh, vh0=vh0, wh=wh, ph=ph)
-    vd_data = waves.load(folder / "core_dc_vd.txt", 4)
-    vd, ita, io1, vsgm = vd_data[1]
-    vhd = 0.9 + np.abs(vd) / 2
-    full = np.abs(vd) > 0.75
-    p["ao1"] = float(np.mean(np.abs(io1[full]) / ita[full]))
-    # the pair's knee: its imbalance -io1 / (ao1 It) against vd / Vs(It), where the tail is boosted and the pair is
-    # off balance (|vd| over 60 mV), as the model takes it; fitted on the log of the side that is shutting off,
-    # (1 - |f|) / 2, since the load mirror follows that side's current down to a few nA while the output slews
-    vs_d = p["ao1"] * ita / (p["gm1"] * (ita / itr) ** p["beta"])
-    off = np.abs(vd) > 0.06
-    frac = np.clip(np.abs(io1[off]) / (p["ao1"] * ita[off]), 0.0, 1.0)
-    xs = np.abs(vd[off]) / vs_d[off]
-    side = lambda f: np.log((1 - f) / 2 + 1e-5)
-    p["pp"] = float(min((np.mean((side(shape(xs, q)) - side(frac)) ** 2), q) for q in np.linspace(1.5, 16, 117))[1])
-    # the load mirror's diode: its current is I2 = (ao1 It + io1) / 2 (its copy gives io1 = I2 - I1), against its Vsg
-    i2d = 0.5 * (p["ao1"] * ita + io1)
-    keep = (i2d > 5e-9) & (i2d < 50e-6)
-    p["isd"], p["vtd"], p["md"] = fit_ekv(vsgm[keep], i2d[keep], "the load mirror's diode")
-    vsg_rest = float(np.interp(0.0, vd, vsgm))
-    info["vsg_mirror_rest_v"] = vsg_rest
-
-    def law_cost(x):
-        vdz, sw, pb = x
-        if vdz < 0 or sw <= 1e-3 or pb < 0.5:
-            return 1e9
-        return np.mean(np.log(law(vd, vhd, p, vdz, sw, pb) / ita) ** 2)
-    (vdz, sw, pb), _ = nelder_mead(law_cost, [0.022, 0.1, 2.0], [0.005, 0.03, 0.5], 800)
-    p.update(vdz=vdz, sw=sw, pb=pb)
-    # --- boost dynamics (core_step): the detector's lag, the build-up on each edge and the decay, fitted to the
-    # tail's course with the law above (boost_course mirrors model/driver.va); starting from the areas of lags
-    folder, _ = runs["core_step"]
-    t, (it, io1s) = waves.load(folder / "core_step.txt", 2)
-    avg = lambda a, b: float(np.mean(it[(t > a) & (t < b)]))
-    start = {}
-    for name, edge, rest, plateau in (("tupr", 1e-6, avg(0.5e-6, 0.99e-6), avg(2.7e-6, 2.99e-6)),
-                                      ("tupf", 5e-6, avg(4.5e-6, 4.99e-6), avg(6.7e-6, 6.99e-6))):
-        if plateau < 2 * rest:
-            raise FitError(f"core_step: the tail never boosted at {edge * 1e6:g} us (rest {rest * 1e6:.3g} uA, "
-                           f"plateau {plateau * 1e6:.3g} uA)")
-        start[name] = max(lag_area(t, it, edge, edge + 1.99e-6, rest, plateau), 5e-9)
-    rest, plateau = avg(10.5e-6, 10.99e-6), avg(12.5e-6, 12.99e-6)
-    if plateau < 2 * rest:
-        raise FitError(f"core_step: no boost at 0.1 V of input (rest {rest * 1e6:.3g} uA, plateau {plateau * 1e6:.3g} uA)")
-    start["tdn"] = max(lag_area(t, it, 13e-6, 14.99e-6, plateau, avg(14.5e-6, 14.99e-6)), 5e-9)
-    info["itail_vd100mv_ua"] = plateau * 1e6
-    grid = np.arange(0.5e-6, 26e-6, 4e-9)
-    vp = np.interp(grid, *_pwl("Vp"))
-    vn = np.interp(grid, *_pwl("Vn"))
-    meas = np.interp(grid, t, it)
-    # the 30 ns after each input edge carry the tail node's C dv/dt through Rs (R3-7), which the model has not; and
-    # the returns to balance from full overdrive (3 and 7 us) are left out: there the side that was off must first
-    # charge its sense node again, which a settling loop, whose input passes through balance gradually, never sees
-    keep = np.ones_like(grid, bool)
-    for edge in EDGES:
-        keep &= ~((grid >= edge) & (grid < edge + 30e-9))
-    for edge in (3e-6, 7e-6):
-        keep &= ~((grid >= edge) & (grid < edge + 2e-6))
-
-    # time constants kept within 2 ns (a fifth of the step's 10 ns time step) and 2 us; the diode's slope m within
-    # 0.01 and 0.3, the kick kk under 1e4, the clamp's overshoot ko under 1
-    bounded = lambda lx: np.clip(np.exp(lx), [2e-9, 2e-9, 0.01, 0.0, 2e-9, 2e-9, 2e-9, 0.0, 2e-9],
-                                 [2e-6, 2e-6, 0.3, 1e4, 2e-6, 2e-6, 2e-6, 1.0, 2e-6])
-
-    def dyn_cost(lx):
-        return float(np.mean(((boost_course(grid, vp, vn, p, bounded(lx)) - meas)[keep] * 1e6) ** 2))
-    x0 = np.log([500e-9, 50e-9, 0.1, 400, 20e-9, 20e-9, 30e-9, 0.15, 200e-9])
-    best, cost = nelder_mead(dyn_cost, x0, [0.4] * 9, 800)
-    (p["tq"], p["tqd"], p["m"], p["kk"], p["tupr"], p["tupf"], p["tdn"], p["ko"],
-     p["tko"]) = (float(v) for v in bounded(best))
-    info["boost_course_rms_ua"] = math.sqrt(cost)
-    # the tail node's capacitance to ground: at 9 us both inputs rise together from 0.5 to 0.9 V (no boost), and
-    # the tail node's charge passes through Rs, where the tail is read: its area over the rise (R3-7)
-    win = (t >= 9e-6) & (t <= 9.15e-6)
-    base = avg(8.8e-6, 8.99e-6)
-    p["ct"] = max(area(it[win] - base, t[win]) / 0.4, 0.0)
-    # the load mirror's gate line: its capacitance, fitted to the o1 current of the same step (o1 held), the pair's
-    # currents taken at the tail that flowed there (mirror_course mirrors model/driver.va); every segment counts here,
-    # the returns from full overdrive most, where the mirror comes back from no current at all. Beside it, the value
-    # that the diode's gm at rest and the mirror's small-signal pole (core_ac) give.
-    it_g, io1_g = np.interp(grid, t, it), np.interp(grid, t, io1s)
-    near = np.ones_like(grid, bool)
-    for edge in EDGES + (3e-6, 7e-6):
-        near &= ~((grid >= edge) & (grid < edge + 30e-9))
-    info["cm_from_pole_pf"] = p["isd"] * _dekv(vsg_rest, p["vtd"], p["md"]) / (2 * math.pi * p["fm"]) * 1e12
-    trials = [(float(np.mean(((mirror_course(grid, vp - vn, it_g, p, c) - io1_g)[near] * 1e6) ** 2)), c)
-              for c in np.exp(np.linspace(math.log(0.2e-12), math.log(10e-12), 41))]
-    cost_m, p["cm"] = min(trials)
-    info["io1_course_rms_ua"] = math.sqrt(cost_m)
-    # --- MP's law (out_dc: out held at 0.9 V), MN's and the floating pair's (ab_dc)
+def fit_output_side(runs, vdd, p, info):
+    # MP's law (out_dc: out held at 0.9 V), MN's and the floating pair's (ab_dc)
     folder, _ = runs["out_dc"]
-    pg, (imp, _iout, _ng) = waves.load(folder / "out_dc.txt", 3)
+    pg, (imp, _iout, _ng, imph, _iouth) = waves.load(folder / "out_dc.txt", 5)
     keep = (imp > 5e-9) & (imp < 400e-6)
     p["isp"], p["vtp"], p["mp"] = fit_ekv(vdd - pg[keep], imp[keep], "MP")
+    # the drain voltage's effect: MP's current with out at 1.3 V against 0.9 V at the same gate, where it carries
+    # 0.3 to 30 uA
+    near = (imp > 0.3e-6) & (imp < 30e-6)
+    if near.sum() < 3:
+        raise FitError("out_dc: fewer than 3 points where MP carries 0.3 to 30 uA")
+    p["lmp"] = float(np.median(imph[near] / imp[near] - 1) / (0.9 - 1.3))
+    p["vo0"] = 0.9
     folder, f = runs["ab_dc"]
     pgq, ngq = need(f, "ab_dc", "pg_q_v", "ng_q_v")
-    ng, (imn,) = waves.load(folder / "ab_dc_mn.txt", 1)
-    imn = -imn
+    ng, (imn, imnd) = waves.load(folder / "ab_dc_mn.txt", 2)
+    imn, imnd = -imn, -imnd
     keep = (imn > 5e-9) & (imn < 400e-6)
     p["isn"], p["vtn"], p["mn"] = fit_ekv(ng[keep], imn[keep], "MN")
+    # and MN's with out at 0.5 V against 0.9 V, where it carries 0.3 to 30 uA
+    near = (imn > 0.3e-6) & (imn < 30e-6)
+    if near.sum() < 3:
+        raise FitError("ab_dc: fewer than 3 points where MN carries 0.3 to 30 uA")
+    p["lmn"] = float(np.median(imnd[near] / imn[near] - 1) / (0.5 - 0.9))
     pgs, (flpg, flng) = waves.load(folder / "ab_dc_pg.txt", 2)
     ngs, (flpg2, flng2) = waves.load(folder / "ab_dc_ng.txt", 2)
     ifp_q = float(flng[0])           # pg 0.2 V under pg_q: xfp off, so ng's source gives what xfp gave at rest
@@ -482,75 +348,211 @@ def fit_parameters(runs, vdd):
     keep = (ifn > 0.2 * ifn_q) & (ifn < 50e-6)
     p["isfn"], p["vtfn"], p["mfn"] = fit_ekv(-ngs[keep], ifn[keep], "xfn")
     p["vfsat"] = 0.1
-    p["vmsat"] = 0.1
-    # --- capacitances, Cc and Rz (out_ac), ng's pole
-    _, f = runs["out_ac"]
-    cpg, cout, cc, rz, fng = need(f, "out_ac", "cpg_ff", "cout_ff", "cc_ff", "rz_kohm", "ng_pole_mhz")
-    p["cc"], p["rz"] = cc * 1e-15, rz * 1e3
-    p["cpg"] = (cpg - cc) * 1e-15 + co1
-    p["cout"] = max((cout - cc) * 1e-15, 1e-15)
-    gng = p["isfn"] * _dekv(-ngq, p["vtfn"], p["mfn"])
-    info["cng_from_pole_ff"] = gng / (2 * math.pi * fng * 1e6) * 1e15
-    # ng's capacitance from its large-signal course (out_ac's transient, out held at 0.9 V): pg stepped 0.25 V up,
-    # back, down and back; ng follows through the floating pair and falls back on the sink alone, the path that a
-    # falling step drives and a rising step must undo (ng_course mirrors model/driver.va)
-    folder, _ = runs["out_ac"]
-    ts_, (pgs_, ngs_) = waves.load(folder / "out_step.txt", 2)
-    grid_o = np.arange(0.5e-6, 9e-6, 5e-9)
-    pg_o, ng_o = np.interp(grid_o, ts_, pgs_), np.interp(grid_o, ts_, ngs_)
-    trials = [(float(np.mean((ng_course(grid_o, pg_o, ng_o[0], p, c) - ng_o) ** 2)), c)
-              for c in np.exp(np.linspace(math.log(0.05e-12), math.log(3e-12), 41))]
-    cost_n, p["cng"] = min(trials)
-    info["ng_course_rms_mv"] = math.sqrt(cost_n) * 1e3
-    # --- the SAR's switch
+    # capacitances, Cc, Rz and Cn (out_ac)
+    folder, f = runs["out_ac"]
+    cpg, cout, cc, rz, cn = need(f, "out_ac", "cpg_ff", "cout_ff", "cc_ff", "rz_kohm", "cn_ff")
+    p["cc"], p["rz"], p["cn"] = cc * 1e-15, rz * 1e3, max(cn, 0.0) * 1e-15
+    p["cpg"] = (cpg - cc) * 1e-15
+    p["cout"] = max((cout - cc - max(cn, 0.0)) * 1e-15, 1e-15)
+    # ng's capacitance at 5 MHz, out held (Cn counted to ground there)
+    cng, cngo = need(f, "out_ac", "cng_ff", "cngo_ff")
+    info["cngo_ff"] = cngo
+    p["cng"] = max((cng - max(cn, 0.0)) * 1e-15, 0.01e-12)
+    # the SAR's switch
     _, f = runs["switch"]
     r5, r9, r13, cs = need(f, "switch", "ron050_ohm", "ron090_ohm", "ron130_ohm", "cs_pf")
     p.update(ron050=r5, ron090=r9, ron130=r13, cs=cs * 1e-12)
+
+
+def fit_core(runs, vdd, pgq, copies, p, info):
+    # --- at rest and boosted (core_ac)
+    _, f = runs["core_ac"]
+    g0, gb, ir, ifo, fm, fmb, ro, co, vos, ctl = need(f, "core_ac", "gm1_rest_us", "gm1_boost_us",
+                                                      "itail_rest_ua", "itail_forced_ua", "fmirror_mhz",
+                                                      "fmirror_boost_mhz", "ro1_mohm", "co1_ff", "vos_core_mv",
+                                                      "ctail_ff")
+    p["gm1"], p["ro1"] = g0 * 1e-6, ro * 1e6
+    p["beta"] = math.log(gb / g0) / math.log(ifo / ir)
+    p["io1r"] = vos * 1e-3 * g0 * 1e-6
+    p["vo1h"] = pgq
+    p["ctl"] = ctl * 1e-15
+    co1 = co * 1e-15
+    # --- the rest and the largest tail against the higher gate (core_dc, xp xn xz)
+    folder, _ = runs["core_dc"]
+    tvh, (vh, itp, itn, itz, vtp, vtz) = waves.load(folder / "core_dc_vh.txt", 6)
+    up = tvh <= 100e-6
+    vh, itp, itn, itz, vtp, vtz = vh[up], itp[up], itn[up], itz[up], vtp[up], vtz[up]
+    imax = 0.5 * (itp + itn)
+    at = lambda x, y: float(np.interp(x, vh, y))
+    itr = at(0.9, itz)
+    p["itr"] = itr
+    p["lr"] = (at(1.3, itz) - at(0.9, itz)) / (0.4 * itr)
+    # the tail node's fall per A of tail, one side carrying the boosted tail (xp) against balance at rest (xz)
+    p["kt"] = float(np.mean([(at(v, vtz) - at(v, vtp)) / (at(v, itp) - at(v, itz)) for v in (0.9, 1.3)]))
+    p["iclb"] = at(1.3, imax) - at(1.3, itz)
+    use = (vh >= 0.35) & (vh <= 1.4)
+    rest_line = lambda v: itr * (1 + p["lr"] * (v - 0.9))
+    full_line = lambda v: rest_line(v) + p["iclb"]
+
+    def head_cost(x):
+        gh, vh0, wh, ph = x
+        if gh <= 0 or wh <= 0.002 or ph < 1:
+            return 1e9
+        a = smin(ihead(vh[use], gh, vh0, wh), full_line(vh[use]), ph)
+        b = smin(ihead(vh[use], gh, vh0, wh), rest_line(vh[use]), ph)
+        return np.mean(np.log(a / imax[use]) ** 2) + np.mean(np.log(b / itz[use]) ** 2)
+    (gh, vh0, wh, ph), _ = nelder_mead(head_cost, [35e-6, 0.42, 0.04, 4.0], [5e-6, 0.03, 0.01, 1.0], 1500)
+    p.update(gh=gh, vh0=vh0, wh=wh, ph=ph)
+    # --- the pair, the sense diodes and the mirror's diode (core_dc, xa: vd from -0.8 to 0.8 V)
+    tvd, (vd, ita, io1, vsgm, u1a, u2a) = waves.load(folder / "core_dc_vd.txt", 6)
+    full = np.abs(vd) > 0.6
+    p["ao1"] = float(np.mean(np.abs(io1[full]) / ita[full]))
+    aos = 1 - p["ao1"]
+    fr = np.clip(-io1 / (p["ao1"] * ita), -1.0, 1.0)          # the pair's imbalance (I1 - I2) / (I1 + I2)
+    # the knee: least squares on the imbalance where the pair is off balance (|vd| over 20 mV), so that the pair's
+    # course through its knee, which sets where a slewing loop's current falls, is what the shape follows
+    vs_d = p["ao1"] * ita / (p["gm1"] * (ita / itr) ** p["beta"])
+    off = np.abs(vd) > 0.02
+    p["pp"] = float(min((np.mean((shape(vd[off] / vs_d[off], q) - fr[off]) ** 2), q)
+                        for q in np.linspace(1.5, 16, 117))[1])
+    # the diodes' laws from their rulers (diodes.spice): the sense diodes and their N copies from 0.3 nA to 6 uA
+    # (a side that is off takes its diode far below the currents of the DC sweeps), the mirror's to 30 uA
+    folder_d, _ = runs["diodes"]
+    vg, (isense, icopy, imirror, irect) = waves.load(folder_d / "diodes.txt", 4)
+    for (is_, vt, m_), curve, top_i, what in ((("iss", "vts", "ms"), isense, 6e-6, "the sense diode"),
+                                              (("isc", "vtc", "mc"), icopy, 6e-6, "the sense current's N copy"),
+                                              (("isx", "vtx", "mx"), irect, 6e-6, "the rectifier's diode"),
+                                              (("isd", "vtd", "md"), imirror, 30e-6, "the load mirror's diode")):
+        keep = (curve > 0.3e-9) & (curve < top_i)
+        p[is_], p[vt], p[m_] = fit_ekv(vg[keep], curve[keep], what)
+    leg = tvd <= 50e-6                                        # the first leg: vd from -0.8 to 0 V
+    vsg_rest = float(np.interp(0.0, vd[leg], vsgm[leg]))
+    gmd = p["isd"] * float(dekv(vsg_rest, p["vtd"], p["md"]))
+    p["cm"] = gmd / (2 * math.pi * fm * 1e6)
+    vsg_boost = float(np.interp(-0.6, vd[leg], vsgm[leg]))
+    info["cm_boost_pf"] = p["isd"] * float(dekv(vsg_boost, p["vtd"], p["md"])) / (2 * math.pi * fmb * 1e6) * 1e12
+    # --- the ratio tests: where each holds a boost between 10 and 85% of the clamp, coming down from full overdrive
+    # (B: vd < 0 in the first 50 us, side 2 on; A: vd > 0 after the step at 50 us, side 1 on), on xa and on xf (4 uA
+    # more drawn from its tail pin). The sense currents are read from the sense diodes' Vsg through their law; the
+    # boost is then linear in them, boost = kx (d_on - m d_off) - kdz (kx = k a, kdz = k idz)
+    tvf, (vdf, itf, io1f, u1f, u2f) = waves.load(folder / "core_dc_vf.txt", 5)
+    sense = lambda u: p["iss"] * ekv(u, p["vts"], p["ms"])
+    for side, sign, leg in (("b", -1.0, lambda tt: tt <= 50e-6), ("a", 1.0, lambda tt: tt > 60e-6)):
+        rows = []
+        for tt, v, it, ua, ub, extra in ((tvd, vd, ita, u1a, u2a, 0.0), (tvf, vdf, itf, u1f, u2f, IFORCE)):
+            b = it - itr - extra
+            sel = leg(tt) & (sign * v > 0.03) & (b > 0.1 * p["iclb"]) & (b < 0.85 * p["iclb"])
+            d1, d2 = sense(ua[sel]), sense(ub[sel])
+            rows.append((d2, d1, b[sel]) if side == "a" else (d1, d2, b[sel]))
+        d_off, d_on, b = (np.concatenate(x) for x in zip(*rows))
+        m_, kdz, kx = ratio_test(d_off, d_on, b)
+        p["m" + side], p["k" + side] = m_, kx / copies
+        p["idz" + side] = max(kdz / p["k" + side], 0.0)
+        info[f"ratio_points_{side}"] = len(b)
+    p["a"] = copies
+    # --- the mirror's loss of Vsd (core_dc, xr at rest and xb boosted, o1 from pg_q to vdd)
+    to, (vo, ior, iob, itr_r, itb) = waves.load(folder / "core_dc_o1.txt", 5)
+    up = to <= 100e-6
+    vo, ior, iob, itr_r, itb = vo[up], ior[up], iob[up], itr_r[up], itb[up]
+    for name, io, it_, key_v, key_i in (("rest", ior, itr_r, "vmr", "imr0"), ("boost", iob, itb, "vmb", "imb0")):
+        # the mirror's current: I2 = (ao1 It + io1) / 2 where o1 has headroom; its slope there is o1's resistance
+        near = vo < pgq + 0.05
+        slope = np.polyfit(vo[near], io[near], 1)[0]
+        im = float(0.5 * (p["ao1"] * it_[0] + io[0]))
+        lin = io[0] + slope * (vo - vo[0])
+        p[key_v] = saturation_scale(vdd - vo, 1 + (io - lin) / im)
+        p[key_i] = im
+    # --- capacitances: o1's joins pg's
+    p["cpg"] += co1
     p["vos"] = 0.0
+
+
+def fit_dynamics(runner, runs, p, info):
+    """The tail node's kick and the clamp's overshoot from the transistors' core_step; then the detector's node
+    capacitances, by a few runs of the model's first stage on core_step's inputs against the transistors' boost."""
+    folder, _ = runs["core_step"]
+    t, (it, io1) = waves.load(folder / "core_step.txt", 2)
+    rest = float(np.mean(it[(t > 0.6e-6) & (t < 0.99e-6)]))
+    top = rest + p["iclb"]
+    tran = boost_features(t, it, rest, top)
+    for name, value in tran.items():
+        if value is None:
+            raise FitError(f"core_step: the transistors' tail never passed its levels on the {name.replace('_', ' ')}")
+    # the tail node's capacitance to ground: the o1 charge beyond the rest tail's over 40 ns as the higher gate
+    # rises 0.8 V (the node's capacitance to the gates moves with them)
+    w = (t >= EDGES["rise"]) & (t <= EDGES["rise"] + 40e-9)
+    p["ct"] = min(max(area(-io1[w] - p["ao1"] * rest, t[w]), 0.0) / (0.8 * p["ao1"]), p["ctl"])
+    # the clamp's overshoot: the rising step's peak over the clamp, its area there the decay
+    p["ko"] = max(tran["peak"] - top, 0.0) / p["iclb"]
+    p["tko"] = min(max(tran["over_area"] / max(tran["peak"] - top, 1e-9), 10e-9), 2e-6)
+    # the detector's node capacitances: the sense nodes' below and above their threshold (csl, csh; both sides),
+    # the N copies' nodes (cw) and the rectifiers' (cx). Fitted on the boost's midpoint after the rising and the
+    # falling step (the other side's sense node sinking, the rectifier's node charging) and on its end on the two
+    # ramps (the off side's node charged again): least squares in the logs, a Jacobian from a run with each moved
+    # by 30%, then Gauss-Newton steps with Broyden's update; the best run is kept.
+    stim = stimulus()
+    events = ("rise", "fall", "ramp_rise", "ramp_fall")
+    target = np.array([tran[e][1] for e in events])
+    runs_m = []
+
+    def put(x):
+        p["csl"], p["csh"] = float(math.exp(x[0])), float(math.exp(x[1]))
+        p["cw"], p["cx"] = float(math.exp(x[2])), float(math.exp(x[3]))
+
+    def run(n, x):
+        put(x)
+        mfolder, _ = runner.deck("core_step_model", f"core_step_model_{n}", (("%STIM%", stim),), model=model_lines(p))
+        tm, (itm, _iom) = waves.load(mfolder / "core_step.txt", 2)
+        mod = boost_features(tm, itm, rest, top)
+        # a boost that never came, or never ended, counts as twice late
+        delay = np.array([mod[e][1] if mod[e] else 2 * tran[e][1] for e in events])
+        runs_m.append((x.copy(), delay, mod))
+        return delay
+
+    x = np.log([20e-15, 300e-15, 10e-15, 10e-15])
+    d = run(0, x)
+    jac = np.zeros((len(events), len(x)))
+    for k in range(len(x)):
+        xk = x.copy()
+        xk[k] += math.log(1.3)
+        jac[:, k] = (run(1 + k, xk) - d) / math.log(1.3)
+    for n in range(1 + len(x), ROUNDS):
+        step = np.clip(np.linalg.lstsq(jac, target - d, rcond=1e-6)[0], -1.0, 1.0)
+        step = np.maximum(step, math.log(1e-15) - x)          # each at least 1 fF
+        dn = run(n, x + step)
+        jac += np.outer((dn - d) - jac @ step, step) / float(step @ step)
+        x, d = x + step, dn
+    best = min(runs_m, key=lambda r: float(np.sum((r[1] - target) ** 2)))
+    put(best[0])
+    mod = best[2]
+    worst = 0.0
+    for name in ("rise", "fall", "ramp_rise", "ramp_fall"):
+        info[f"boost_{name}_tran_ns"] = tran[name][1] * 1e9
+        if mod[name] is None:
+            raise FitError(f"the model's first stage never boosts (or never ends its boost) on core_step's "
+                           f"{name.replace('_', ' ')}")
+        info[f"boost_{name}_ns"] = mod[name][1] * 1e9
+        worst = max(worst, abs(mod[name][1] - tran[name][1]))
+    info["boost_timing_err_ns"] = worst * 1e9
+
+
+def fit_parameters(runner, runs, vdd, pgq):
+    p, info = {}, {}
+    fit_output_side(runs, vdd, p, info)
+    fit_core(runs, vdd, pgq, runner.copies, p, info)
+    fit_dynamics(runner, runs, p, info)
     return p, info
 
 
-def ng_course(t, pg, ng0, p, cng):
-    """ng against time for a driven pg(t) (as model/driver.va's sessile_out): cng dng/dt = Ifl(pg, ng) - isnk, by
-    backward Euler."""
-    def net(pgv, ngv):
-        ifl = (p["isfp"] * ekv(pgv, p["vtfp"], p["mfp"]) + p["isfn"] * ekv(-ngv, p["vtfn"], p["mfn"])) * \
-            math.tanh((pgv - ngv) / p["vfsat"])
-        return float(ifl) - p["isnk"]
-    ng = ng0
-    out = np.empty_like(t)
-    for n in range(len(t)):
-        dt = t[n] - t[n - 1] if n else 0.0
-        if dt > 0:
-            x = ng
-            for _ in range(40):   # Newton on x = ng + dt net(pg, x) / cng, derivative by a small difference
-                f = x - ng - dt * net(pg[n], x) / cng
-                d = 1e-6
-                fp = 1 - dt * (net(pg[n], x + d) - net(pg[n], x)) / d / cng
-                step = f / fp
-                x -= step
-                if abs(step) < 1e-9:
-                    break
-            ng = x
-        out[n] = ng
-    return out
-
-
-def _dekv(v, vt, m):
-    x = (v - vt) / m
-    return 2 * math.log1p(math.exp(x)) / (1 + math.exp(-x)) / m
-
-
-# Which parameters each module of model/driver.va takes (the others are the fit's own)
-OUT_KEYS = ("cpg", "cng", "cout", "cc", "rz", "isp", "vtp", "mp", "isn", "vtn", "mn", "isfp", "vtfp", "mfp", "isfn",
-            "vtfn", "mfn", "vfsat", "isrc", "isnk")
+# Which parameters each module of model/driver.va takes
+OUT_KEYS = ("cpg", "cng", "cn", "cout", "cc", "rz", "isp", "vtp", "mp", "isn", "vtn", "mn", "isfp", "vtfp", "mfp",
+            "isfn", "vtfn", "mfn", "vfsat", "isrc", "isnk", "lmp", "lmn", "vo0")
 SAR_KEYS = ("ron050", "ron090", "ron130", "cs")
-FIT_ONLY = ("fm",)
 
 
 def model_lines(p):
-    line = lambda keys: " ".join(f"{k}={p[k]:.6g}" for k in keys)
-    core = [k for k in p if k not in OUT_KEYS + SAR_KEYS + FIT_ONLY]
+    line = lambda keys: " ".join(f"{k}={p[k]:.6g}" for k in keys if k in p)
+    core = [k for k in p if k not in OUT_KEYS + SAR_KEYS]
     return (f".model drvcore sessile_core {line(core)}\n.model drvout sessile_out {line(OUT_KEYS)}\n"
             f".model sar sar_track {line(SAR_KEYS)}\n")
 
@@ -567,6 +569,16 @@ def settling(folder):
             stepm.slew(t, top, rise, rise_end, True), stepm.slew(t, top, fall, fall_end, False))
 
 
+def pg_rest(folder):
+    """pg_q from out_dc.txt: the pg level at which the output stage's current into out (held at 0.9 V) is zero."""
+    pg, (_imp, iout, *_rest) = waves.load(folder / "out_dc.txt", 5)
+    cross = np.flatnonzero(np.diff(np.sign(iout)) != 0)
+    if len(cross) == 0:
+        raise FitError("out_dc: the output stage's current into out never changes sign")
+    k = int(cross[-1])
+    return float(pg[k] - iout[k] * (pg[k + 1] - pg[k]) / (iout[k + 1] - iout[k]))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("MODEL_JOBS", "4")))
@@ -581,12 +593,17 @@ def main():
         print(f"model/fit.py: {OSDI} is missing: run make model", file=sys.stderr)
         return 2
     try:
-        with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        with concurrent.futures.ThreadPoolExecutor(max(2, args.jobs)) as pool:
             judge = pool.submit(runner.deck, "step_transistors", "step_transistors")
-            runs = block_runs(runner, max(1, args.jobs - 1))
-            p, info = fit_parameters(runs, runner.vdd)
+            runs = {"out_dc": runner.deck("out_dc", "out_dc")}
+            runner.pgq = pg_rest(runs["out_dc"][0])
+            work = {tag: pool.submit(runner.deck, tag, tag)
+                    for tag in ("core_dc", "core_step", "core_ac", "diodes", "out_ac", "ab_dc", "switch")}
+            runs.update({tag: future.result() for tag, future in work.items()})
+            p, info = fit_parameters(runner, runs, runner.vdd, runner.pgq)
+            info["pg_q_v"] = runner.pgq
             (runner.folder / "model.params").write_text(model_lines(p))
-            model_folder, _ = runner.deck("step_model", "step_model", (("%MODEL%", model_lines(p)),), osdi=True)
+            model_folder, _ = runner.deck("step_model", "step_model", model=model_lines(p))
             tran_folder, _ = judge.result()
         m_rise, m_fall, m_srise, m_sfall = settling(model_folder)
         t_rise, t_fall, t_srise, t_sfall = settling(tran_folder)

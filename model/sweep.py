@@ -22,6 +22,7 @@ import concurrent.futures
 import csv
 import datetime
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -60,12 +61,17 @@ wrdata step.txt v(top)
 """
 
 
+# The model's analysis starts from its rest without an operating point (its search fails; as model/step_model.spice)
+RUN_MODEL = RUN.replace("tran 10n {T_END:.6g} 0 10n".format(T_END=T_END), "tran 10n {T_END:.6g} 0 10n uic".format(T_END=T_END))
+
+
 def stimulus(low, high):
     return (f"pwl(0 {low} {T_RISE:.6g} {low} {T_RISE + 20e-9:.6g} {high} {T_FALL:.6g} {high} "
             f"{T_FALL + 20e-9:.6g} {low})")
 
 
 def model_deck(params, vdd, low, high):
+    pgq = re.search(r"\bvo1h=(\S+)", params).group(1)   # the rest level of pg, where the fit held o1
     return f"""* sweep: the model, {low} V to {high} V and back
 .control
 pre_osdi {OSDI}
@@ -74,10 +80,11 @@ pre_osdi {OSDI}
 vsup vdd 0 {vdd}
 vin vin 0 {stimulus(low, high)}
 rin vin inp 1k
-ncore vdd 0 inp out pg drvcore
+ncore vdd 0 inp out pg itl drvcore
 nout vdd 0 pg out drvout
 nsar out top 0 sar
-{RUN}"""
+.ic v(out)={low} v(top)={low} v(pg)={pgq}
+{RUN_MODEL}"""
 
 
 def transistor_deck(fit, low, high):

@@ -21,13 +21,6 @@ def test_fit_ekv_refuses_too_few_points():
         fit.fit_ekv(np.linspace(0.2, 0.3, 5), np.full(5, 1e-6), "test device")
 
 
-def test_lag_area_of_a_first_order_lag_is_its_time_constant():
-    t = np.linspace(0, 5e-6, 5001)
-    tau = 150e-9
-    i = 2e-6 + 10e-6 * (1 - np.exp(-t / tau))
-    assert fit.lag_area(t, i, 0.0, 5e-6, 2e-6, 12e-6) == pytest.approx(tau, rel=0.01)
-
-
 def test_nelder_mead_finds_a_quadratic_minimum():
     best, cost = fit.nelder_mead(lambda x: (x[0] - 1.5) ** 2 + 3 * (x[1] + 0.5) ** 2, [0.0, 0.0], [0.5, 0.5], 400)
     assert best[0] == pytest.approx(1.5, abs=1e-3)
@@ -46,9 +39,77 @@ def test_smooth_min_takes_the_smaller():
 
 def test_model_lines_split_the_parameters_among_the_modules():
     p = {k: 1.0 for k in fit.OUT_KEYS + fit.SAR_KEYS}
-    p.update(gm1=15e-6, itr=2e-6, fm=1.7e6)
+    p.update(gm1=15e-6, itr=2e-6, csl=0.02e-12)
     text = fit.model_lines(p)
     core, out, sar = text.strip().splitlines()
-    assert core.startswith(".model drvcore sessile_core") and "gm1=" in core and "fm=" not in core
-    assert out.startswith(".model drvout sessile_out") and "cc=" in out and "gm1=" not in out
-    assert sar.startswith(".model sar sar_track") and "cs=" in sar
+    assert core.startswith(".model drvcore sessile_core") and "gm1=" in core and "csl=" in core and "cc=" not in core
+    assert out.startswith(".model drvout sessile_out") and "cc=" in out and "cn=" in out and "gm1=" not in out
+    assert sar.startswith(".model sar sar_track") and "cs=" in sar and "csl=" not in sar
+
+
+def test_ratio_test_recovers_a_known_law():
+    # points where boost = kx (d2 - m d1) - kdz holds, from two copies with different tails (as core_dc's xa, xf)
+    m, kdz, kx = 3.8, 1.3e-6, 15.0
+    d1 = np.r_[np.linspace(80e-9, 290e-9, 12), np.linspace(270e-9, 450e-9, 12)]
+    boost = np.r_[np.linspace(1e-6, 9e-6, 12), np.linspace(1e-6, 8e-6, 12)]
+    d2 = m * d1 + (kdz + boost) / kx
+    got = fit.ratio_test(d1, d2, boost)
+    assert got == pytest.approx((m, kdz, kx), rel=1e-6)
+
+
+def test_ratio_test_refuses_too_few_points():
+    with pytest.raises(fit.FitError):
+        fit.ratio_test(np.full(3, 1e-7), np.full(3, 5e-7), np.full(3, 1e-6))
+
+
+def test_saturation_scale_of_a_known_loss():
+    vsd = np.linspace(0.0, 0.4, 81)
+    assert fit.saturation_scale(vsd, 1 - np.exp(-vsd / 0.045)) == pytest.approx(0.045, rel=1e-6)
+
+
+def test_crossing_time_takes_the_first_crossing_from_below():
+    t = np.linspace(0, 1e-6, 1001)
+    y = np.where(t < 0.1e-6, 5.0, np.where(t < 0.5e-6, 0.0, (t - 0.5e-6) / 0.1e-6))
+    assert fit.crossing_time(t, y, 2.0, 0.05e-6) == pytest.approx(0.7e-6, abs=1e-12)
+    assert fit.crossing_time(t, y, 2.0, 0.05e-6, rising=False) == pytest.approx(0.1e-6, abs=2e-9)
+    assert fit.crossing_time(t, y, 20.0, 0.0) is None
+
+
+def test_boost_features_of_a_known_course():
+    # the tail boosts 100 ns after the rising step (1 us) and 150 ns after the falling one (5 us), in 20 ns
+    # ramps from 2 to 12 uA, and ends 300 ns into each ramp (9 and 12 us), also in 20 ns
+    t = np.arange(0, 15e-6, 1e-9)
+    it = np.full_like(t, 2e-6)
+    for on, off in ((1.1e-6, 3e-6), (5.15e-6, 7e-6), (9.05e-6, 9.3e-6), (12.05e-6, 12.3e-6)):
+        it += 10e-6 * (np.clip((t - on) / 20e-9, 0, 1) - np.clip((t - off) / 20e-9, 0, 1))
+    got = fit.boost_features(t, it, 2e-6, 12e-6)
+    assert got["rise"] == pytest.approx([102e-9, 110e-9, 118e-9], abs=1.5e-9)
+    assert got["fall"] == pytest.approx([152e-9, 160e-9, 168e-9], abs=1.5e-9)
+    assert got["ramp_rise"] == pytest.approx([302e-9, 310e-9, 318e-9], abs=1.5e-9)
+    assert got["peak"] == pytest.approx(12e-6)
+
+
+def test_diode_rulers_copy_every_unit_and_count_the_copies():
+    netlist = """.subckt core vdd vss inp inn o1 nb tail
+X1 s1 s1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1
+X2 vdd s1 s1 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1
+X3 xd_xa s1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1
+X4 vdd s1 xd_xa vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1
+X5 vdd s1 xd_xa vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1
+X6 xd_xa s1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1
+X7 xd_c1 xd_c1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+X8 vss xd_xa xd_xa vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2
+X9 xp_dm xp_dm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=4
+.ends core
+"""
+    lines, copies = fit._diode_rulers(netlist)
+    rulers = lines.splitlines()
+    assert copies == pytest.approx(2.0)
+    assert sum(line.startswith("xrs") for line in rulers) == 2
+    assert [line.split()[1:5] for line in rulers if line.startswith("xrx")] == [["cx", "cx", "0", "0"]]
+    assert any(line.startswith("xrm0 0 0 pm pm sky130_fd_pr__pfet_01v8_lvt w=15 l=4") for line in rulers)
+
+
+def test_diode_rulers_refuse_a_netlist_without_the_sense_diode():
+    with pytest.raises(fit.FitError):
+        fit._diode_rulers("X1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n")

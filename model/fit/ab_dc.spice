@@ -5,7 +5,7 @@
 * what the floating pair takes from pg less what the pg source of abbias gives (ifl_pg), and the current that
 * ng's source takes is what the pair passes into ng less the ng sink (ifl_ng). Writes ab_dc_pg.txt (pg swept
 * 0.2 V either side of pg_q, ng at ng_q) and ab_dc_ng.txt (ng swept, pg at pg_q); and MN's current against ng
-* (ab_dc_mn.txt, ng swept from 0.2 V to vdd with out held; copy C).
+* (ab_dc_mn.txt, ng swept from 0.2 V to vdd with out held at 0.9 V, copy C, and at 0.5 V, copy D).
 Vdd vdd 0 {vdd}
 xref vdd 0 nb pb ref
 Vq q 0 dc {vdd - 0.6}
@@ -23,6 +23,9 @@ Vpgc pgc 0 dc {vdd}
 Vsoc vdd vddc 0
 xoutc vddc 0 pgc ngc outc outstage
 Voutc outc 0 0.9
+Vsod vdd vddd 0
+xoutd vddd 0 pgc ngc outd outstage
+Voutd outd 0 0.5
 .control
 dc vq 0.2 %VDDM% 0.002
 let iv = 0 - i(vout)
@@ -54,6 +57,7 @@ let ifl_ng = 0 - i(vngb)
 wrdata ab_dc_ng.txt ifl_pg ifl_ng
 dc vngc 0.2 %VDD% 0.005
 let imn = i(voutc) - i(vsoc)
-wrdata ab_dc_mn.txt imn
+let imnd = i(voutd) - i(vsod)
+wrdata ab_dc_mn.txt imn imnd
 .endc
 .end

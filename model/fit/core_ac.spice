@@ -1,29 +1,28 @@
-* core_ac: small-signal figures of the core at one common mode vcm, for the model's fit (model/fit.py). As
-* benches/blocks/core_ac.spice, but biased by the reference (cells/ref.spice) at the corner, and the boosted tail
-* forced is that of a copy overdriven by 0.25 V with its higher gate at vcm (what the tail passes there).
+* core_ac: small-signal figures of the core at 0.9 V, for the model's fit (model/fit.py). Biased by the reference
+* at the corner, o1 held at the corner's rest level of pg (pg_q); the boosted tail forced is that of a copy
+* overdriven by 0.5 V (what the tail passes there).
 * gm1_rest_us, gm1_boost_us: o1 short-circuit current per volt of differential input at 1 kHz, at rest and with
 *   the tail forced (itail_rest_ua, itail_forced_ua beside them);
 * fmirror_mhz, fmirror_boost_mhz: the load mirror's pole at rest and with the tail forced (where the transconductance
 *   falls to 0.79 of its low-frequency value);
 * ro1_mohm, co1_ff: the output resistance at o1 and its capacitance (at 100 kHz); vos_core_mv: the o1 current at
-*   balance over gm1 (o1 held at vdd - 0.6 V); ctail_ff: the tail node's capacitance (at 1 MHz).
-.param vcm = 0.9
+*   balance over gm1; ctail_ff: the tail node's capacitance (at 1 MHz).
 Vdd vdd 0 {vdd}
 xref vdd 0 nb pb ref
 Vrep rep 0 1
-XRrep rep 0 0 sky130_fd_pr__res_high_po w=1 l=36 $ replica of Rs
+%RS%
 
-Vinp inps 0 dc {vcm} ac 0.5
-Vinn inns 0 dc {vcm} ac -0.5
+Vinp inps 0 dc 0.9 ac 0.5
+Vinn inns 0 dc 0.9 ac -0.5
 Rsp inps inp 1k
 Rsn inns inn 1k
-Vo1 o1 0 dc {vdd - 0.6} ac 0
+Vo1 o1 0 dc %PGQ% ac 0
 xdut vdd 0 inp inn o1 nb tail core
 Iforce tail 0 dc 0
 
-Vovp ovp 0 {vcm}
-Vovn ovn 0 {vcm - 0.25}
-Vo1b o1b 0 {vdd - 0.6}
+Vovp ovp 0 0.9
+Vovn ovn 0 0.4
+Vo1b o1b 0 %PGQ%
 xov vdd 0 ovp ovn o1b nb tailb core
 
 .control

@@ -1,12 +1,12 @@
-* out_ac: small-signal and step figures of the output side (abbias + outstage), for the model's fit
-* (model/fit.py). Biased by the reference at the corner; out held at 0.9 V by an ideal source, pg driven by another
-* (both outside the IP) at pg_q, the level at which the output stage's current into out is zero.
-* Prints pg_q_v, ng_q_v, iq_out_ua (MP's current there); at 100 kHz: cpg_ff (pg's capacitance to AC ground with
-* out held: the Miller path Cc-Rz included), cout_ff (out's with pg held); ng_ratio and ng_pole_mhz (v(ng)/v(pg)
-* at 1 kHz and where it falls by 3 dB); and the rulers of Cc and Rz (copies of cells/outstage.spice's own, put in
-* by model/fit.py from the netlist): cc_ff, rz_kohm.
-* Then a transient: pg steps from pg_q up by 0.25 V at 1 us, back at 3 us, down by 0.25 V at 5 us and back at 7 us
-* (20 ns edges), out held: ng against time (out_step.txt) for ng's large-signal course.
+* out_ac: small-signal figures of the output side (abbias + outstage), for the model's fit (model/fit.py). Biased by
+* the reference at the corner; out held at 0.9 V by an ideal source, pg driven by another (both outside the IP) at
+* pg_q, the level at which the output stage's current into out is zero.
+* Prints pg_q_v, ng_q_v, iq_out_ua (MP's current there); at 100 kHz: cpg_ff (pg's capacitance to AC ground with out
+* held: the Miller path Cc-Rz included), cout_ff (out's with pg held: ng's answer through the floating pair and MN
+* shows in it as capacitance); ng_ratio and ng_pole_mhz (v(ng)/v(pg) at 1 kHz and where it falls by 3 dB); the
+* rulers of Cc, Rz and Cn (copies of cells/outstage.spice's own, put in by model/fit.py from the netlist): cc_ff, rz_kohm, cn_ff (0 when the
+* stage has no Cn); at 5 MHz, cng_ff: ng's capacitance (ng driven at ng_q, pg and out held, so Cn counts to ground),
+* as a step's dive moves ng within some 100 ns, and cngo_ff, the part of it to out.
 Vdd vdd 0 {vdd}
 xref vdd 0 nb pb ref
 * copy 1: pg driven (AC), out held
@@ -21,15 +21,16 @@ Epg2 pg2 0 q 0 1
 xab2 vdd 0 nb pb pg2 pg2 ng2 abbias
 xout2 vdd 0 pg2 ng2 out2 outstage
 Vout2 out2 0 dc 0.9 ac 1
-* copy 3: pg stepped about the same level, out held
-Vs s 0 PWL(0 0 1u 0 1.02u 1 3u 1 3.02u 0 5u 0 5.02u -1 7u -1 7.02u 0 9u 0)
-Bpg3 pg3 0 V = v(q) + 0.25 * v(s)
+* copy 3: ng driven (AC) at ng_q, pg and out held
+Epg3 pg3 0 q 0 1
+Vng3 ng3 0 dc 0.55 ac 1
 xab3 vdd 0 nb pb pg3 pg3 ng3 abbias
 xout3 vdd 0 pg3 ng3 out3 outstage
 Vout3 out3 0 0.9
 * rulers: copies of the output stage's Cc and Rz (the lines are put in by model/fit.py)
 Vcr cr 0 dc 0 ac 1
 Vrr rr 0 dc 1
+Vcnr cnr 0 dc 0 ac 1
 %RULERS%
 .control
 dc vq 0.2 %VDDM% 0.002
@@ -43,30 +44,41 @@ let iq_out_ua = i(vso) * 1e6
 let ng_q_v = v(ng)
 echo "iq_out_ua = $&iq_out_ua"
 echo "ng_q_v = $&ng_q_v"
+alter vng3 dc = $&ng_q_v
 let rz_kohm = -1 / i(vrr) / 1000
 echo "rz_kohm = $&rz_kohm"
 ac dec 40 1k 100meg
 let cpg = imag(0 - i(vpg)) / (2 * pi * frequency)
 let cou = imag(0 - i(vout2)) / (2 * pi * frequency)
 let ccr = imag(0 - i(vcr)) / (2 * pi * frequency)
+let cnr = imag(0 - i(vcnr)) / (2 * pi * frequency)
+let cngv = imag(0 - i(vng3)) / (2 * pi * frequency)
+let cngov = abs(imag(i(vout3))) / (2 * pi * frequency)
 let kng = db(v(ng) / v(pg))
 meas ac cpg1 find cpg at = 100k
 meas ac cou1 find cou at = 100k
 meas ac ccr1 find ccr at = 100k
+meas ac cnr1 find cnr at = 100k
+meas ac cng1 find cngv at = 5meg
+meas ac cngo1 find cngov at = 5meg
 meas ac kng0 find kng at = 1k
 let kng3 = kng0 - 3
 meas ac fng when kng = kng3
 let cpg_ff = cpg1 * 1e15
 let cout_ff = cou1 * 1e15
 let cc_ff = ccr1 * 1e15
+let cn_ff = cnr1 * 1e15
+let cng_ff = cng1 * 1e15
+let cngo_ff = cngo1 * 1e15
 let ng_ratio = 10 ^ (kng0 / 20)
 let ng_pole_mhz = fng / 1e6
 echo "cpg_ff = $&cpg_ff"
 echo "cout_ff = $&cout_ff"
 echo "cc_ff = $&cc_ff"
+echo "cn_ff = $&cn_ff"
+echo "cng_ff = $&cng_ff"
+echo "cngo_ff = $&cngo_ff"
 echo "ng_ratio = $&ng_ratio"
 echo "ng_pole_mhz = $&ng_pole_mhz"
-tran 2n 9u
-wrdata out_step.txt v(pg3) v(ng3)
 .endc
 .end
