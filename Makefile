@@ -41,10 +41,10 @@ pending:
 blocks: layout
 	$(SIGNOFF) sim signoff/driver.toml $(BLOCK_BENCHES) --corner $(TT)
 
-# The datasheet's plots (need matplotlib): the step bench at the four corners (doc/plots/step.py), the loop and boost
+# The datasheet's plots (need matplotlib): the step bench at the five corners (doc/plots/step.py), the loop and boost
 # benches at each corner (doc/plots/loop.py), the drawn core (doc/plots/core_layout.py), and the settling sweep's
 # plot from its last run (doc/plots/sweep.py; make sweep makes build/sweep/sweep.csv).
-LOCKED_CORNERS := tt_27C_1v80 ss_m20C_1v62 sf_m20C_1v62 ff_85C_1v98
+LOCKED_CORNERS := tt_27C_1v80 ss_m20C_1v62 sf_m20C_1v62 ff_85C_1v98 fs_85C_1v98
 plots: build/gds/core.gds
 	$(SIGNOFF) sim signoff/driver.toml step
 	$(PYTHON) doc/plots/step.py build/signoff/driver.sim.step/spec doc/plots/step.png

@@ -186,14 +186,19 @@ datasheet.
      - Falling step at tt. ng jumps, MN dives the output, Cc pulls pg and the output rebounds above its final
        value, so slew_fall reads by which side of the 90% level the trough lands.
      - moderate
-     - no rebound: see the failures note
-     - rebound_fall_mv (step bench); rows slew_fall and slew_fall_mismatch
+     - Cn (cap_mim_m3_1, 0.2 pF from ng to out) lets the output's fall pull ng down, so the boost's I Rz kick
+       on pg no longer makes MN dive. The falling edge lands near its final value with a small rebound, and the
+       ratio detector lets go before the pair balances, so there is no kick at the boost's end. The remaining
+       rebound is largest at the fast hot corner; no row bounds it, the datasheet prints it.
+     - rebound_fall_mv and overshoot_fall_mv (step bench); rows slew_fall and slew_fall_mismatch
    * - R4-3
      - Boost bench at fs 85 C 1.98 V. Vsg(MP) is so small that the load's output devices leave saturation at the
        forced tail, so pm_boost has no margin and the step overshoots.
      - major
-     - fs_85C_1v98 locked as the fifth corner; see the failures note
-     - every row at fs_85C_1v98
+     - fs_85C_1v98 is locked as the fifth corner, and every locked row runs there. With the ratio detector, Rs at
+       14 kOhm, the floating class-AB current raised four times (0.8 uA), Cc at 34 x 33 um, Rz at 21 kOhm and
+       Cn, pm_boost is met there, and gain at sf_m20C_1v62 holds (the failures note, items 34 to 40).
+     - every locked row at fs_85C_1v98 (pm_boost on the boost bench), gain at sf_m20C_1v62 (loop bench)
    * - R4-4
      - Model bench at tt. The model's boost fires again after the slew where the nominal transistors' does not,
        and its falling tail is too slow, so its settling misses the transistors'.

@@ -7,7 +7,8 @@ Reads gm/Id tables of the kit's devices (sizing/gmid.py) at the corners that bou
 sizes with their reasons. Budgets are architecture.md's: tail 2.0 uA (8 N units of IU = 0.25 uA), 1 uA a side of
 which a fifth in the sense unit, bounded gm growth under the boost (DR-1), boosted tail 6x rest (DR-2), mirror
 pole above GBW (DR-3), headroom at 0.5 and 1.3 V input at 1.62 V (DR-4), offset shares (DR-7).
-Second pass (gain, falling slew, offset): pair 14/3.5, Rs 12 kOhm, load 15/4, detector a = 2, k = 60.
+Second pass (gain, falling slew, offset): pair 14/3.5, Rs 12 kOhm, load 15/4. Third (the boost's end, review R4):
+Rs 14 kOhm, Cc 2.25 pF, the detector a ratio test (A at 8, B at 3), output k = 24.
 """
 import math
 import re
@@ -25,10 +26,11 @@ TAIL_UNITS = 8
 SENSE_RATIO = 4          # M1 = 4 units, sense = 1 unit of the same device
 PAIR_W, PAIR_L = 14.0, 3.5
 LOAD_W, LOAD_L, LOAD_UNITS = 15.0, 4.0, 4
-RS_L = 36                # res_high_po w=1: 325 ohm/sq body plus heads, 12.07 kOhm at tt (idle bench's replica)
-RS_TT = 12.07e3
-CC = 2.6e-12             # cells/outstage.spice (36 x 36 um)
-A_RECT, K_OUT = 2, 60    # detector: copies of 2 units per sense diode's 2 (a = 2); output 7.5/0.5 over 0.5/2
+RS_L = 42                # res_high_po w=1: 325 ohm/sq body plus heads, 14.02 kOhm at tt (idle bench's replica)
+RS_TT = 14.02e3
+CC = 2.25e-12            # cells/outstage.spice (34 x 33 um)
+A_RECT, K_OUT = 2, 24    # detector: 4 copy units over the sense diode's 2 (a = 2); output 3/0.5 over 0.5/2
+M_A, M_B = 8, 3          # the ratio tests: sinks of 2 I2s (A, eight 1/0.5 units) or 2 I1s (B, three) each
 # kit mismatch coefficients (models_global.spice, sw_mm_vth0_*: a device's sigma is A/sqrt(W L))
 A_VT = {"nfet_01v8_lvt": 5.456e-3, "nfet_01v8": 3.356e-3, "pfet_01v8_lvt": 10.89e-3, "pfet_01v8": 5.856e-3}
 UT = {"tt_27C_1v80": 0.02587, "ss_m20C_1v62": 0.02181, "sf_m20C_1v62": 0.02181}
@@ -48,10 +50,10 @@ def pair():
     print(f"  gm/Id at 1 uA a side (tt): {row[2]:.1f} /V, gm of the side {gm_side*1e6:.1f} uS, gm/gds {row[4]:.0f} at 0.5 V")
     print(f"  Rs res_high_po w=1 l={RS_L}: {RS_TT/1e3:.1f} kOhm, gm Rs {gmrs:.2f} (first cut 0.5 with 18 kOhm)")
     print(f"  gm1 (main units, degenerated) about {gm1*1e6:.1f} uS; GBW with Cc {CC*1e12:.1f} pF "
-          f"{gm1/(2*math.pi*CC)/1e6:.2f} MHz (loop bench: unity gain at 0.89 MHz at tt)")
+          f"{gm1/(2*math.pi*CC)/1e6:.2f} MHz (loop bench: unity gain at 0.86 MHz at tt, vcm 0.9)")
     boost = 6
     growth = boost * (1 + gmrs) / (1 + boost * gmrs)
-    print(f"  at 6x tail (weak inversion): gm1 grows {growth:.2f}x (core_ac: 2.35-2.46x; 18 kOhm gave 2.25x)")
+    print(f"  at 6x tail (weak inversion): gm1 grows {growth:.2f}x (blk_core_ac at tt: 2.31x; 18 kOhm gave 2.25x)")
     sig = math.sqrt(2) * A_VT["nfet_01v8_lvt"] / math.sqrt(PAIR_W * PAIR_L * SENSE_RATIO)
     print(f"  offset share of the pair ({PAIR_W*PAIR_L*SENSE_RATIO:.0f} um2 a device): {sig*1e3:.2f} mV")
     # headroom at the 1.3 V end: the pair's Vgs lifts its sources; W/L 4 gives more Vgs than the first cut's 8
@@ -91,28 +93,22 @@ def load(gm_side, gm1):
 
 
 def detector():
-    print(f"det: sense diodes pfet_01v8_lvt 2 x 7.5/2 um a side; rectifier a = {A_RECT} (four copy units into xa, xb),")
-    print("  sinking copies through N 1:4 from one unit's I/2, Idz = 1 N unit (IU)")
-    for corner, scale in (("tt_27C_1v80", 1.0), ("ss_m20C_1v62", 0.76)):
-        iu = IU * scale
-        full = TAIL_UNITS * iu * 0.82 / (SENSE_RATIO + 1)   # rest tail at the 1.3 V top, 0.82 of nominal at ss
-        for a in (1, A_RECT):
-            print(f"  {corner}, a = {a}: a x I2s - Idz at the start of a falling step = {(a*full - iu)*1e9:.0f} nA")
-    print("  (no common-mode kick lifts I1s or I2s on a falling step, so this current alone charges the rectifier")
-    print("   node to the output's threshold: 0.3 us at ss with a = 1, core_boost_step t_build 0.08-0.12 us now)")
-    k = (7.5 / 0.5) / (0.5 / 2)
-    print(f"  output nfet_01v8_lvt 7.5/0.5 over the diode 0.5/2: k = {k:.0f}; loop gain at full overdrive"
-          f" a k/(N+1) = {A_RECT*k/(SENSE_RATIO+1):.0f} >> 1, so the clamp bounds the loop")
-    gs = 27.0 * TAIL_UNITS * IU / 2 / (SENSE_RATIO + 1)
-    dz = IU / (A_RECT * gs)
-    print(f"  dead zone: a gm_s vd = Idz, vd about {dz*1e3:.0f} mV (core_boost_law: 22-30 mV; 12 mV or more on every")
-    print("   one of 10 mismatch samples at each corner, so the detector stays off at rest)")
-    print("  clamp 40 N units (nfet_01v8 1/0.5) mirrored 20:1 from a two-unit diode fed 2 IU = 10 uA at tt under the")
-    print("   outputs: tail at most (8 + 40) IU = 6x rest. Short units: their channel charge, which kicks the clamp's")
-    print("   gate line as y leaves triode, goes with L^2 (1/64 of the 1/4 unit's), so the tail peaks within 1.2x the")
-    print("   DC clamp in transient (step bench, tail_peak_ratio; R3-1)")
-    print("  detector rest current: 2 x 0.4 uA (copies into xa, xb) + 2 x 0.1 uA (into c1, c2) + 3 IU (the clamp's")
-    print("   mirror) = 1.75 uA")
+    print("det: a ratio test a side. Sense diodes pfet_01v8_lvt 2 x 3/1 um; 4 copies into the rectifier node (2 I1s),")
+    print("  2 copies into an N diode (nfet_01v8 1/1) whose current the other side's rectifier sinks through 1/0.5 units")
+    print(f"  (2 I2s each): A fires while 2 I1s > {2*M_A} I2s + Idz, i.e. I1s > {M_A} I2s; B while I2s > {M_B} I1s")
+    for m in (M_A, M_B):
+        f = (m - 1) / (m + 1)
+        print(f"  ratio {m}: the boost lets go at an imbalance (I1 - I2)/(I1 + I2) = {f:.2f}, the off side still carrying"
+              f" {1/(m+1):.2f} of the tail: before the pair balances (R4-1)")
+    print("  small sense devices (24 um2 of gate a side): the off side's node sinks quickly when its current stops,")
+    print("   so its level does not hold the copies on; it must charge again before the boost ends")
+    k = (3 / 0.5) / (0.5 / 2)
+    print(f"  output nfet_01v8_lvt 3/0.5 over the rectifier diode 0.5/2: k = {k:.0f}")
+    print("  dead zone: one N unit (IU) on each rectifier node, so neither conducts at rest")
+    print("  clamp 44 N units (nfet_01v8 1/0.5) mirrored 22:1 from a two-unit diode fed 2 IU = 11 uA at tt under the")
+    print("   outputs, its gate line held by 1.15 pF: tail at most (8 + 44) IU = 6.5x rest. Short units: their channel")
+    print("   charge, which kicks the clamp's gate line as y leaves triode, goes with L^2, so the tail peaks within")
+    print("   1.3x the DC clamp in transient (step bench, tail_peak_ratio; R3-1)")
 
 
 def offset_budget(corner="tt_27C_1v80", vcm=0.9):
@@ -176,7 +172,7 @@ print all > sens.txt
     print(f"  systematic (no mismatch): {sysmv:.3f} mV")
     for g, c in sorted(groups.items(), key=lambda x: -x[1])[:10]:
         print(f"  {g:16s} {math.sqrt(c):.3f} mV")
-    print(f"  total sigma {math.sqrt(total):.2f} mV (offset bench, 40 samples: 1.00 mV sigma, mean +0.16 mV)")
+    print(f"  total sigma {math.sqrt(total):.2f} mV (the offset bench's sigma over 40 samples stands in the datasheet)")
 
 
 def main():

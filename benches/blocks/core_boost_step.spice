@@ -7,8 +7,8 @@ Vdd vdd 0 {vdd}
 * An ideal IU into the N unit diode, scaled as the beta multiplier's I0 = n Ut ln(K) / R with absolute temperature
 * and with the kit's res_high_po at this corner (XRrep, which is also the replica of Rs).
 Vrep rep 0 1
-XRrep rep 0 0 sky130_fd_pr__res_high_po w=1 l=36 $ replica of Rs, 1 V across it reads 1/Rs
-.param rs_tt = 12073 $ XRrep at tt, 27 C
+XRrep rep 0 0 sky130_fd_pr__res_high_po w=1 l=42 $ replica of Rs, 1 V across it reads 1/Rs
+.param rs_tt = 14022 $ XRrep at tt, 27 C
 Bnb 0 nb I = 0.25u * (temper + 273.15) / 300.15 * rs_tt * (-i(Vrep))
 XMnb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ N unit of the reference
 

@@ -30,7 +30,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from measure import ac, waves  # noqa: E402
 
-CORNERS = ["tt_27C_1v80", "ss_m20C_1v62", "sf_m20C_1v62", "ff_85C_1v98"]
+CORNERS = ["tt_27C_1v80", "ss_m20C_1v62", "sf_m20C_1v62", "ff_85C_1v98", "fs_85C_1v98"]
 VCMS = ["0.5", "0.9", "1.3"]
 STATES = [("loop", "at rest (loop bench)"), ("boost", "tail at its largest boost (boost bench)")]
 PM_MIN = 55

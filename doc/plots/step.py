@@ -2,7 +2,7 @@
 
     make plots
 
-runs `signoff sim signoff/driver.toml step` at the four locked corners (core extracted, the rest schematic) and then this script, which
+runs `signoff sim signoff/driver.toml step` at the five locked corners (core extracted, the rest schematic) and then this script, which
 reads each corner's step.txt (wrdata: time, v(top), v(inp), v(ng)) from the run folder given and plots the
 capacitor's voltage for the rising and the falling step, with the 1 mV band around the settled value.
 The PNG is generated; this script is its source.
@@ -16,7 +16,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-CORNERS = ["tt_27C_1v80", "ss_m20C_1v62", "sf_m20C_1v62", "ff_85C_1v98"]
+CORNERS = ["tt_27C_1v80", "ss_m20C_1v62", "sf_m20C_1v62", "ff_85C_1v98", "fs_85C_1v98"]
 
 
 def main(spec_folder, out):

@@ -5,9 +5,10 @@ A micropower unity-gain ADC driver for the sensor SAR of a wearable patch chip, 
 1 mV on the SAR's 5 pF cap_mim_m3_1 sampling capacitor, behind a transmission gate, within 2.5 us, on 20 uA.
 
 A subthreshold Miller amplifier at that current slews well under 1 V/us, so the driver uses **dynamic tail
-biasing**. A slew detector reads the input pair's imbalance through sense units and adds k·|I1 − I2| to the
-pair's tail, up to a clamp mirrored from the reference, only while the pair is overdriven. A dead zone keeps it
-off at rest, and the clamp holds in transient as it does at DC. The second stage is a push-pull common-source
+biasing**. A slew detector reads the input pair's imbalance through sense units and adds a boost to the
+pair's tail, up to a clamp mirrored from the reference, only while the pair is overdriven: a ratio test on the two
+sense currents fires while one exceeds a multiple of the other and lets go before the pair balances, so the boost
+ends cleanly. A dead zone keeps it off at rest, and the clamp holds in transient as it does at DC. The second stage is a push-pull common-source
 output with a floating translinear (Monticelli) class-AB bias, Miller-compensated from the output to the PMOS gate
 only.
 
@@ -22,10 +23,10 @@ figure, each with the run that made it.
    | ref       |                                 |                   |
    | beta mult |   +---------- core (drawn) -------v-----+      +------v------+       +-------------+
    | + start-up|   | pair  M1/M2 nfet_01v8_lvt units,  |  o1  | abbias      |  pg   | outstage    |
-   +-----------+   |       sense units 1:4, Rs 12 kOhm +----->| floating    +------>| MP, MN  CS  +--+--> out
-                   | load  pfet_01v8_lvt mirror        |      | translinear |  ng   | Cc 2.6 pF + |  |
-      inp --1k---->| det   min(k|I1s-I2s| - dz, clamp) |      | pair        +------>| Rz 19 kOhm  |  |
-      inn -------->|       -> tail                     |      +-------------+       | (out -> pg) |  |
+   +-----------+   |       sense units 1:4, Rs 14 kOhm +----->| floating    +------>| MP, MN  CS  +--+--> out
+                   | load  pfet_01v8_lvt mirror        |      | translinear |  ng   | Cc 2.25 pF +|  |
+      inp --1k---->| det   ratio tests I1s > 8 I2s,    |      | pair        +------>| Rz 21 kOhm  |  |
+      inn -------->|       I2s > 3 I1s -> tail, clamp  |      +-------------+       | Cn ng->out  |  |
                    | tail  test point                  |                            +-------------+  |
                    +-----------------------------------+                                             |
       unity gain: inn = out;   out --> transmission gate --> 5 pF cap_mim_m3_1 (the SAR) -------------+
@@ -34,11 +35,11 @@ figure, each with the run that made it.
 | file | subcircuit and ports | content |
 |---|---|---|
 | cells/ref.spice | `ref vdd vss nb pb` | beta multiplier on res_high_po (K = 8, 337 kOhm), three-device start-up that turns itself off |
-| cells/pair.spice | `pair vdd vss inp inn o1 s1 s2 nb tail` | M1/M2 four nfet_01v8_lvt units of 14/3.5 um each plus a sense unit per side; Rs res_high_po 12 kOhm a side; pfet_01v8_lvt load 4 x 15/4 a side; tail 8 nb units (2 uA at tt) |
-| cells/det.spice | `det vdd vss s1 s2 nb tail` | sense diodes, two one-sided differences (gain 2) less a dead zone of one unit each, 4.5 fF on each rectifier node, output k = 60 into the tail over a clamp of 40 short units mirrored from a local diode fed 2 IU (10 uA at tt), its gate line held by 0.8 pF |
+| cells/pair.spice | `pair vdd vss inp inn o1 s1 s2 nb tail` | M1/M2 four nfet_01v8_lvt units of 14/3.5 um each plus a sense unit per side; Rs res_high_po 14 kOhm a side; pfet_01v8_lvt load 4 x 15/4 a side; tail 8 nb units (2 uA at tt) |
+| cells/det.spice | `det vdd vss s1 s2 nb tail` | small sense diodes; two ratio tests (A fires while I1s > 8 I2s, B while I2s > 3 I1s) less a dead zone of one unit each, output k = 24 into the tail over a clamp of 44 short units mirrored from a local diode fed 2 IU (11 uA at tt), its gate line held by 1.15 pF |
 | cells/core.spice | `core vdd vss inp inn o1 nb tail` | pair and det, the drawn leaf (layout/core.py) |
-| cells/abbias.spice | `abbias vdd vss nb pb o1 pg ng` | Monticelli floating pair (0.2 uA), P stack of pfet_01v8_lvt and N stack of nfet_01v8, pg source mirrored from a twin of the ng sink |
-| cells/outstage.spice | `outstage vdd vss pg ng out` | MP pfet_01v8_lvt 210/1.5, MN nfet_01v8 45/0.75, Cc cap_mim_m3_1 36 x 36 um, Rz res_high_po, from out to pg |
+| cells/abbias.spice | `abbias vdd vss nb pb o1 pg ng` | Monticelli floating pair (four units, 0.8 uA), P stack of pfet_01v8_lvt and N stack of nfet_01v8, pg source mirrored from a twin of the ng sink |
+| cells/outstage.spice | `outstage vdd vss pg ng out` | MP pfet_01v8_lvt 210/1.5, MN nfet_01v8 45/0.75, Cc cap_mim_m3_1 34 x 33 um and Rz res_high_po 21 kOhm from out to pg, Cn cap_mim_m3_1 10 x 10 um from ng to out |
 | cells/driver.spice | `driver vdd vss inp inn out tail` | top wiring with inter-block wire-load estimates (not a listed cell; decks include it) |
 | benches/sar_front.spice | `sar_front vdd_sar vss in top clk` | the SAR's load: lvt transmission gate (Ron at most 1 kOhm over 0.5 to 1.3 V at every corner), its clock through sky130_fd_sc_hd inverters on their own supply, 5 pF cap_mim_m3_1 |
 

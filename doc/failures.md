@@ -211,9 +211,9 @@ At tt the transistors settle in 0.84 us (rising) and 1.16 us (falling).
     still catches it. pm_boost at vcm 0.5: 71.96 and 67.3 deg (boost, crossings/driver.toml, fs_m20C_1v62 and
     ss_m20C_1v62_rclow); at vcm 0.9 and 1.3 the shortfall is 0.013 to 0.025 uA and the figures move by under
     0.1 deg.
-31. **pm_boost at fs 85 C 1.98 V (open, pending crossings_pm_boost_fs_hot).** At the forced tail (16.2 uA, vcm
-    0.9) o1 sits Vsg(MP) = 0.21 V under vdd, and each load output unit has a Vdsat of 0.17 V there (gm/gds 11):
-    the first stage's gain falls, the pair's imbalance crosses the dead zone, rectifier B conducts (xb at 0.46 V)
+31. **pm_boost at fs 85 C 1.98 V (mended: fs_85C_1v98 is now a locked corner, items 34 to 39).** At the forced
+    tail (16.2 uA, vcm 0.9) o1 sits Vsg(MP) = 0.21 V under vdd, and each load output unit has a Vdsat of 0.17 V
+    there (gm/gds 11): the first stage's gain falls, the pair's imbalance crosses the dead zone, rectifier B conducts (xb at 0.46 V)
     and the loop has no margin (-1.9 deg; boost bench, crossings/driver.toml, fs_85C_1v98). An ideal 50 mV source
     between the core's o1 and pg (a probe, not a design) gives 74.7 deg, 100 mV 57.5 deg. Tried, outside the core:
     MP at W/L 70 (105/1.5), 55.0 deg at vcm 0.9 and 47.0 at 1.3 (its current falls with it); the output current
@@ -223,7 +223,7 @@ At tt the transistors settle in 0.84 us (rising) and 1.16 us (falling).
     drain headroom at sf cold and the load's Vsd at fs hot. Left for the core: a load with less Vdsat at the
     boosted current, or less boosted current where the P devices are fast and hot.
 32. **ng_recover_rise at ff 85 C 1.98 V with res and cap high, and slew_fall_mismatch at fs -20 C 1.62 V and
-    there (open, pending crossings_ng_recover and crossings_slew_fall_mismatch).** On the rising edge the boost
+    there (mended by the new core: item 41).** On the rising edge the boost
     stops within 50 ns with the output 11 mV short (tail 5.9 to 2.1 uA at 0.40 us); o1 rises 33 mV, ng 19 mV, and
     MN pulls the output 80 mV back, which fires the boost again (8.6 uA at 0.85 us): 45 mV of overshoot and a
     second ng excursion of 24 mV near 1.0 us (step bench). Tried, outside the core (step bench at the four locked
@@ -242,3 +242,67 @@ At tt the transistors settle in 0.84 us (rising) and 1.16 us (falling).
     and settles for longer: every rising transistor point read 2.6 us at tt and 4.7 us at ss, whatever the step.
     Fix: the steps come at 20 us and 26 us, as in the step bench, for the model too; the full step then reads
     0.84 / 1.16 us at tt, as the step bench does.
+
+## The boost's end (review of the drawn core, R4-1 to R4-11)
+
+Figures in this section are from the step, loop and boost benches with the core extracted (`signoff sim
+signoff/driver.toml ... --out build/signoff/ext2`, commit eb7eb1c, the five locked corners and ten mismatch samples
+at tt) unless an item names a schematic trial; schematic trials ran on a scratch copy of the cells, and where their
+figures were not kept the item says so.
+
+34. **The boost ended after the pair had balanced (R4-1).** The first drawn core's detector (each side's sense
+    excess past a dead zone) let go only as the pair rebalanced; the tail then fell from about 11 to 2 uA in 50 ns
+    while the load mirror's diode still held the boosted current, o1 rose about 32 mV and the output undershot
+    61-76 mV, and on its recovery rectifier A fired again or not as mismatch decided (re-fire 0.02 to 10.8 uA over
+    ten samples; the review's runs). A wider dead zone and a held gate with a slow release, tried in the review,
+    did not serve. Fix (cells/det.spice): a ratio test. Each side's sense current reaches two small diodes
+    (pfet_01v8_lvt 3/1) and is copied twice into its rectifier and once into an N diode; rectifier A takes 2 I1s
+    and sinks 16 I2s through eight nfet_01v8 1/0.5 units gated by side 2's N diode, so it fires only while I1s
+    exceeds 8 I2s, and lets go while side 2 still carries a ninth of the tail: the boost fades before the pair
+    balances, the load's diode side never carries the boosted current, and firing again needs a real overdrive.
+    Rectifier B does the same at a ratio of 3 (item 37). Result: undershoot_rise_mv at most 1.9 at the five
+    corners and 3.4 over the samples, refire_ua at most 0.028 and 0.036, lobes 0 at the corners and at most 1 over
+    the samples.
+35. **Ratio-detector trials that did not serve** (schematic core, step bench at the five corners; their figures
+    were not kept). Ratio 10 with copies as large as the pair's sense units: the off side's node held the copies
+    on, and the boost held. Copies at W/L 1.5/0.4: their drain-induced barrier lowering at fs moved the ratio. A
+    ratio of 3 on both sides: rectifier A latched and fired again on the rising edge. A faster N copy (m = 8 with
+    a smaller diode): no change to the end of the boost that mattered.
+36. **The falling edge rebounded 190-220 mV (R4-2).** The boosted tail's current through Rz kicks pg up by
+    I Rz as the boost starts on the falling edge; the floating pair passes it to ng, MN dives the output, and Cc
+    pulls pg back, so the output rebounds before slewing down again. Fix (cells/outstage.spice): Cn, a
+    cap_mim_m3_1 10 x 10 um (0.2 pF) from ng to out, so the output's fall pulls ng down as it happens. Result:
+    rebound_fall_mv 5.3 at tt, 4.3 at ss, 3.7 at sf, 17.5 at fs and 48.7 at ff (the fast hot corner keeps a dive
+    that lands near 0.5 V); over the samples 2.0 to 9.0.
+37. **Without the dive the falling slew at ss sat near 1.8 V/us (R4-7, as the review estimated).** Tried on the
+    schematic core at ss_m20C_1v62 (figures not kept): Rs, the clamp's unit count, the pair's W/L and rectifier B's
+    ratio at 16 and 24 each left it under 2 V/us. What served is a trade of three: rectifier B at a ratio of 3
+    (it lets go later, so the boost carries the edge further toward 0.5 V), Cc at 34 x 33 um (2.25 pF) and Rs at
+    14 kOhm (l = 42). Result: slew_fall 2.07 V/us at ss and at least 3.25 V/us over the samples at tt; the margin
+    at ss is thin.
+38. **pm_boost at ff and the loop's ringing.** With the ratio detector the boosted tail reaches the clamp at ff,
+    and the output pole there left pm_boost short. Fix (cells/abbias.spice): the floating pair and its ng sink as
+    four parallel units each, 0.8 uA in all (0.2 uA before), which moves the output pole up. Two other ways were
+    reverted: pg's source mirrored 1:4 from a smaller diode oscillated; the stack diodes at 28/5.6 raised the
+    quiescent current (schematic trials, figures not kept). iq_tt is 16.2 uA and iq_mismatch at most 19.3 uA.
+39. **pm_boost at sf vcm 1.3 was 54.9 deg with Rz at 19 kOhm** (boost bench, `--out build/signoff/ext1`, core
+    extracted). Fix: Rz at l = 44 um (21 kOhm): 56.2 deg there (ext2), with slew_fall at ss 2.07 V/us (2.14 with
+    19 kOhm). Both margins are thin.
+40. **The boost bench hung at some corners.** It unpowered the measured driver for its transient, and with its
+    supply gone the operating point of the follower wandered. Fix (benches/boost.spice): the transient alters the
+    loop's break (lbrk = 1 nH, cbrk = 1 fF) so that the measured driver stays a follower.
+41. **Crossings on the new core** (`make crossings`, doc/crossings.md, run on eb7eb1c with the core extracted). The
+    old findings are mended there: ng_recover_rise 0.447 us at ff 85 C 1.98 V with res and cap high (limit 1),
+    slew_fall_mismatch at least 2.92 V/us at fs -20 C 1.62 V and 2.38 V/us at ff 85 C 1.98 V high, and the fs
+    85 C 1.98 V corner is locked (item 31). New, and open (pending crossings_slew_rise_rchigh): at ff 85 C 1.98 V
+    with res and cap high the rising slew reads 1.89 V/us (limit 2), 1.64 to 2.17 V/us over the ten samples, and
+    one sample's re-fire is 0.40 uA (limit 0.2). There the reference's resistor is high, so IU and the clamp are
+    low (peak tail 14.0 uA against 19.9 at ff_85C_1v98), Cc is high, and Rs is high, which widens the pair's
+    linear range: the ratio test lets go with the output some 100 mV short of 1.3 V, and the 90% level (1.22 V)
+    falls in the slow approach after it. Three trials on the schematic core at that crossing (step bench; 1.99
+    V/us there with the cells as they are): rectifier A at a ratio of 6 (six sinks), 2.00 V/us but re-fire
+    0.28 uA there and settle_rise 0.91 us at tt against 0.94; 52 clamp units, 1.82 V/us and a re-fire of 3.1 uA;
+    the dead zone halved (XNza at l = 8), 2.00 V/us. None mends it without costing a locked row's margin; it stays
+    listed. Also found: the block benches core_ac, core_boost_law and core_boost_step still held a 12 kOhm Rs
+    replica (l = 36) for their reference stand-in, so blk_core_ac's forced tail missed its window at every
+    crossing; the replicas are now l = 42 (14.0 kOhm).
