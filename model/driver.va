@@ -11,7 +11,7 @@
 // rest, as = 1 - ao1; the higher gate's side also carries ikick, the tail node's charge. The node sits kt It under
 // the higher gate; as that gate moves, only its capacitance to ground ct is charged (the gate-source part moves with
 // it), and as the tail changes, all of it, ctl:
-//     ikick = ct dvh/dt - ctl kt dIt/dt,
+//     ikick = ct dvh/dt - ctl kt dIt/dt  (behind a lag of 1 ns, so that the trapezoidal rule does not ring on it),
 // so it kicks that side's main device as the higher gate rises and as the boost collapses (the node rises again);
 // the sense units' share is left out, as their diodes' nodes filter it (and the detector would see its own end).
 // Sense diodes: each side's node u (its Vsg) holds the gates' charge q(u), small below the diodes' threshold and
@@ -40,9 +40,24 @@
 // The port itail carries the tail current as a voltage, 1 V a uA (a test point).
 //
 // Output side (cells/abbias.spice, cells/outstage.spice): pg and ng, the gates of MP and MN, each with its
-// capacitance; the floating pair passes Ifl from pg to ng (xfp: rises with pg; xfn: rises as ng falls), a source
-// isrc feeds pg and a sink isnk drains ng. Each device follows I = is ln(1 + exp((vgs - vt) / m))^2, MP from
-// vdd - v(pg), MN from v(ng); MP's and MN's grow with their drain voltage, by lmp and lmn per V from out at vo0. Cc and Rz run from out to pg, Cn from ng to out; out has its own capacitance cout.
+// capacitance; the floating pair passes Ifl from pg to ng, a source isrc feeds pg and a sink isnk drains ng. Each
+// device follows I = is ln(1 + exp((vgs - vt) / m))^2: MP from vdd - v(pg), MN from v(ng), each growing with its
+// drain voltage by lmp, lmn per V from out at vo0; the floating pair from its gates, vbp and vbn, nodes of their own:
+//     Ifl = (Ifp + Ifn) tanh((v(pg) - v(ng)) / vfsat).
+// vbp = vdd - 2 Vsg and vbn = 2 Vgs are diode stacks fed by a sink and a source at a fraction of a uA; their gates
+// hold them to pg and ng by the pair's capacitances, so at a step's speed the pair's drive does not follow the DC
+// law; a gate's move counts kfp, kfn (1 / n) of its source's, the body holding the channel:
+//     Ifp = isfp F(v(pg) - vbpq - kfp (v(vbp) - vbpq)),  vbpq = vdd - vsbq,
+//     Ifn = isfn F(vbnq - v(ng) + kfn (v(vbn) - vbnq)),  F(x) = ln(1 + exp((x - vt) / m))^2 (each its vt, m).
+// With each stack's law (Ibp = isbp F(vdd - v(vbp)), Ibn = isbn F(v(vbn)), each its vt, m) and its feed, the law's
+// value at rest:
+//     cbp0 d(vbp - vdd)/dt - dQp(pg - vbp)/dt + cbpng d(vbp - ng)/dt = Ibp(vdd - vbp) - Ibp(vsbq),
+//     cbn0 d(vbn)/dt + cbnpg d(vbn - pg)/dt + dQn(vbn - ng)/dt = Ibn(vbnq) - Ibn(vbn),
+// the gate-source charges following each device's inversion (small below its threshold, large above):
+//     Qp(v) = cgpl v + cgph mcgp ln(1 + exp((v - vcgp) / mcgp)),  Qn the same with cgnl, cgnh, vcgn, mcgn.
+// Cc and Rz run from out to pg, MP's gate-drain cgdp beside them; cn from ng to out (Cn and MN's gate-drain); out
+// has its own capacitance cout. A MOSFET's drain charge follows its gate by more than the gate's follows the drain:
+// out also takes cdn d v(ng)/dt and cdp d v(pg)/dt, MN's and MP's drain-gate beyond their gate-drain.
 `include "disciplines.vams"
 `include "constants.vams"
 
@@ -105,7 +120,7 @@ module sessile_core(vdd, vss, inp, inn, o1, itail);
         vs = ao1 * it / gm;
         x = vd / vs;
         f = x / pow(1.0 + pow(abs(x), pp), 1.0 / pp);
-        I(kv, vss) <+ V(kv, vss) - 1e-9 * ddt(ct * vh - ctl * kt * it) * 1e12;
+        I(kv, vss) <+ V(kv, vss) + 1e-9 * ddt(V(kv, vss)) - 1e-9 * ddt(ct * vh - ctl * kt * it) * 1e12;
         ikick = V(kv, vss) * 1e-3;
         ia = 0.5 * it * (1.0 + f);
         ib = 0.5 * it * (1.0 - f);
@@ -142,30 +157,49 @@ endmodule
 module sessile_out(vdd, vss, pg, out);
     inout vdd, vss, pg, out;
     electrical vdd, vss, pg, out;
-    electrical ng, z;
-    parameter real cpg = 1.0e-12;        // pg's capacitance, Cc excluded (F)
+    electrical ng, z, vbp, vbn;
+    parameter real cpg = 1.0e-12;        // pg's capacitance to ground, Cc excluded (F)
     parameter real cng = 0.3e-12;        // ng's capacitance to ground (F)
-    parameter real cn = 0.1e-12;         // ng to out (F)
-    parameter real cout = 0.75e-12;      // out's capacitance, Cc and Cn excluded (F)
-    parameter real cc = 2.61e-12;        // Miller capacitor (F)
-    parameter real rz = 10e3;            // nulling resistor (Ohm)
+    parameter real cn = 0.26e-12;        // ng to out: Cn and MN's gate-drain (F)
+    parameter real cout = 0.05e-12;      // out's own capacitance (F)
+    parameter real cc = 2.26e-12;        // Miller capacitor (F)
+    parameter real rz = 21e3;            // nulling resistor (Ohm)
+    parameter real cgdp = 0.002e-12;     // MP's gate-drain, pg to out (F)
+    parameter real cdn = 0.045e-12, cdp = 0.09e-12;       // out's charge against ng and pg beyond cn and cgdp (F)
     parameter real isp = 1e-6, vtp = 0.4, mp = 0.08;      // MP: from vdd - v(pg)
     parameter real isn = 1e-6, vtn = 0.5, mn = 0.08;      // MN: from v(ng)
     parameter real lmp = 0.0, lmn = 0.0;   // MP's and MN's gain of current per V of drain voltage (1/V)
     parameter real vo0 = 0.9;            // the out level at which both laws were read (V)
-    parameter real isfp = 4e-7, vtfp = 1.36, mfp = 0.07;  // xfp: from v(pg)
-    parameter real isfn = 4e-7, vtfn = -0.56, mfn = 0.07; // xfn: from -v(ng)
+    parameter real isfp = 4e-7, vtfp = 0.4, mfp = 0.07;   // xfp: from its Vsg
+    parameter real isfn = 4e-7, vtfn = 0.6, mfn = 0.07;   // xfn: from its Vgs
+    parameter real kfp = 0.75, kfn = 0.75;               // a gate's move against its source's
     parameter real vfsat = 0.1;          // the floating pair's pg - ng at which it leaves saturation (V)
     parameter real isrc = 0.8e-6;        // pg's source (A)
     parameter real isnk = 0.8e-6;        // ng's sink (A)
+    parameter real vsbq = 0.8, vbnq = 1.1;                // the stacks' voltages at rest (V)
+    parameter real isbp = 1e-6, vtbp = 0.8, mbp = 0.1;    // P stack: from vdd - v(vbp)
+    parameter real isbn = 1e-6, vtbn = 1.1, mbn = 0.1;    // N stack: from v(vbn)
+    parameter real cbp0 = 0.9e-12, cbpng = 0.007e-12;    // vbp to vdd and ng (F)
+    parameter real cbn0 = 0.07e-12, cbnpg = 0.015e-12;   // vbn to ground and pg (F)
+    parameter real cgpl = 5e-15, cgph = 0.2e-12, vcgp = 0.8, mcgp = 0.06;  // xfp's gate-source charge (F, V)
+    parameter real cgnl = 20e-15, cgnh = 0.2e-12, vcgn = 0.6, mcgn = 0.06; // xfn's
 
     real ifl, imp, imn;
 
     analog begin
-        ifl = (isfp * `EKV(V(pg, vss), vtfp, mfp) + isfn * `EKV(-V(ng, vss), vtfn, mfn)) * tanh(V(pg, ng) / vfsat);
+        ifl = (isfp * `EKV(V(pg, vbp) + (1.0 - kfp) * (V(vbp, vdd) + vsbq), vtfp, mfp)
+               + isfn * `EKV(V(vbn, ng) - (1.0 - kfn) * (V(vbn, vss) - vbnq), vtfn, mfn)) * tanh(V(pg, ng) / vfsat);
         I(pg, ng) <+ ifl;
         I(vdd, pg) <+ isrc;
         I(ng, vss) <+ isnk;
+        I(vdd, vbp) <+ isbp * (`EKV(V(vdd, vbp), vtbp, mbp) - `EKV(vsbq, vtbp, mbp));
+        I(vbn, vss) <+ isbn * (`EKV(V(vbn, vss), vtbn, mbn) - `EKV(vbnq, vtbn, mbn));
+        I(vbp, vdd) <+ ddt(cbp0 * V(vbp, vdd));
+        I(pg, vbp) <+ ddt(cgpl * V(pg, vbp) + cgph * mcgp * ln(1.0 + limexp((V(pg, vbp) - vcgp) / mcgp)));
+        I(vbp, ng) <+ ddt(cbpng * V(vbp, ng));
+        I(vbn, vss) <+ ddt(cbn0 * V(vbn, vss));
+        I(vbn, pg) <+ ddt(cbnpg * V(vbn, pg));
+        I(vbn, ng) <+ ddt(cgnl * V(vbn, ng) + cgnh * mcgn * ln(1.0 + limexp((V(vbn, ng) - vcgn) / mcgn)));
         I(pg, vss) <+ ddt(cpg * V(pg, vss));
         I(ng, vss) <+ ddt(cng * V(ng, vss));
         I(ng, out) <+ ddt(cn * V(ng, out));
@@ -174,12 +208,16 @@ module sessile_out(vdd, vss, pg, out);
         I(vdd, out) <+ imp * (1.0 + lmp * (vo0 - V(out, vss))) * tanh(max(V(vdd, out), 0.0) / 0.05);
         I(out, vss) <+ imn * (1.0 + lmn * (V(out, vss) - vo0)) * tanh(max(V(out, vss), 0.0) / 0.05);
         I(out, vss) <+ ddt(cout * V(out, vss));
+        I(pg, out) <+ ddt(cgdp * V(pg, out));
+        I(vss, out) <+ ddt(cdn * V(ng, vss) + cdp * V(pg, vss));
         I(out, z) <+ ddt(cc * V(out, z));
         I(z, pg) <+ V(z, pg) / rz;
         // 1 pS from each node, so that the operating point's search never meets a node with nothing to hold it
         I(pg, vss) <+ 1e-12 * V(pg, vss);
         I(ng, vss) <+ 1e-12 * V(ng, vss);
         I(out, vss) <+ 1e-12 * V(out, vss);
+        I(vbp, vss) <+ 1e-12 * V(vbp, vss);
+        I(vbn, vss) <+ 1e-12 * V(vbn, vss);
     end
 endmodule
 

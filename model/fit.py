@@ -11,7 +11,8 @@ layout, the others on their schematic, the SAR clock's inverters), SIGNOFF_DIR (
    Vsd at rest and boosted), core_ac (gm1 at rest and boosted, the mirror's pole, o1's resistance and capacitance,
    the tail node's capacitance), core_step (the boost's course on the driver's own edges), diodes (the laws of the
    core's diode-connected devices, copied from the netlist onto rulers), ab_dc (the floating
-   pair's and MN's laws), out_ac (capacitances, Cc, Rz, Cn, ng's capacitance at 5 MHz) and switch (the SAR
+   pair's laws, its gates' bias stacks and the pair's drive from its gates, MN's law), out_ac (Cc, Rz, Cn, and each
+   node's capacitances, pg, ng, out and the pair's gates vbp and vbn, with the others held) and switch (the SAR
    switch's Ron and the sampling capacitance).
 2. The fit (fit_parameters): every parameter in closed form or by least squares on those curves; then the sense
    nodes' capacitances and the boost's build-up and fade, by a few runs of the model's first stage on core_step's
@@ -49,7 +50,7 @@ OSDI = ROOT / "build" / "model" / "driver.osdi"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 IFORCE = 4e-6          # the current drawn from copy xf's tail pin in core_dc.spice
 EDGES = {"rise": 1e-6, "fall": 5e-6, "ramp_rise": 9e-6, "ramp_fall": 12e-6}   # core_step.spice's input edges
-ROUNDS = 11            # runs of the model's first stage on core_step's inputs
+ROUNDS = 40            # runs of the model's first stage on core_step's inputs
 
 
 class FitError(Exception):
@@ -221,6 +222,44 @@ def fit_ekv(v, i, what):
     return float(refine[0]), float(refine[1]), float(refine[2])
 
 
+def fit_stack(v, i, vq, what):
+    """is, vt, m of a bias stack fed at its rest: i = is (ekv(v) - ekv(vq)), the current that a source at v gives
+    (v the stack's voltage, vq its rest), least squares over the sweep in units of the feed (is solved for each vt,
+    m on a grid, then refined)."""
+    if len(v) < 8 or float(np.polyfit(v - vq, i, 1)[0]) <= 0:
+        raise FitError(f"{what}: fewer than 8 points, or a current that does not rise with the voltage")
+
+    def solve(vt, m):
+        g = ekv(v, vt, m) - ekv(vq, vt, m)
+        is_ = max(float(g @ i) / float(g @ g), 1e-15)
+        feed = is_ * float(ekv(vq, vt, m))
+        return is_, float(np.mean(((is_ * g - i) / feed) ** 2))
+    grid = [(solve(vt, m)[1], vt, m) for m in np.linspace(0.04, 0.4, 37) for vt in vq + np.linspace(-0.4, 0.6, 101)]
+    _, vt0, m0 = min(grid)
+    best, _ = nelder_mead(lambda x: solve(x[0], x[1])[1] if x[1] > 0.01 else 1e9, [vt0, m0], [0.01, 0.005])
+    return solve(best[0], best[1])[0], float(best[0]), float(best[1])
+
+
+def fit_gate_charge(v, c, what):
+    """cl, ch, vc, mc of a gate-source capacitance that follows the device's inversion,
+    c = cl + ch / (1 + exp(-(v - vc) / mc)), least squares on log c."""
+    v, c = np.asarray(v, float), np.asarray(c, float)
+    if len(v) < 5 or np.any(c <= 0):
+        raise FitError(f"{what}: fewer than 5 positive capacitances to fit")
+
+    def model(x):
+        return x[0] + x[1] / (1 + np.exp(np.clip(-(v - x[2]) / x[3], -60, 60)))
+
+    def cost(x):
+        if x[0] <= 0 or x[1] <= 0 or x[3] < 0.005:
+            return 1e9
+        return float(np.mean(np.log(model(x) / c) ** 2))
+    starts = [[0.8 * c.min(), 3 * c.max(), v.max() + 0.05, 0.05], [0.5 * c.min(), 1.2 * c.max(), np.median(v), 0.05]]
+    best = min((nelder_mead(cost, x0, [0.2 * c.min(), 0.5 * c.max(), 0.03, 0.01], 1500) for x0 in starts),
+               key=lambda r: r[1])[0]
+    return tuple(float(x) for x in best)
+
+
 def smin(a, b, p):
     return (a ** -p + b ** -p) ** (-1.0 / p)
 
@@ -312,10 +351,11 @@ def stimulus():
 
 
 def fit_output_side(runs, vdd, p, info):
-    # MP's law (out_dc: out held at 0.9 V), MN's and the floating pair's (ab_dc)
+    # MP's law (out_dc: out held at 0.9 V), MN's and the floating pair's (ab_dc); MP's and MN's from 0.3 to 100 uA,
+    # the currents of a step (the law's slope at rest then within a few %)
     folder, _ = runs["out_dc"]
     pg, (imp, _iout, _ng, imph, _iouth) = waves.load(folder / "out_dc.txt", 5)
-    keep = (imp > 5e-9) & (imp < 400e-6)
+    keep = (imp > 0.3e-6) & (imp < 100e-6)
     p["isp"], p["vtp"], p["mp"] = fit_ekv(vdd - pg[keep], imp[keep], "MP")
     # the drain voltage's effect: MP's current with out at 1.3 V against 0.9 V at the same gate, where it carries
     # 0.3 to 30 uA
@@ -328,7 +368,7 @@ def fit_output_side(runs, vdd, p, info):
     pgq, ngq = need(f, "ab_dc", "pg_q_v", "ng_q_v")
     ng, (imn, imnd) = waves.load(folder / "ab_dc_mn.txt", 2)
     imn, imnd = -imn, -imnd
-    keep = (imn > 5e-9) & (imn < 400e-6)
+    keep = (imn > 0.3e-6) & (imn < 100e-6)
     p["isn"], p["vtn"], p["mn"] = fit_ekv(ng[keep], imn[keep], "MN")
     # and MN's with out at 0.5 V against 0.9 V, where it carries 0.3 to 30 uA
     near = (imn > 0.3e-6) & (imn < 30e-6)
@@ -341,23 +381,56 @@ def fit_output_side(runs, vdd, p, info):
     ifn_q = float(flng2[-1])         # ng 0.2 V over ng_q: xfn off
     p["isnk"] = ifp_q + ifn_q
     p["isrc"] = p["isnk"] + float(np.interp(pgq, pgs, flpg))
+    # the floating pair's laws on their gates at rest, xfp's Vsg pg - vbp_q and xfn's Vgs vbn_q - ng, from a fifth
+    # of the rest current to 5 uA (a step's range: ng's answer to pg then within a few % at rest)
+    vbpq, vbnq = need(f, "ab_dc", "vbp_q_v", "vbn_q_v")
     ifp = ifp_q - flng
-    keep = (ifp > 0.2 * ifp_q) & (ifp < 50e-6)
-    p["isfp"], p["vtfp"], p["mfp"] = fit_ekv(pgs[keep], ifp[keep], "xfp")
+    keep = (ifp > 0.2 * ifp_q) & (ifp < 5e-6)
+    p["isfp"], p["vtfp"], p["mfp"] = fit_ekv(pgs[keep] - vbpq, ifp[keep], "xfp")
     ifn = ifn_q - flng2
-    keep = (ifn > 0.2 * ifn_q) & (ifn < 50e-6)
-    p["isfn"], p["vtfn"], p["mfn"] = fit_ekv(-ngs[keep], ifn[keep], "xfn")
+    keep = (ifn > 0.2 * ifn_q) & (ifn < 5e-6)
+    p["isfn"], p["vtfn"], p["mfn"] = fit_ekv(vbnq - ngs[keep], ifn[keep], "xfn")
     p["vfsat"] = 0.1
-    # capacitances, Cc, Rz and Cn (out_ac)
+    # the gates' stacks (copy E): each source's current is the stack's law less its feed, the law's value at rest
+    p["vsbq"], p["vbnq"] = vdd - vbpq, vbnq
+    vbp, (ibp, ingp) = waves.load(folder / "ab_dc_vbp.txt", 2)
+    vbn, (ibn, ingn) = waves.load(folder / "ab_dc_vbn.txt", 2)
+    p["isbp"], p["vtbp"], p["mbp"] = fit_stack(vdd - vbp, ibp, vdd - vbpq, "the P stack (vbp)")
+    p["isbn"], p["vtbn"], p["mbn"] = fit_stack(vbn, ibn, vbnq, "the N stack (vbn)")
+    # a gate's move counts kfp, kfn of its source's (1 / n, the body holding the channel): the pair's current into
+    # ng against the gate at rest (within 30 mV), over the law's slope there
+    near = lambda v, q: np.abs(v - q) < 0.03
+    sp = float(np.polyfit(vbp[near(vbp, vbpq)], ingp[near(vbp, vbpq)], 1)[0])     # ng source: sink less the pair
+    sn = -float(np.polyfit(vbn[near(vbn, vbnq)], ingn[near(vbn, vbnq)], 1)[0])
+    p["kfp"] = min(max(sp / (p["isfp"] * float(dekv(pgq - vbpq, p["vtfp"], p["mfp"]))), 0.3), 1.0)
+    p["kfn"] = min(max(sn / (p["isfn"] * float(dekv(vbnq - ngq, p["vtfn"], p["mfn"]))), 0.3), 1.0)
+    # capacitances (out_ac): Cc, Rz and Cn from their rulers; then each node driven with the others held
     folder, f = runs["out_ac"]
-    cpg, cout, cc, rz, cn = need(f, "out_ac", "cpg_ff", "cout_ff", "cc_ff", "rz_kohm", "cn_ff")
-    p["cc"], p["rz"], p["cn"] = cc * 1e-15, rz * 1e3, max(cn, 0.0) * 1e-15
-    p["cpg"] = (cpg - cc) * 1e-15
-    p["cout"] = max((cout - cc - max(cn, 0.0)) * 1e-15, 1e-15)
-    # ng's capacitance at 5 MHz, out held (Cn counted to ground there)
-    cng, cngo = need(f, "out_ac", "cng_ff", "cngo_ff")
-    info["cngo_ff"] = cngo
-    p["cng"] = max((cng - max(cn, 0.0)) * 1e-15, 0.01e-12)
+    cc, rz, cnr = need(f, "out_ac", "cc_ff", "rz_kohm", "cn_ff")
+    cng, cngo, cbpng, cbnng = need(f, "out_ac", "cng_ff", "cngo_ff", "cbpng_ff", "cbnng_ff")
+    cpgh, cpgo, cbppg, cbnpg = need(f, "out_ac", "cpgh_ff", "cpgo_ff", "cbppg_ff", "cbnpg_ff")
+    cbp, cbn, couth, cono, copo = need(f, "out_ac", "cbp_ff", "cbn_ff", "couth_ff", "cono_ff", "copo_ff")
+    ff = lambda c, floor=1.0: max(c, floor) * 1e-15
+    p["cc"], p["rz"] = cc * 1e-15, rz * 1e3
+    # ng's and pg's own view of their capacitance to out (Cn and MN's gate-drain, Cc and MP's), and out's view of
+    # them beyond those (the devices' drain-gate)
+    p["cn"], p["cdn"] = ff(cono), ff(cngo - cono, 0.0)
+    p["cgdp"], p["cdp"] = ff(copo - cc), ff(cpgo - copo, 0.0)
+    p["cpg"] = ff(cpgh - copo - cbppg - cbnpg)       # Cc excluded
+    p["cng"] = ff(cng - cono - cbpng - cbnng)
+    p["cout"] = ff(couth - copo - cono)
+    p["cbpng"], p["cbp0"] = ff(cbpng), ff(cbp - cbppg - cbpng)
+    p["cbnpg"], p["cbn0"] = ff(cbnpg), ff(cbn - cbnng - cbnpg)
+    # the pair's gate-source capacitances against their devices' Vsg, Vgs (pg and ng stepped about their rest)
+    for dev, c_name, v_name in (("p", "cgsp", "vsgp"), ("n", "cgsn", "vgsn")):
+        names = [f"{c_name}_{k}_ff" for k in range(1, 8)] + [f"{v_name}_{k}_v" for k in range(1, 8)]
+        got = need(f, "out_ac", *names)
+        cl, ch, vc, mc = fit_gate_charge(got[7:], got[:7], f"xf{dev}'s gate-source capacitance")
+        p[f"cg{dev}l"], p[f"cg{dev}h"], p[f"vcg{dev}"], p[f"mcg{dev}"] = cl * 1e-15, ch * 1e-15, vc, mc
+    info["cn_mim_ff"] = cnr
+    for name in ("cpg_ff", "cout_ff", "ng_pole_mhz"):
+        if name in f:
+            info[f"out_ac_{name}"] = f[name]
     # the SAR's switch
     _, f = runs["switch"]
     r5, r9, r13, cs = need(f, "switch", "ron050_ohm", "ron090_ohm", "ron130_ohm", "cs_pf")
@@ -488,8 +561,8 @@ def fit_dynamics(runner, runs, p, info):
     # the detector's node capacitances: the sense nodes' below and above their threshold (csl, csh; both sides),
     # the N copies' nodes (cw) and the rectifiers' (cx). Fitted on the boost's midpoint after the rising and the
     # falling step (the other side's sense node sinking, the rectifier's node charging) and on its end on the two
-    # ramps (the off side's node charged again): least squares in the logs, a Jacobian from a run with each moved
-    # by 30%, then Gauss-Newton steps with Broyden's update; the best run is kept.
+    # ramps (the off side's node charged again): the squared misses in ns, by a simplex search in the logs of the
+    # four, at most ROUNDS runs of the model's first stage (0.1 s each); the best run is kept.
     stim = stimulus()
     events = ("rise", "fall", "ramp_rise", "ramp_fall")
     target = np.array([tran[e][1] for e in events])
@@ -499,29 +572,26 @@ def fit_dynamics(runner, runs, p, info):
         p["csl"], p["csh"] = float(math.exp(x[0])), float(math.exp(x[1]))
         p["cw"], p["cx"] = float(math.exp(x[2])), float(math.exp(x[3]))
 
-    def run(n, x):
+    class Spent(Exception):
+        pass
+
+    def cost(x):
+        if len(runs_m) >= ROUNDS:
+            raise Spent
         put(x)
-        mfolder, _ = runner.deck("core_step_model", f"core_step_model_{n}", (("%STIM%", stim),), model=model_lines(p))
+        mfolder, _ = runner.deck("core_step_model", f"core_step_model_{len(runs_m)}", (("%STIM%", stim),),
+                                 model=model_lines(p))
         tm, (itm, _iom) = waves.load(mfolder / "core_step.txt", 2)
         mod = boost_features(tm, itm, rest, top)
         # a boost that never came, or never ended, counts as twice late
         delay = np.array([mod[e][1] if mod[e] else 2 * tran[e][1] for e in events])
         runs_m.append((x.copy(), delay, mod))
-        return delay
+        return float(np.sum(((delay - target) * 1e9) ** 2))
 
-    x = np.log([20e-15, 300e-15, 10e-15, 10e-15])
-    d = run(0, x)
-    jac = np.zeros((len(events), len(x)))
-    for k in range(len(x)):
-        xk = x.copy()
-        xk[k] += math.log(1.3)
-        jac[:, k] = (run(1 + k, xk) - d) / math.log(1.3)
-    for n in range(1 + len(x), ROUNDS):
-        step = np.clip(np.linalg.lstsq(jac, target - d, rcond=1e-6)[0], -1.0, 1.0)
-        step = np.maximum(step, math.log(1e-15) - x)          # each at least 1 fF
-        dn = run(n, x + step)
-        jac += np.outer((dn - d) - jac @ step, step) / float(step @ step)
-        x, d = x + step, dn
+    try:
+        nelder_mead(cost, np.log([20e-15, 300e-15, 10e-15, 10e-15]), [0.7] * 4, ROUNDS)
+    except Spent:
+        pass
     best = min(runs_m, key=lambda r: float(np.sum((r[1] - target) ** 2)))
     put(best[0])
     mod = best[2]
@@ -545,8 +615,10 @@ def fit_parameters(runner, runs, vdd, pgq):
 
 
 # Which parameters each module of model/driver.va takes
-OUT_KEYS = ("cpg", "cng", "cn", "cout", "cc", "rz", "isp", "vtp", "mp", "isn", "vtn", "mn", "isfp", "vtfp", "mfp",
-            "isfn", "vtfn", "mfn", "vfsat", "isrc", "isnk", "lmp", "lmn", "vo0")
+OUT_KEYS = ("cpg", "cng", "cn", "cout", "cc", "rz", "cgdp", "cdn", "cdp", "isp", "vtp", "mp", "isn", "vtn", "mn",
+            "isfp", "vtfp", "mfp", "isfn", "vtfn", "mfn", "vfsat", "isrc", "isnk", "lmp", "lmn", "vo0", "vsbq", "vbnq",
+            "isbp", "vtbp", "mbp", "isbn", "vtbn", "mbn", "kfp", "kfn", "cbp0", "cbpng", "cbn0", "cbnpg", "cgpl",
+            "cgph", "vcgp", "mcgp", "cgnl", "cgnh", "vcgn", "mcgn")
 SAR_KEYS = ("ron050", "ron090", "ron130", "cs")
 
 

@@ -21,6 +21,31 @@ def test_fit_ekv_refuses_too_few_points():
         fit.fit_ekv(np.linspace(0.2, 0.3, 5), np.full(5, 1e-6), "test device")
 
 
+def test_fit_stack_recovers_a_known_law_about_its_rest():
+    # a bias stack fed at its rest of 1.1 V: the current a source at v gives is the law's value less the feed
+    v = np.linspace(0.95, 1.25, 151)
+    i = 2e-5 * (fit.ekv(v, 1.45, 0.17) - fit.ekv(1.1, 1.45, 0.17))
+    is_, vt, m = fit.fit_stack(v, i, 1.1, "test stack")
+    got = is_ * (fit.ekv(v, vt, m) - fit.ekv(1.1, vt, m))
+    assert np.max(np.abs(got - i)) < 0.01 * 2e-5 * float(fit.ekv(1.1, 1.45, 0.17))
+    assert m == pytest.approx(0.17, rel=0.05)
+
+
+def test_fit_stack_refuses_a_falling_current():
+    v = np.linspace(0.95, 1.25, 31)
+    with pytest.raises(fit.FitError):
+        fit.fit_stack(v, -(v - 1.1) * 1e-6, 1.1, "test stack")
+
+
+def test_fit_gate_charge_recovers_a_known_capacitance():
+    v = np.linspace(0.5, 0.74, 7)
+    c = 6.0 + 240.0 / (1 + np.exp(-(v - 0.59) / 0.08))
+    cl, ch, vc, mc = fit.fit_gate_charge(v, c, "test device")
+    assert cl + ch / (1 + math.exp(-(0.62 - vc) / mc)) == pytest.approx(6.0 + 240.0 / (1 + math.exp(-0.03 / 0.08)),
+                                                                       rel=0.01)
+    assert np.all(np.abs(cl + ch / (1 + np.exp(-(v - vc) / mc)) - c) < 0.02 * c)
+
+
 def test_nelder_mead_finds_a_quadratic_minimum():
     best, cost = fit.nelder_mead(lambda x: (x[0] - 1.5) ** 2 + 3 * (x[1] + 0.5) ** 2, [0.0, 0.0], [0.5, 0.5], 400)
     assert best[0] == pytest.approx(1.5, abs=1e-3)

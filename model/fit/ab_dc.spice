@@ -5,7 +5,12 @@
 * what the floating pair takes from pg less what the pg source of abbias gives (ifl_pg), and the current that
 * ng's source takes is what the pair passes into ng less the ng sink (ifl_ng). Writes ab_dc_pg.txt (pg swept
 * 0.2 V either side of pg_q, ng at ng_q) and ab_dc_ng.txt (ng swept, pg at pg_q); and MN's current against ng
-* (ab_dc_mn.txt, ng swept from 0.2 V to vdd with out held at 0.9 V, copy C, and at 0.5 V, copy D).
+* (ab_dc_mn.txt, ng swept from 0.2 V to vdd with out held at 0.9 V, copy C, and at 0.5 V, copy D). Copy E holds
+* pg, ng and out at rest and drives the floating pair's gates, vbp and vbn (reached inside the abbias copy), each
+* swept about its rest level (vbp_q_v, vbn_q_v) while the other is held: the current that each source gives is what
+* its stack (xd1-xd2, xd3-xd4) takes less what its sink or source gives, and ng's source takes what the pair passes
+* into ng less the ng sink, as the gate moves the pair's device (ab_dc_vbp.txt, ab_dc_vbn.txt: each source's current,
+* then ng's).
 Vdd vdd 0 {vdd}
 xref vdd 0 nb pb ref
 Vq q 0 dc {vdd - 0.6}
@@ -26,6 +31,14 @@ Voutc outc 0 0.9
 Vsod vdd vddd 0
 xoutd vddd 0 pgc ngc outd outstage
 Voutd outd 0 0.5
+* copy E: the gates' stacks
+Vpge pge 0 dc {vdd - 0.6}
+Vnge nge 0 dc 0.55
+xabe vdd 0 nb pb pge pge nge abbias
+xoute vdd 0 pge nge oute outstage
+Voute oute 0 0.9
+Vbpe xabe.vbp 0 0.5
+Vbne xabe.vbn 0 1.1
 .control
 dc vq 0.2 %VDDM% 0.002
 let iv = 0 - i(vout)
@@ -43,8 +56,32 @@ let hi = ngq + 0.2
 set ngqv = "$&ngq"
 set nlo = "$&lo"
 set nhi = "$&hi"
+let vbpq = v(xab.vbp)
+let vbnq = v(xab.vbn)
 echo "pg_q_v = $pgqv"
 echo "ng_q_v = $ngqv"
+echo "vbp_q_v = $&vbpq"
+echo "vbn_q_v = $&vbnq"
+alter vpge dc = $pgqv
+alter vnge dc = $ngqv
+alter vbpe dc = $&vbpq
+alter vbne dc = $&vbnq
+let lo = vbpq - 0.15
+let hi = vbpq + 0.15
+set blo = "$&lo"
+set bhi = "$&hi"
+let lo = vbnq - 0.15
+let hi = vbnq + 0.15
+set nblo = "$&lo"
+set nbhi = "$&hi"
+dc vbpe $blo $bhi 0.002
+let ibp = i(vbpe)
+let ifl_ng = 0 - i(vnge)
+wrdata ab_dc_vbp.txt ibp ifl_ng
+dc vbne $nblo $nbhi 0.002
+let ibn = 0 - i(vbne)
+let ifl_ng = 0 - i(vnge)
+wrdata ab_dc_vbn.txt ibn ifl_ng
 alter vpgb dc = $pgqv
 alter vngb dc = $ngqv
 dc vpgb $plo $phi 0.002
