@@ -53,41 +53,43 @@ schematic driver in every row.
 
 Every row below runs the **core extracted** from its layout (build/gds/core.gds, capacitance only) inside the
 otherwise **schematic** driver (ref, abbias, outstage, the SAR front end), as the specification asks. Figures are
-from `signoff run signoff/driver.toml` on commit e9fe121. The circuit is that of ae88db5, and only the boost bench
-has changed since (see Design failures, Crossings of the specification's ranges). Each corner shows its worst
-value over its conditions (vcm 0.5, 0.9 and 1.3 V, switch closed and open). The model's rows come from the model
-bench (model/fit.py) in the CI run of commit 7ed186f, the model's final fit, where the other rows gave the same
-figures.
+from `signoff run signoff/driver.toml` on commit SIGNOFF_COMMIT. Each corner shows its worst value over its
+conditions (vcm 0.5, 0.9 and 1.3 V, switch closed and open); the mismatch rows run ten fixed-seed samples at tt.
+The datasheet, doc/datasheet.md, holds the rest of the figures.
 
-| row | limit | tt_27C_1v80 | ss_m20C_1v62 | sf_m20C_1v62 | ff_85C_1v98 | status |
-|---|---|---|---|---|---|---|
-| iq_tt, quiescent supply current (uA) | <= 20 | 14.53 | | | | met |
-| gain, open-loop (dB) | >= 70 | 77.3 | 74.7 | 71.9 | 75.9 | met |
-| pm, phase margin at rest (deg) | >= 55 | 71.9 | 73.5 | 67.4 | 69.0 | met |
-| pm_boost, tail forced to its largest boosted current in transient (deg) | >= 55 | 63.4 | 67.6 | 57.1 | 55.9 | met |
-| slew_rise, 10-90% (V/us) | >= 2 | 3.44 | 2.38 | 2.96 | 4.95 | met |
-| slew_fall, 10-90% (V/us) | >= 2 | 2.19 | 2.04 | 2.32 | 7.73 | met |
-| settle_rise to 1 mV (us) | <= 2.5 (stretch 1.5) | 0.84 | 1.11 | 1.08 | 1.03 | met, stretch met |
-| settle_fall to 1 mV (us) | <= 2.5 (stretch 1.5) | 1.16 | 1.50 | 1.10 | 0.96 | met; stretch missed at ss (1.505) |
-| offset_sigma, 40 mismatch samples (mV) | <= 1.5 (stretch 1.0) | 1.078 | | | | met; stretch missed |
-| startup, reference at 95% (us) | <= 20 | 7.9 | 9.0 | 9.2 | 6.9 | met |
-| function_tt, sample error (mV) | <= 1 | 0.015 | | | | met |
-| function, sample error (mV) | <= 1 | 0.015 | 0.031 | 0.018 | 0.008 | met |
-| model_agreement, the model's settling against the transistors', worse edge (%) | <= 15 | 46.2 | 34.0 | 17.4 | 20.5 | **missed**: open in signoff/pending |
-| model_settle_rise / _fall, project rows: the model's own settling (us) | <= 2.5 | 1.23 / 1.34 | 1.48 / 1.64 | 1.07 / 1.29 | 0.86 / 1.16 | met |
-| ng_recover_rise, project row (us) | <= 1.0 | 0.48 | 0.61 | 0.53 | 0.39 | met |
-| tail_peak_ratio, project row: tail peak after an edge over the DC clamp | <= 1.3 | 1.18 | 1.18 | 1.17 | 1.20 | met |
-| slew_rise_mismatch, 10 samples (V/us) | >= 2 | 3.23 | | | | met |
-| slew_fall_mismatch, 10 samples (V/us) | >= 2 | 2.03 | | | | met |
-| settle_rise_mismatch, 10 samples (us) | <= 2.5 | 1.30 | | | | met |
-| settle_fall_mismatch, 10 samples (us) | <= 2.5 | 1.23 | | | | met |
-| iq_mismatch, 10 samples (uA) | <= 20 | 16.56 | | | | met |
+| row | limit | tt_27C_1v80 | ss_m20C_1v62 | sf_m20C_1v62 | ff_85C_1v98 | fs_85C_1v98 | status |
+|---|---|---|---|---|---|---|---|
+| iq_tt, quiescent supply current (uA) | <= 20 | 16.15 | | | | | met |
+| gain, open-loop (dB) | >= 70 | 75.6 | 73.1 | 70.7 | 74.0 | 70.9 | met |
+| pm, phase margin at rest (deg) | >= 55 | 66.9 | 68.8 | 63.2 | 63.4 | 68.8 | met |
+| pm_boost, tail forced to its largest boosted current in transient (deg) | >= 55 | 62.6 | 66.0 | 56.2 | 57.9 | 67.4 | met |
+| slew_rise, 10-90% (V/us) | >= 2 | 3.09 | 2.46 | 2.79 | 3.57 | 3.18 | met |
+| slew_fall, 10-90% (V/us) | >= 2 | 3.40 | 2.07 | 3.40 | 3.56 | 2.88 | met |
+| settle_rise to 1 mV (us) | <= 2.5 (stretch 1.5) | 0.76 | 0.98 | 0.59 | 0.56 | 1.03 | met, stretch met |
+| settle_fall to 1 mV (us) | <= 2.5 (stretch 1.5) | 0.95 | 1.23 | 1.02 | 1.07 | 1.01 | met, stretch met |
+| offset_sigma, 40 mismatch samples (mV) | <= 1.5 (stretch 1.0) | 1.089 | | | | | met; stretch missed |
+| startup, reference at 95% (us) | <= 20 | 9.3 | 10.4 | 10.6 | 8.5 | 8.4 | met |
+| function_tt, sample error (mV) | <= 1 | 0.090 | | | | | met |
+| function, sample error (mV) | <= 1 | 0.090 | 0.152 | 0.102 | 0.050 | 0.074 | met |
+| model_agreement, the model's settling against the transistors', worse edge (%) | <= 15 | 9.7 | 5.2 | 35.6 | 22.3 | 3.1 | **missed** at sf and ff: open in signoff/pending |
+| model_settle_rise / _fall, project rows: the model's own settling (us) | <= 2.5 | 0.83 / 1.02 | 1.03 / 1.23 | 0.80 / 1.06 | 0.47 / 0.83 | 1.06 / 1.03 | met |
+| ng_recover_rise, project row (us) | <= 1.0 | 0.35 | 0.42 | 0.43 | 0.31 | 0.31 | met |
+| tail_peak_ratio, project row: tail peak after an edge over the DC clamp | <= 1.3 | 1.19 | 1.17 | 1.15 | 1.22 | 1.23 | met |
+| refire, project row: the tail's rise after the boost's end (uA) | <= 0.2 | 0.024 | 0.021 | 0.022 | 0.028 | 0.026 | met |
+| lobes, project row: lobes over 1 mV after the boost's end | <= 1 | 0 | 0 | 0 | 0 | 0 | met |
+| slew_rise_mismatch, 10 samples (V/us) | >= 2 | 2.33 | | | | | met |
+| slew_fall_mismatch, 10 samples (V/us) | >= 2 | 3.25 | | | | | met |
+| settle_rise_mismatch, 10 samples (us) | <= 2.5 | 0.97 | | | | | met |
+| settle_fall_mismatch, 10 samples (us) | <= 2.5 | 1.00 | | | | | met |
+| refire_mismatch, 10 samples (uA) | <= 0.2 | 0.036 | | | | | met |
+| lobes_mismatch, 10 samples | <= 1 | 1 | | | | | met |
+| iq_mismatch, 10 samples (uA) | <= 20 | 19.26 | | | | | met |
+| settle_rise_spread / settle_fall_spread, stretch rows: sigma over mean of 10 samples | <= 5% | 10.8% / 6.3% | | | | | stretch missed |
 
-The thinnest margins are pm_boost at ff with vcm 1.3 V, slew_fall at ss and slew_fall_mismatch at tt. All of them
-depend on the capacitance on the detector's rectifier nodes, which trades the falling slew against pm_boost (see
-Design failures, The bounded boost and the drawn core). What is not met stands in signoff/pending, which CI
-prints. That is model_agreement, two stretch rows, and three rows that the crossings of the specification's ranges
-found and that attempts outside the core did not mend.
+The thinnest margins are pm_boost at sf with vcm 1.3 V and slew_fall at ss. What is not met stands in
+signoff/pending, which CI prints: model_agreement at sf and ff after five recorded attempts, three stretch rows,
+and one finding of the crossings of the specification's ranges (the rising slew at ff hot with res and cap high)
+that three recorded attempts did not mend.
 
 The behavioural model (model/driver.va, compiled by OpenVAF with `make model`) holds the first stage with its
 detector, the output side and the SAR's switch and capacitor. model/fit.py fits every parameter at the corner from

@@ -306,3 +306,33 @@ figures were not kept the item says so.
     listed. Also found: the block benches core_ac, core_boost_law and core_boost_step still held a 12 kOhm Rs
     replica (l = 36) for their reference stand-in, so blk_core_ac's forced tail missed its window at every
     crossing; the replicas are now l = 42 (14.0 kOhm).
+
+42. **The model, attempt 5: on the ratio-detector core (R4-4, R4-10, R4-11; after items 26 to 29).** The first
+    stage's model now follows the core's structure: each side's sense diode on its node (the gates' charge small
+    below threshold, large above), its N copy's node, the rectifier nodes with their ratio sinks and dead zones, the
+    boost through the clamp and the tail node's headroom, the tail node's charge (ct as the higher gate moves, ctl
+    kt as the tail collapses), the load mirror on its gate line with its loss of Vsd fitted at rest and boosted; the
+    fit decks hold o1 at the corner's pg_q. The output side holds the floating pair's gate lines vbp and vbn as
+    nodes, each capacitance read with the other nodes held, and MP's and MN's drain-voltage gain. Figures of the
+    model bench (`signoff sim signoff/driver.toml model --corner C`, core extracted), settle_err_pct at tt / ss / sf
+    / ff / fs: the first cut on this core, 35.8 at tt (rise 1.03 us against 0.76: the pair's knee fitted on the log
+    of the off side came out as sharp as the search allowed, pp = 16); the knee fitted on the imbalance itself (pp
+    5), 40 at tt, the boost's end 10 to 15 ns early on core_step's ramps whatever the detector's node capacitances;
+    the tail node's collapse charge added (ctl from core_ac, kt from core_dc), ng's capacitance read at 5 MHz (its
+    large-signal course from a pg step had railed ng), the ratio tests read on the sense diodes' own currents, MP's
+    drain-voltage gain: 8.2 / 5.0 / 51 / 74 / 16.5 (commit d907267). Hybrid runs (the model's first stage with the
+    transistors' output side, and the reverse; scratch decks, not CI) then showed the output side as the larger miss
+    at sf and ff: its out capacitance, read at 100 kHz with ng free, was 3.2 pF of ng's answer through the floating
+    pair and MN, counted a second time beside the model's own ng; with 0.1 to 0.6 pF the model loop rang at 2.4 MHz,
+    since the floating pair's gates, high-impedance bias lines coupled to pg and ng by large gates, were fixed in
+    the model. Modelled as nodes with their stacks, the pair's gate charges and the one-way gate-drain charges of MP
+    and MN; the trapezoidal rule then rang on the tail node's kick (settle_err 154 at tt, 644 at ff), which a 1 ns
+    lag on it ended; MP's and MN's laws fitted over 0.3 to 100 uA; the detector's node capacitances by a simplex
+    search (at most 40 first-stage runs) in place of a Gauss-Newton walk whose steps had stayed on the bounds: 9.7 /
+    5.2 / 35.6 / 22.3 / 3.1 (commit of this item, model bench at each corner). At sf the model's rising edge holds
+    1.6 mV short from 0.65 to 0.7 us where the transistors are within 0.3 mV; at ff the transistors keep a slow 2 to
+    4 mV tail on the rising edge (their tail current stays 10 to 20 nA over rest for a microsecond after the boost)
+    and come back 1.7 mV over final on the falling edge, which the model does not: features of a millivolt about the
+    1 mV band set 20 to 35 % of the settling time there. Not mended: the row model_agreement stays open in
+    signoff/pending with these figures; the planted fault miller_cap_oversized still fails model_settle_rise (4.36
+    us at tt).
