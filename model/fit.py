@@ -10,13 +10,14 @@ layout, the others on their schematic, the SAR clock's inverters), SIGNOFF_DIR (
    and the load mirror diode's laws, the largest and the rest tail against the higher gate, the mirror's loss of
    Vsd at rest and boosted), core_ac (gm1 at rest and boosted, the mirror's pole, o1's resistance and capacitance,
    the tail node's capacitance), core_step (the boost's course on the driver's own edges), diodes (the laws of the
-   core's diode-connected devices, copied from the netlist onto rulers), ab_dc (the floating
-   pair's laws, its gates' bias stacks and the pair's drive from its gates, MN's law), out_ac (Cc, Rz, Cn, and each
+   core's diode-connected devices, copied from the netlist onto rulers), ab_dc (the floating pair's laws, its
+   gates' bias stacks and the pair's drive from its gates, MN's law), out_ac (Cc, Rz, Cn, and each
    node's capacitances, pg, ng, out and the pair's gates vbp and vbn, with the others held) and switch (the SAR
    switch's Ron and the sampling capacitance).
-2. The fit (fit_parameters): every parameter in closed form or by least squares on those curves; then the sense
-   nodes' capacitances and the boost's build-up and fade, by a few runs of the model's first stage on core_step's
-   inputs (core_step_model.spice) against the transistors' fire delays and edges (design review, R4-11).
+2. The fit (fit_parameters): every parameter in closed form or by least squares on those curves; then the
+   detector's four node capacitances by a simplex search of at most ROUNDS (40) runs of the model's first stage on
+   core_step's inputs (core_step_model.spice, 0.1 s each) against the transistors' boost timing (design review,
+   R4-11).
 3. The model's step and the transistors' step (model/step_model.spice, model/step_transistors.spice: the step bench's
    circuit): 0.5 to 1.3 V and back from 1 kOhm with 20 ns edges, the switch closed. Settling to 1 mV on the
    capacitor as measure/step.py takes it. The transistors' step is only the judge, never an input of the fit.

@@ -3,8 +3,9 @@
 * Each law is a slow ramp over 100 us (quasi-static: a DC sweep needs gmin stepping at most points and takes 40
 * times longer), one copy of the core a law:
 *   xa: vd = v(inp) - v(inn) from -0.8 to 0 V over 50 us, a step to 0.8 V, then back to 0 V: the tail, the o1
-*       current, the Vsg of the load mirror's diode and of the two sense diodes (core_dc_vd.txt). Coming down from full overdrive the boost
-*       follows each rectifier's threshold; rising slowly from rest it fires late and in bursts (and the run crawls).
+*       current, the Vsg of the load mirror's diode and of the two sense diodes (core_dc_vd.txt). Coming down
+*       from full overdrive the boost follows each rectifier's threshold; rising slowly from rest it fires late
+*       and in bursts (and the run crawls).
 *   xf: the same with 4 uA drawn from its tail pin (outside the IP): the boost that the ratio test then adds
 *       against the same imbalance separates the test's gain from its ratio and dead zone.
 *   xp, xn, xz: the higher gate vh from 0.3 to 1.45 V, overdriven by 0.5 V either way (the largest tail that
