@@ -183,23 +183,22 @@ grows about 6 times, blk_core_ac). The least boosted margin is at sf, vcm 1.3 V.
 
 ## Settling against step size and position (model)
 
-`make sweep` (model/sweep.py; not CI), recorded in "Settling against step size and position" (doc/sweep.md): **the model** at the four corners, every step size
-from 0.1 to 0.8 V and every position with both ends in 0.5 to 1.3 V (36 steps, 72 edges a corner), fitted at each
-corner by the model bench on commit 36920cd (the sweep's own script then carried the two changes that adbc028
-committed: its steps at 20 us, and reusing the fits); and **the transistors** (step bench's circuit, core extracted) at six
-of the same steps at tt and ss. Worst settling to 1 mV over all sizes, positions and both edges:
+`make sweep` (model/sweep.py; not CI), recorded in "Settling against step size and position" (doc/sweep.md):
+**the model** at four of the corners (tt, ss, sf, ff), every step size from 0.1 to 0.8 V and every position with both
+ends in 0.5 to 1.3 V (36 steps, 72 edges a corner), fitted at each corner by the model bench on commit e9b33ea; and
+**the transistors** (step bench's circuit, core extracted) at six of the same steps at tt and ss. Worst settling to
+1 mV over all sizes, positions and both edges:
 
 | corner | model, worst (us) | at | transistors, worst of their points (us) |
 |---|---|---|---|
-| tt_27C_1v80 | 1.35 | 0.5 V from 0.5 V, falling | 1.16 (0.8 V from 0.5 V, falling) |
-| ss_m20C_1v62 | 1.63 | 0.8 V from 0.5 V, falling | 1.50 (0.8 V from 0.5 V, falling) |
-| sf_m20C_1v62 | 1.29 | 0.8 V from 0.5 V, falling | not run |
-| ff_85C_1v98 | 1.16 | 0.8 V from 0.5 V, falling | not run |
+| tt_27C_1v80 | 1.02 | 0.8 V from 0.5 V, falling | 0.97 (0.4 V from 0.9 V, rising) |
+| ss_m20C_1v62 | 1.23 | 0.8 V from 0.5 V, falling | 1.23 (0.8 V from 0.5 V, falling) |
+| sf_m20C_1v62 | 1.06 | 0.8 V from 0.5 V, falling | not run |
+| ff_85C_1v98 | 0.96 | 0.1 V from 1.2 V, falling | not run |
 
-No point passes 2.5 us. The full step at the bottom of the range is the worst case on both sources: the falling
-edge ends at 0.5 V, where the tail node's headroom caps the boost. Small steps (0.1 V) never boost; the model and
-transistors agree there within 16% on the rising edge and within 42% on the falling one (ss); on larger steps the
-model is up to 52% slow on the rising edge (the sweep's record lists every pair), as at the model's own agreement row.
+No point passes 2.5 us. At the 24 transistor points of tt and ss (twelve a corner), the model agrees within 11% at
+21 of them; it is 22% fast on the 0.4 V rising step from 0.9 V at both corners and 36% fast on the 0.1 V rising
+step from 0.5 V at ss (the sweep's record lists every pair).
 
 ![Settling against step size and position](plots/sweep.png)
 
