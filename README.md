@@ -5,12 +5,12 @@ A micropower unity-gain ADC driver for the sensor SAR of a wearable patch chip, 
 1 mV on the SAR's 5 pF cap_mim_m3_1 sampling capacitor, behind a transmission gate, within 2.5 us, on 20 uA.
 
 A subthreshold Miller amplifier at that current slews well under 1 V/us, so the driver uses **dynamic tail
-biasing**. A slew detector reads the input pair's imbalance through sense units and adds a boost to the
-pair's tail, up to a clamp mirrored from the reference, only while the pair is overdriven: a ratio test on the two
-sense currents fires while one exceeds a multiple of the other and lets go before the pair balances, so the boost
-ends cleanly. A dead zone keeps it off at rest, and the clamp holds in transient as it does at DC. The second stage is a push-pull common-source
-output with a floating translinear (Monticelli) class-AB bias, Miller-compensated from the output to the PMOS gate
-only.
+biasing**. A slew detector reads the input pair's imbalance through sense units and adds a boost to the pair's tail,
+up to a clamp mirrored from the reference, only while the pair is overdriven: a ratio test on the two sense currents
+fires while one exceeds a multiple of the other and lets go before the pair balances, so the boost ends cleanly. A
+dead zone keeps it off at rest, and the clamp holds in transient as it does at DC. The second stage is a push-pull
+common-source output with a floating translinear (Monticelli) class-AB bias, Miller-compensated from the output to
+the PMOS gate only.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), holds the pins, the operating conditions and every measured
 figure, each with the run that made it.
@@ -53,9 +53,9 @@ schematic driver in every row.
 
 Every row below runs the **core extracted** from its layout (build/gds/core.gds, capacitance only) inside the
 otherwise **schematic** driver (ref, abbias, outstage, the SAR front end), as the specification asks. Figures are
-from `signoff run signoff/driver.toml` on commit SIGNOFF_COMMIT. Each corner shows its worst value over its
-conditions (vcm 0.5, 0.9 and 1.3 V, switch closed and open); the mismatch rows run ten fixed-seed samples at tt.
-The datasheet, doc/datasheet.md, holds the rest of the figures.
+from `signoff run signoff/driver.toml` in a CI run (`bash .ci/run` on a clean clone) of commit a58a0c6. Each corner
+shows its worst value over its conditions (vcm 0.5, 0.9 and 1.3 V, switch closed and open); the mismatch rows run
+ten fixed-seed samples at tt. The datasheet, doc/datasheet.md, holds the rest of the figures.
 
 | row | limit | tt_27C_1v80 | ss_m20C_1v62 | sf_m20C_1v62 | ff_85C_1v98 | fs_85C_1v98 | status |
 |---|---|---|---|---|---|---|---|
@@ -123,8 +123,8 @@ of CI.
 
 `bash .ci/run` installs what the checks use (make and patch from Debian, NumPy and pytest from PyPI) and runs
 `make check`. It needs ngspice, Magic, netgen, KLayout's Python module, OpenVAF, the sky130A kit under $PDK_ROOT
-and `signoff` on the machine. A whole run of `bash .ci/run` on a clean clone of commit 7ed186f took 12.1 min of
-wall time (51 CPU-minutes) on 8 cores, with the model bench and its fault at four corners.
+and `signoff` on the machine. A whole run of `bash .ci/run` on a clean clone of commit a58a0c6, with an empty HOME, took 10.2 min of wall time
+(614 s) on 8 cores, with the model bench and its fault at five corners.
 
 ## Layout of the repository
 

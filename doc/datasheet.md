@@ -6,9 +6,9 @@ Micropower unity-gain ADC driver for a SAR's 5 pF sampling capacitor, SKY130 (sk
 
 Every figure below names the run that made it and says whether it comes from the **extracted** core (the core drawn
 by layout/core.py, extracted with capacitance, inside the otherwise schematic driver), the **schematic**, or the
-**model**. "Sign-off run" is `signoff run signoff/driver.toml` on commit SIGNOFF_COMMIT (the locked rows, worst over
-each corner's conditions: vcm 0.5, 0.9 and 1.3 V, switch closed and open). Corners: tt_27C_1v80; ss_m20C_1v62 with
-res and cap high; sf_m20C_1v62; ff_85C_1v98 with res and cap low; fs_85C_1v98.
+**model**. "Sign-off run" is `signoff run signoff/driver.toml` in a CI run of commit a58a0c6 (the locked rows, worst
+over each corner's conditions: vcm 0.5, 0.9 and 1.3 V, switch closed and open). Corners: tt_27C_1v80; ss_m20C_1v62
+with res and cap high; sf_m20C_1v62; ff_85C_1v98 with res and cap low; fs_85C_1v98.
 
 ## What it is and how it works
 
@@ -145,7 +145,8 @@ sizeable part of an LSB at 12 bits on 1.8 V (0.44 mV); the specification sets no
 The input-referred figure is integrated only up to the closed-loop bandwidth, because above it the input-referred
 density grows as the gain falls. The noise on the capacitor is integrated up to 1 GHz, well past the switch's RC
 pole with the 5 pF (about 40 MHz), where the density has fallen below 1 nV/rtHz. Below the lower edge of 1 Hz the
-flicker noise is slow drift rather than noise between samples. The switch's charge kick as it opens is not noise and is left out.
+flicker noise is slow drift rather than noise between samples. The switch's charge kick as it opens is not noise and
+is left out.
 
 ## Step on the capacitor: the boost's end
 
@@ -300,7 +301,7 @@ layout/core.py (klayout.db; `make layout` writes build/gds/core.gds, not committ
 sense units in two common-centroid rows with dummies, the two degeneration resistors side by side, the load
 interdigitated, each detector side about its small sense diodes with its rectifier's sinks beside them (side B's
 unused sink places hold shorted dummies), the clamp under its hold capacitor, tap rings. Its cell is 72.1 x
-141.9 um, 10,227 um2. `signoff run signoff/core.toml` on commit SIGNOFF_COMMIT: zero DRC errors (the kit's KLayout
+141.9 um, 10,227 um2. `signoff run signoff/core.toml` in the same CI run: zero DRC errors (the kit's KLayout
 deck and Magic), LVS match, boost_ratio 6.07 (ss) to 6.63 (ff). The other blocks are schematic; their devices' gate
 area is in cells/*.spice, and the Miller capacitor alone is 34 x 33 um.
 
