@@ -136,7 +136,7 @@ vcm 0.9 V, the 1 kOhm source made noiseless (it adds 4.07 nV/rtHz at 27 C). `sig
 | fs_85C_1v98 | 118.6 | 106.4 | 1.27 | 168 | 276 |
 
 (`signoff sim signoff/driver.toml noise` at the five corners, `--out build/signoff/blk5`, core extracted, on
-commit d907267.)
+commit d907267, the circuit as now.)
 
 The noise on the capacitor is what the SAR samples: it includes the switch's kT/C (28.8 uVrms for 5 pF at 27 C) and
 the driver's density near the loop's crossover, which the closed loop does not cut. 0.19 to 0.30 mVrms is a
@@ -277,7 +277,8 @@ fault miller_cap_oversized (Cc drawn 68 x 66 um) is aimed at it. Under that faul
 ## Block benches
 
 `signoff sim signoff/driver.toml BENCH` at the five locked corners (tt / ss / sf / ff / fs; `--out
-build/signoff/blk5`, on commit d907267), run while designing and not in CI. The core's benches (blk_core_law,
+build/signoff/blk5`, on commit d907267 with the block benches' Rs replica already at 14 kOhm, as committed in
+ed2a7cc), run while designing and not in CI. The core's benches (blk_core_law,
 blk_core_step, blk_core_ac) run its extracted netlist; the others are schematic.
 
 | bench | figure | tt | ss | sf | ff | fs |
