@@ -26,8 +26,7 @@ xsn3 vbn pb sn1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4
 xsn4 vbn pb sn1 vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ N stack source, lower b
 
 * Floating pair, pg to ng
-* Four units a side carry 0.8 uA in all, so that ng follows pg well above the boosted unity-gain frequency. With
-* 0.2 uA its pole sat near 2 MHz, and on a fast falling edge MN overshot and the output rang and rebounded.
+* Four units a side carry 0.8 uA in all, so that ng follows pg well above the boosted unity-gain frequency.
 xfpa ng vbp pg vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=1.5 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ 0.1 uA a unit, source on pg as xd2 on x1 for the same body effect
 xfpb ng vbp pg vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=1.5 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ floating PMOS
 xfpc ng vbp pg vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=1.5 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ floating PMOS

@@ -1,8 +1,9 @@
 * det: slew detector, a ratio test on the sense currents that boosts the tail
 
-* Rectifier A fires while I1s exceeds 8 I2s, so it lets go while the off side still carries a ninth of the
-* tail on the rising edge: the boost fades before the pair balances, the load's diode side never carries the boosted current, and
-* firing again needs a real overdrive rather than a mismatch-sized margin. Rectifier B mirrors it at a ratio of 3.
+* Rectifier A fires while I1s exceeds 8 I2s, so it lets go while the off side still carries a ninth of the tail on
+* the rising edge: the boost fades before the pair balances, the load's diode side never carries the boosted
+* current, and firing again needs a real overdrive rather than a mismatch-sized margin. Rectifier B mirrors it at a
+* ratio of 3.
 .subckt det vdd vss s1 s2 nb tail
 
 * sense diode of side 1 and its copies
@@ -38,8 +39,8 @@ XPb2d xb s2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 
 XPc2a c2 s2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ I2s into the N diode c2
 XPc2b c2 s2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy into c2
 XNc2 c2 c2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ N diode of I2s
-* rectifier B: 2 I2s in, 6 I1s and the dead zone out. It lets go at a ratio of 3, later than A: near the 0.5 V
-* end the boosted tail runs out of headroom and turns M1 on, and at 8 the falling edge lost its boost short of 10%.
+* rectifier B: 2 I2s in, 6 I1s and the dead zone out. It lets go at a ratio of 3, later than A, so that the boost
+* carries the falling edge on toward 0.5 V, where the boosted tail runs out of headroom and turns M1 on.
 XNb1_1 xb c1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 I1s each: m = 3
 XNb1_2 xb c1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink 2 of 3
 XNb1_3 xb c1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink 3 of 3

@@ -333,6 +333,11 @@ figures were not kept the item says so.
     1.6 mV short from 0.65 to 0.7 us where the transistors are within 0.3 mV; at ff the transistors keep a slow 2 to
     4 mV tail on the rising edge (their tail current stays 10 to 20 nA over rest for a microsecond after the boost)
     and come back 1.7 mV over final on the falling edge, which the model does not: features of a millivolt about the
-    1 mV band set 20 to 35 % of the settling time there. Not mended: the row model_agreement stays open in
-    signoff/pending with these figures; the planted fault miller_cap_oversized still fails model_settle_rise (4.36
-    us at tt).
+    1 mV band set 20 to 35 % of the settling time there. Also tried on this model and dropped (model bench, tt / sf
+    / ff): the load mirror's gate charge growing through threshold, fitted from its rest and forced poles, 10.3 /
+    37.2 / 27.0; the tail node's kick only as the boost collapses, which made the loop oscillate (114 at tt with the
+    sense units sharing it, no figure without); the tail behind a lag of the tail node's RC (ctl kt, 13 to 16 ns) in
+    place of the kick, sf rising 0.92 us against 0.80; kt at 0.5, 0.75 and 1.25 times its fit, which moved the
+    rising edge at sf and ff by 0.2 to 0.3 us either way (scratch runs of the model's step). Not mended: the row
+    model_agreement stays open in signoff/pending with these figures; the planted fault miller_cap_oversized still
+    fails model_settle_rise (4.36 us at tt).
