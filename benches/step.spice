@@ -24,7 +24,7 @@ xc1 vdd 0 ghi glo h1 nbc t1 core
 xc2 vdd 0 glo ghi h2 nbc t2 core
 
 .control
-save v(top) v(inp) v(xdut.ng) v(out) v(tail) v(rcal) v(xdut.xref.ra) v(xdut.xcore.xp_sa) v(xdut.xcore.xp_sb)
+save v(top) v(inp) v(xdut.ng) v(xdut.nb) v(out) v(tail) v(rcal) v(xdut.xref.ra) v(xdut.xcore.xp_sa) v(xdut.xcore.xp_sb)
 + v(xc1.xp.sa) v(xc1.xp.sb) v(t1) v(xc2.xp.sa) v(xc2.xp.sb) v(t2)
 tran 10n 40u 0 10n
 meas tran vref avg v(xdut.xref.ra) from=18u to=19.9u
@@ -55,8 +55,9 @@ echo "tail_clamp_dc_ua = $&tail_clamp_dc_ua"
 echo "tail_peak_ratio = $&tail_peak_ratio"
 * waveforms only with the bias in its window
 if (vref_mv > 20) & (vref_mv < 200) & (itail_ua > 1) & (itail_ua < 4)
-  wrdata step.txt v(top) v(inp) v(xdut.ng) itl
+  wrdata step.txt v(top) v(inp) v(xdut.ng) itl v(xdut.nb)
   echo "20e-6 29.99e-6 30e-6 40e-6" > step.times
+  echo "$&tail_clamp_dc_ua" > step.clamp
 else
   echo "bias off its window: vref $&vref_mv mV, tail $&itail_ua uA" >> bias.off
 end

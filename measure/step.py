@@ -1,5 +1,6 @@
 """Figures of the step on the sampling capacitor, from the step bench's step.txt (wrdata: time, v(top), v(inp),
-v(ng), the pair's tail in uA) and step.times (each edge's start and window end, in seconds)."""
+v(ng), the pair's tail in uA, the bias line nb), step.times (each edge's start and window end, in seconds) and
+step.clamp (the tail's DC clamp in uA)."""
 import numpy as np
 
 from measure import waves
@@ -93,10 +94,9 @@ def lobes(t, v, start, stop, rising, tol=1e-3):
     return int(np.sum(opened)) - int(side[0] != 0)
 
 
-def refire(t, v, tail, start, stop, rising, near=0.1, settle=100e-9, span=2e-6, edge=30e-9):
-    """The tail's largest excursion above rest (uA) from the boost's end to `span` later. Rest: the settled tail;
-    the boost's end: the first time after v's t50 and the tail's peak that it is within `near` of rest. The
-    collapse's own ring in its first `settle` is not a re-fire, nor is the input edge's kick in its first `edge`."""
+def boost_end(t, v, tail, start, stop, rising, near=0.1, edge=30e-9):
+    """(time, rest) of the boost's end: the first time after v's t50 and the tail's peak that the tail is within
+    `near` uA of rest, the settled tail. The input edge's kick in its first `edge` is no boost."""
     t50 = half_crossing(t, v, start, stop, rising)
     tw, iw = waves.window(t, tail, start, stop)
     rest = waves.settled(iw)[0]
@@ -107,9 +107,66 @@ def refire(t, v, tail, start, stop, rising, near=0.1, settle=100e-9, span=2e-6, 
     back = np.nonzero((tw >= max(t50, tw[peak])) & (np.abs(iw - rest) <= near))[0]
     if len(back) == 0:
         raise waves.NoFigure(f"the boost never ends: the tail never comes back within {near} uA of {rest:.3g} uA")
-    end = tw[back[0]]
-    after = iw[(tw >= end + settle) & (tw <= end + span)]
+    return float(tw[back[0]]), rest
+
+
+def refire(t, v, tail, start, stop, rising, settle=100e-9, span=2e-6):
+    """The tail's largest excursion above rest (uA) from the boost's end to `span` later. The collapse's own ring
+    in its first `settle` is not a re-fire."""
+    end, rest = boost_end(t, v, tail, start, stop, rising)
+    after = tail[(t >= end + settle) & (t <= min(end + span, stop))]
     return float(np.max(after - rest, initial=0.0))
+
+
+def release(t, v, tail, start, stop, rising):
+    """The release level (mV): how far v is still short of its settled value at the boost's end, in the edge's
+    direction (negative once past it)."""
+    end, _ = boost_end(t, v, tail, start, stop, rising)
+    final = waves.settled(waves.window(t, v, start, stop)[1])[0]
+    short = final - waves.value_at(t, v, end)
+    return (short if rising else -short) * 1e3
+
+
+def onset(t, tail, start, stop, clamp):
+    """The boost's onset delay (ns): from the input edge's start to the tail's first crossing of half the DC
+    clamp."""
+    if not clamp > 0:
+        raise waves.MeasureError(f"the DC clamp {clamp:g} uA is not a current")
+    tw, iw = waves.window(t, tail, start, stop)
+    over = np.nonzero(iw >= clamp / 2)[0]
+    if len(over) == 0:
+        raise waves.NoFigure(f"the tail never reaches half the clamp ({clamp / 2:.3g} uA)")
+    k = over[0]
+    if k == 0:
+        return 0.0
+    when = tw[k - 1] + (tw[k] - tw[k - 1]) * (clamp / 2 - iw[k - 1]) / (iw[k] - iw[k - 1])
+    return (when - start) * 1e9
+
+
+def returned(t, v, start, stop, rising):
+    """The return (mV, design review R5-7): the largest excursion of either sign from the settled value after v
+    first reaches it, so a jump past final counts as well as a recovery that comes back past it; 0 for an edge
+    that never reaches its final value."""
+    tw, vw = waves.window(t, v, start, stop)
+    final, _ = waves.settled(vw)
+    if (final > vw[0]) != rising:
+        raise waves.NoFigure(f"the edge from {start:g} s ends {'below' if rising else 'above'} where it started")
+    ahead = (vw - final) if rising else (final - vw)
+    reached = np.nonzero(ahead >= 0)[0]
+    if len(reached) == 0:
+        return 0.0
+    return float(np.max(np.abs(vw[reached[0]:] - final))) * 1e3
+
+
+def rest_level(t, v, start, before=0.9e-6, guard=50e-9):
+    """The mean of v over [start - before, start - guard]: a level at rest ahead of an edge."""
+    return float(np.mean(waves.window(t, v, start - before, start - guard)[1]))
+
+
+def kick(t, v, start, span=2e-6):
+    """The largest deviation (mV) of v from its rest level ahead of the edge, within `span` of the edge."""
+    rest = rest_level(t, v, start)
+    return float(np.max(np.abs(waves.window(t, v, start, start + span)[1] - rest))) * 1e3
 
 
 def _first_crossing(t, v, level):
@@ -129,9 +186,20 @@ def read_times(path):
     return numbers
 
 
+def read_clamp(path):
+    try:
+        numbers = [float(word) for word in open(path).read().split()]
+    except (OSError, ValueError) as error:
+        raise waves.MeasureError(f"{path}: {error}") from None
+    if len(numbers) != 1 or not np.isfinite(numbers[0]):
+        raise waves.MeasureError(f"{path}: expected one number, the DC clamp in uA")
+    return numbers[0]
+
+
 def main(folder):
     rise, rise_end, fall, fall_end = read_times(folder / "step.times")
-    t, (top, _inp, ng, tail) = waves.load(folder / "step.txt", 4)
+    clamp = read_clamp(folder / "step.clamp")
+    t, (top, _inp, ng, tail, nb) = waves.load(folder / "step.txt", 5)
     shown("slew_rise_vus", slew, t, top, rise, rise_end, True)
     shown("slew_fall_vus", slew, t, top, fall, fall_end, False)
     shown("settle_rise_us", settle, t, top, rise, rise_end)
@@ -147,6 +215,23 @@ def main(folder):
     counts = [shown("lobes_rise", lobes, t, top, rise, rise_end, True),
               shown("lobes_fall", lobes, t, top, fall, fall_end, False)]
     shown("lobes", worse, counts)
+
+    # the boost's onset and release, the return (design review, R5-7, R5-14)
+    shown("onset_rise_ns", onset, t, tail, rise, rise_end, clamp)
+    shown("onset_fall_ns", onset, t, tail, fall, fall_end, clamp)
+    shown("release_rise_mv", release, t, top, tail, rise, rise_end, True)
+    shown("release_fall_mv", release, t, top, tail, fall, fall_end, False)
+    returns = [shown("return_rise_mv", returned, t, top, rise, rise_end, True),
+               shown("return_fall_mv", returned, t, top, fall, fall_end, False)]
+    shown("return_mv", worse, returns)
+
+    # the rest tail at each end of the range and the bias line's kick (R5-12, R5-15)
+    low, high = rest_level(t, tail, rise), rest_level(t, tail, fall)
+    waves.figure("tail_rest_low_ua", low)
+    waves.figure("tail_rest_high_ua", high)
+    waves.figure("tail_rest_ratio", low / high)
+    waves.figure("nb_kick_rise_mv", kick(t, nb, rise))
+    waves.figure("nb_kick_fall_mv", kick(t, nb, fall))
 
 
 def shown(name, measure, *args, **options):

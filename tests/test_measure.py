@@ -86,8 +86,10 @@ def test_step_main_reads_its_files(tmp_path, monkeypatch, capsys):
     v = np.where(t < 11 * US, up, down)
     ng = np.where((t > 1 * US) & (t < 1.6 * US), 0.9, 0.5)  # ng pushed up for 0.6 us by the rising edge
     tail = boost(t, 1 * US) + boost(t, 11 * US) - 2.0
-    write(tmp_path / "step.txt", t, v, t, v, t, ng, t, tail)
+    nb = 0.5 + np.where(t > 1 * US, 1.3e-3 * np.exp(-np.maximum(t - 1.1 * US, 0) / (0.5 * US)), 0.0)
+    write(tmp_path / "step.txt", t, v, t, v, t, ng, t, tail, t, nb)
     (tmp_path / "step.times").write_text(f"{1e-6} {10.9e-6} {11e-6} {20e-6}\n")
+    (tmp_path / "step.clamp").write_text("12\n")
     step.main(tmp_path)
     out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(out["slew_rise_vus"]) == pytest.approx(4.0, rel=0.02)
@@ -97,14 +99,18 @@ def test_step_main_reads_its_files(tmp_path, monkeypatch, capsys):
     assert float(out["overshoot_fall_mv"]) == pytest.approx(0.0, abs=0.01)
     assert "undershoot_fall_mv" not in out
     for name in ("undershoot_rise_mv", "rebound_fall_mv", "refire_rise_ua", "refire_fall_ua", "refire_ua",
-                 "lobes_rise", "lobes_fall", "lobes"):
+                 "lobes_rise", "lobes_fall", "lobes", "return_rise_mv", "return_fall_mv", "return_mv"):
         assert float(out[name]) == pytest.approx(0.0, abs=0.02)
+    assert float(out["onset_rise_ns"]) == pytest.approx(50.0, abs=2.5)
+    assert float(out["nb_kick_rise_mv"]) == pytest.approx(1.3, abs=0.01)
+    assert float(out["tail_rest_low_ua"]) == pytest.approx(2.0, abs=0.01)
 
 
 def test_step_main_fails_on_missing_and_garbled_input(tmp_path):
     with pytest.raises(waves.MeasureError):
         step.main(tmp_path)
     (tmp_path / "step.times").write_text("1e-6 10e-6 11e-6 20e-6\n")
+    (tmp_path / "step.clamp").write_text("12\n")
     (tmp_path / "step.txt").write_text("0 0.5 0 0.5 0 0.5\n1e-6 nan-ish 1e-6\n")
     with pytest.raises(waves.MeasureError):
         step.main(tmp_path)
@@ -118,8 +124,9 @@ def test_step_main_refuses_the_file_without_the_tail(tmp_path, monkeypatch):
     up, _ = edge(t, 1 * US, 0.5, 1.3, 4.0, 0.05 * US)
     down, _ = edge(t, 11 * US, 1.3, 0.5, 2.0, 0.05 * US)
     v = np.where(t < 11 * US, up, down)
-    write(tmp_path / "step.txt", t, v, t, v, t, v)  # time, v(top), v(inp), v(ng): no tail column
+    write(tmp_path / "step.txt", t, v, t, v, t, v, t, v)  # time, v(top), v(inp), v(ng), tail: no nb column
     (tmp_path / "step.times").write_text(f"{1e-6} {10.9e-6} {11e-6} {20e-6}\n")
+    (tmp_path / "step.clamp").write_text("12\n")
     with pytest.raises(waves.MeasureError):
         step.main(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -257,9 +264,11 @@ def two_edges(rise_extra=0.0, fall_extra=0.0):
     return t, np.where(t < 11 * US, tt_rise(t, 1 * US) + rise_extra, sf_fall(t, 11 * US) + fall_extra)
 
 
-def step_figures(folder, capsys, t, v, tail):
-    write(folder / "step.txt", t, v, t, v, t, v, t, tail)
+def step_figures(folder, capsys, t, v, tail, nb=None):
+    nb = np.full_like(t, 0.5) if nb is None else nb
+    write(folder / "step.txt", t, v, t, v, t, v, t, tail, t, nb)
     (folder / "step.times").write_text(f"{1e-6} {10.9e-6} {11e-6} {20e-6}\n")
+    (folder / "step.clamp").write_text("12\n")
     step.main(folder)
     lines = capsys.readouterr().out.strip().split("\n")
     return dict(line.split(" = ") for line in lines if " = " in line), lines
@@ -291,6 +300,105 @@ def test_step_main_withholds_only_the_refire_of_an_edge_without_boost(tmp_path, 
     assert float(out["undershoot_rise_mv"]) == pytest.approx(70.0, abs=0.3)
     assert int(out["lobes_rise"]) == 0 and int(out["lobes"]) == 0
     assert "settle_rise_us" in out and "slew_rise_vus" in out
+
+
+# Step: the return, the boost's onset and release, the rest tail and nb's kick (design review, R5-7, R5-12 to R5-15)
+
+def let_go(t, t0, short_mv, past_mv, rising=True, slew_vus=4.0, tau=0.1 * US):
+    """An edge that slews to `short_mv` short of final, where the boost lets go, then approaches final as a
+    second-order loop that returns `past_mv` past it (a damped cosine of 0.5 us period, decaying with tau)."""
+    v0, v1 = (0.5, 1.3) if rising else (1.3, 0.5)
+    sign = 1.0 if rising else -1.0
+    knee = v1 - sign * short_mv * 1e-3
+    t_knee = t0 + abs(knee - v0) / (slew_vus * 1e6)
+    # after the knee: final - sign*short*cos(w x) e^(-x/tau), its lobes past final scaled to past_mv
+    x = np.maximum(t - t_knee, 0)
+    w = 2 * np.pi / (0.5 * US)
+    shape = np.cos(w * x) * np.exp(-x / tau)
+    scale = past_mv / (short_mv * -np.min(shape))
+    tail = np.where(shape > 0, shape, shape * scale)
+    v = np.where(t < t0, v0, np.where(t < t_knee, v0 + sign * slew_vus * 1e6 * (t - t0),
+                                      v1 - sign * short_mv * 1e-3 * tail))
+    return v, t_knee
+
+
+def test_return_of_tt_and_sample_shaped_rising_edges():
+    v, _ = let_go(T, 1 * US, 40.0, 0.80)                       # tt: let go 40 mV short, back 0.80 mV past final
+    assert step.returned(T, v, 1 * US, 10 * US, True) == pytest.approx(0.80, abs=0.02)
+    v, _ = let_go(T, 1 * US, 81.0, 2.23)                       # tt sample 1: 81 mV short, 2.23 mV past
+    assert step.returned(T, v, 1 * US, 10 * US, True) == pytest.approx(2.23, abs=0.03)
+    v, _ = let_go(T, 1 * US, 50.0, 0.80, rising=False)
+    assert step.returned(T, v, 1 * US, 10 * US, False) == pytest.approx(0.80, abs=0.02)
+
+
+def test_return_of_the_ff_falling_edge_counts_its_jump_past_final():
+    # ff: the falling slew ends 46.8 mV past final (the slew current leaving Rz), then the recovery comes back
+    # 1.78 mV above final; the larger excursion after the first crossing is the jump
+    knees = 1 * US + np.array([0, 0.4, 0.45]) * US
+    v = np.interp(T, knees, [1.3, 0.5 - 0.0468, 0.5 - 0.0468])
+    x = np.maximum(T - knees[-1], 0)
+    recovery = 0.5 - 0.0468 * np.exp(-x / (0.08 * US)) + 0.00178 * np.sin(np.pi * np.minimum(x / (0.6 * US), 1))
+    v = np.where(T < knees[-1], v, recovery)
+    assert step.returned(T, v, 1 * US, 10 * US, False) == pytest.approx(46.8, abs=0.1)
+    assert step.overshoot(T, v, 1 * US, 10 * US, False) == pytest.approx(46.8, abs=0.1)
+
+
+def test_return_of_an_edge_that_never_reaches_final_and_of_the_wrong_edge():
+    up, _ = edge(T, 1 * US, 0.5, 1.3, 4.0, 0.1 * US)
+    assert step.returned(T, up, 1 * US, 10 * US, True) == pytest.approx(0.0, abs=0.01)
+    with pytest.raises(waves.NoFigure):
+        step.returned(T, up, 1 * US, 10 * US, False)
+
+
+def test_onset_of_a_ramped_boost():
+    ramp = np.interp(T, 1 * US + np.array([0, 0.1, 0.2]) * US, [2.0, 2.0, 12.0])   # 2 to 12 uA from 0.1 to 0.2 us
+    assert step.onset(T, ramp, 1 * US, 10 * US, 12.0) == pytest.approx(140.0, abs=1.0)  # 6 uA at 0.14 us
+    assert step.onset(T, ramp, 1 * US, 10 * US, 8.0) == pytest.approx(120.0, abs=1.0)
+    with pytest.raises(waves.NoFigure):
+        step.onset(T, ramp, 1 * US, 10 * US, 30.0)
+    with pytest.raises(waves.MeasureError):
+        step.onset(T, ramp, 1 * US, 10 * US, 0.0)
+
+
+def test_release_short_of_and_past_final_on_both_edges():
+    # the boost ends 0.53 us after the edge (a 50 ns decay from 10 uA over rest to 0.1 uA: 50 ns ln 100)
+    tail = boost(T, 1 * US)
+    up, _ = edge(T, 1 * US, 0.5, 1.3, 4.0, 0.1 * US)          # knee at 0.18 us, 80 mV short, tau 0.1 us
+    expected = 80.0 * np.exp(-(0.53 - 0.18 - 50e-3 * np.log(100) + 0.23) / 0.1)
+    assert step.release(T, up, tail, 1 * US, 10 * US, True) == pytest.approx(expected, rel=0.03)
+    down, _ = edge(T, 1 * US, 1.3, 0.5, 4.0, 0.1 * US)
+    assert step.release(T, down, tail, 1 * US, 10 * US, False) == pytest.approx(expected, rel=0.03)
+    past = np.where(T > 1.4 * US, 1.3 + 0.005, up)              # 5 mV past final from 0.4 us until 1.6 us
+    past = np.where(T > 2.6 * US, 1.3, past)
+    assert step.release(T, past, tail, 1 * US, 10 * US, True) == pytest.approx(-5.0, abs=0.05)
+    with pytest.raises(waves.NoFigure):
+        step.release(T, up, np.full_like(T, 2.0), 1 * US, 10 * US, True)   # no boost, no release
+
+
+def test_rest_tail_and_kick_through_main_in_both_orders(tmp_path, capsys):
+    t, v = two_edges()
+    for low, high in ((1.8, 2.0), (2.0, 1.6)):
+        tail = np.where(t < 11 * US, boost(t, 1 * US, rest=low) + 0 * t, boost(t, 11 * US, rest=high))
+        tail = np.where(t < 1 * US, low, np.where((t > 10 * US) & (t < 11 * US), high, tail))
+        nb = 0.5 + np.where(t > 11 * US, -0.9e-3 * np.exp(-np.maximum(t - 11.1 * US, 0) / (0.5 * US)), 0.0)
+        out, _ = step_figures(tmp_path, capsys, t, v, tail, nb)
+        assert float(out["tail_rest_low_ua"]) == pytest.approx(low, abs=0.01)
+        assert float(out["tail_rest_high_ua"]) == pytest.approx(high, abs=0.01)
+        assert float(out["tail_rest_ratio"]) == pytest.approx(low / high, abs=0.005)
+        assert float(out["nb_kick_rise_mv"]) == pytest.approx(0.0, abs=0.01)
+        assert float(out["nb_kick_fall_mv"]) == pytest.approx(0.9, abs=0.01)
+
+
+def test_step_main_fails_without_the_clamp_or_with_a_garbled_one(tmp_path, capsys):
+    t, v = two_edges()
+    step_figures(tmp_path, capsys, t, v, boost(t, 1 * US) + boost(t, 11 * US) - 2.0)
+    for text in ("", "twelve\n", "12 13\n", "nan\n"):
+        (tmp_path / "step.clamp").write_text(text)
+        with pytest.raises(waves.MeasureError):
+            step.main(tmp_path)
+    (tmp_path / "step.clamp").unlink()
+    with pytest.raises(waves.MeasureError):
+        step.main(tmp_path)
 
 
 # AC: gain and phase margin
