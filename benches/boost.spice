@@ -33,19 +33,6 @@ vh2 h2 0 {vdd-0.6}
 xc1 vdd 0 ghi glo h1 nbc t1 core
 xc2 vdd 0 glo ghi h2 nbc t2 core
 
-* Replica of the driver's tail mirror
-* At 0.5 V the driver's tail mirror is in triode and carries less at the forced point than at rest. The replica,
-* its drain held at the driver's tail voltage, reads that shortfall so that the forced current makes it up.
-vrm rmx 0 dc 0
-xrm1 rmx nbc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit 1 of 8
-xrm2 rmx nbc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit 2 of 8
-xrm3 rmx nbc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit 3 of 8
-xrm4 rmx nbc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit 4 of 8
-xrm5 rmx nbc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit 5 of 8
-xrm6 rmx nbc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit 6 of 8
-xrm7 rmx nbc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit 7 of 8
-xrm8 rmx nbc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail unit 8 of 8
-
 * Copies at vcm 0.9 V, the reference of the transient ratio
 vgm gm 0 0.9
 vgl gl 0 0.65
@@ -92,7 +79,6 @@ echo "itail_dc_ua = $&itail_dc_ua"
 echo "tail_peak_ratio = $&tail_peak_ratio"
 set ratio = "$&tail_peak_ratio"
 let io1_max_ua = io1_max*1e6
-let vtail_rest = v(tail)
 echo "vref_mv = $&vref_mv"
 echo "itail_rest_ua = $&itail_rest_ua"
 echo "itail_max_ua = $&itail_max_ua"
@@ -100,30 +86,20 @@ echo "io1_max_ua = $&io1_max_ua"
 let iforce0 = itail_max - itail_rest
 set imax = "$&itail_max_ua"
 set ifirst = "$&iforce0"
-alter vrm dc = $&vtail_rest
-op
-let irm_rest = -i(vrm)
-set irest = "$&irm_rest"
 
 * Switch closed, then open
-* The stepped driver's boost must have reached the clamp: a ratio under 0.9 means it never fired, and forcing that
-* little would judge the loop at too small a tail.
+* The forced current is corrected on the pair's own current, read across Rs, so that whatever the tail mirror
+* loses at the forced point's tail voltage is made up. The stepped driver's boost must have reached the clamp: a
+* ratio under 0.9 means it never fired, and forcing that little would judge the loop at too small a tail.
 foreach result loop_closed.txt loop_open.txt
   alter ifrc dc = $ifirst
   repeat 3
     op
-    let vt = v(tail)
-    alter vrm dc = $&vt
-    op
-    let iforce = $ifirst + $irest + i(vrm)
+    let ipair = (v(xdut.xcore.xp_sa) + v(xdut.xcore.xp_sb) - 2*v(tail))/(v(rcal)/1e-6)
+    let iforce = @ifrc[dc] + $imax*1e-6 - ipair
     alter ifrc dc = $&iforce
   end
   op
-  let vt = v(tail)
-  alter vrm dc = $&vt
-  op
-  let short_ua = ($irest + i(vrm))*1e6
-  echo "mirror_short_ua = $&short_ua"
   let vref_mv = v(xdut.xref.ra)*1e3
   let itail_ua = (v(xdut.xcore.xp_sa) + v(xdut.xcore.xp_sb) - 2*v(tail))/v(rcal)
   echo "itail_ua = $&itail_ua"
