@@ -2,9 +2,10 @@
 # Run: $PYTHON_EXE layout/core.py. Units in um; every MOS is one finger with its own diffusion, 0.29 um of
 # source and drain beside the gate (ad = as = 0.29 w, as the schematic gives). Wiring: device straps on met1,
 # met2 tracks along each row, met3 verticals (a spine at the left edge for the ports and the nets shared by
-# blocks, columns beside the detector for s1, s2, c1, c2), met4 only for the clamp capacitor's top plate. The
-# detector's rectifier nodes xa, xb (high impedance: their capacitance sets how fast the boost fires) have no
-# track and no met3: met1 bars and short met2 drops, next to no other signal net.
+# blocks, columns beside the detector for s1, s2, c1, c2, columns at the right edge for the tail's local line nt,
+# rt, ptl), met4 only for the clamp capacitor's top plate. The detector's rectifier nodes xa, xb (high impedance:
+# their capacitance sets how fast the boost fires) have no track and no met3: met1 bars and short met2 drops,
+# next to no other signal net.
 import os
 import sys
 import klayout.db as db
@@ -28,6 +29,11 @@ NC_WL = (1.0, 1.0)                        # XNc1, XNc2: the N diodes, nfet_01v8
 DZ_WL = (1.0, 4.0)                        # XNza, XNzb: the dead zone, nfet_01v8 (the reference's N unit)
 NR_WL = (0.5, 2.0)                        # XNra, XNrb: the rectifier diodes, nfet_01v8_lvt
 NO_WL = (3.0, 0.5)                        # XNoa, XNob: the boost outputs, nfet_01v8_lvt
+# Tail section of cells/pair.spice (XMt*, XMtd and the local line XMtf, XMtp, XMtc, XMtr): (w, l) of one unit.
+TAIL_WL = (1.0, 4.0)                      # XMt1..XMt8 and the local diode XMtd, nfet_01v8, in one row
+TF_WL = (1.0, 4.0)                        # XMtf: IU from nb into ptl (the reference's N unit)
+TP_WL = (2.0, 4.0)                        # XMtp (ptl diode), XMtc (ptl -> nt), pfet_01v8_lvt
+TR_WL = (9.0, 1.0)                        # XMtr: the diode's drain follower, gate inp, nfet_01v8_lvt
 
 LY = dict(diff=(65, 20), tap=(65, 44), nwell=(64, 20), poly=(66, 20), licon=(66, 44), li=(67, 20),
           mcon=(67, 44), m1=(68, 20), via1=(68, 44), m2=(69, 20), via2=(69, 44), m3=(70, 20), via3=(70, 44),
@@ -72,7 +78,7 @@ def via2(x, y):  # met2 -> met3
 # ---- the nets' verticals: a met3 spine line each at the left edge for the nets that leave their block, and a
 # met3 column beside the detector for its sense and copy nets (s1 left of side A, s2 right of side B, c1 and c2
 # on its axis). Every row's met2 track of a net ends on its vertical, with a via2.
-NETS = ["vdd", "vss", "inp", "inn", "o1", "dm", "sa", "sb", "tail", "nb", "y", "ncl", "pcl"]
+NETS = ["vdd", "vss", "inp", "inn", "o1", "dm", "sa", "sb", "tail", "y", "ncl", "nb", "pcl"]
 PITCH_SP = 0.8
 TP = 0.65                                  # met2 track pitch in the rows
 COL = {"vdd": 0.6, "vss": 2.0}             # the supplies get 1 um lines
@@ -86,6 +92,9 @@ XA = X0 + 4.47                             # centre of side A's dead-zone unit, 
 XM = XA + 25.0                             # mirror axis: room between the boost outputs for the c1, c2 columns
 XP = XM - 0.45 - 0.29 - P_WL[1] - 8 * PP   # gate of side A's P slot 0; dummies in slots -1 and 8, by the axis
 COL.update(s1=XA - 3.0, s2=2 * XM - XA + 3.0, c1=XM - 0.8, c2=XM + 0.8)
+# the tail's local line: columns from the tail row down to its devices right of the pair, two pitches clear of
+# s2 (the sense nodes' capacitance sets the detector's ratio: little coupling, on one side only)
+COL.update(nt=COL["s2"] - 5 * PITCH_SP, rt=COL["s2"] - 4 * PITCH_SP, ptl=COL["s2"] - 3 * PITCH_SP)
 col_y = {}                                 # net -> [ymin, ymax] reached by its tracks
 
 
@@ -184,9 +193,10 @@ def tapstrip(x1, y1, x2, y2, kind, net):
         xv += 5.0
 
 
-def ring(x1, y1, x2, y2, kind, net):
+def ring(x1, y1, x2, y2, kind, net, spine=True):
     """A tap ring (p+ to vss in the substrate, n+ to vdd in the nwell), 0.41 um wide, li and met1 over it;
-    joined to the net by met2 stubs to its spine line at the left side."""
+    joined to the net by met2 stubs to its spine line at the left side (unless spine is False: a ring inside
+    another block, joined by a met1 strap)."""
     t = 0.41
     for (a, b, c, d) in ((x1, y1, x2, y1 + t), (x1, y2 - t, x2, y2), (x1, y1, x1 + t, y2), (x2 - t, y1, x2, y2)):
         R("tap", a, b, c, d)
@@ -197,7 +207,7 @@ def ring(x1, y1, x2, y2, kind, net):
                          (x1, y1 + t, x1 + t, y2 - t), (x2 - t, y1 + t, x2, y2 - t)):
         cuts("licon", a + 0.12, b + 0.12, c - 0.12, d - 0.12, 0.17, 0.17)
         cuts("mcon", a + 0.12, b + 0.12, c - 0.12, d - 0.12, 0.17, 0.19)
-    for yy in (y1 + t / 2, y2 - t / 2):
+    for yy in (y1 + t / 2, y2 - t / 2) if spine else ():
         track(net, yy, x1 + t)
         via1(x1 + t / 2, yy)
 
@@ -347,16 +357,55 @@ def pblock(ytop):
     return y - 1.49, x2, drops
 
 
+def tail_line(x, ytop, yinp, yvdd):
+    """The tail's local line (XMtf, XMtp, XMtc, XMtr; XMtd sits in the tail row) right of the Rs, inside the
+    pair's ring. XMtr and XMtf level with row 1, gates up: inp on row 1's inp track, nb on a track over the rows,
+    XMtf's source up to the ring; drains and sources down to rt, nt, ptl. Under them the P mirror of IU in its
+    own nwell and n+ ring, heads down on ptl, sources up to the ring, which a met1 strap joins to a vdd track
+    under row 1's gate tracks (yvdd). nt, rt and ptl run right to their columns. Returns the x of its right."""
+    xr, xf = x + 1.2, x + 1.2 + TR_WL[1] + 0.58 + 0.6
+    yd = yvdd - 0.4 - 0.75                          # diffusion tops level with row 1's
+    yn = yd - max(TR_WL[0], TF_WL[0]) - 0.9         # rt, nt, ptl
+    to = {"inp": ("t", yinp), "nb": ("t", ytop - 1.01), "vss": ("b", ytop - 0.2)}
+    to.update((n, ("t", yn - i * TP)) for i, n in enumerate(("rt", "nt", "ptl")))
+    _, reach = place([(xr, *TR_WL, "inp", "rt", "nt", False), (xf, *TF_WL, "nb", "ptl", "vss", False)], yd, to)
+    tracks(reach)
+    R("nsdm", xr - 0.29 - 0.125, yd - max(TR_WL[0], TF_WL[0]) - 0.125, xf + TF_WL[1] + 0.29 + 0.125, yd + 0.125)
+    R("lvtn", xr - 0.29 - 0.18, yd - TR_WL[0] - 0.18, xr + TR_WL[1] + 0.29 + 0.18, yd + 0.18 + 0.75)
+    # the P mirror: XMtc, then the diode XMtp
+    w, l = TP_WL
+    y2 = yn - 2 * TP - 0.6                          # its ring's top
+    ydp = y2 - 0.41 - 0.6
+    yg = ydp - w - 0.75 - 0.5                       # ptl, nt
+    xc, xp = x + 1.3, x + 1.3 + l + 0.58 + 0.6
+    x2 = xp + l + 0.29 + 0.6 + 0.41
+    _, reach = place([(xc, w, l, "ptl", "vdd", "nt", True), (xp, w, l, "ptl", "vdd", "ptl", True)], ydp,
+                     {"vdd": ("b", y2 - 0.2), "ptl": ("t", yg), "nt": ("t", yg - TP)})
+    tracks(reach)
+    R("psdm", xc - 0.29 - 0.125, ydp - w - 0.125, xp + l + 0.29 + 0.125, ydp + 0.125)
+    R("lvtn", xc - 0.29 - 0.18, ydp - w - 0.18 - 0.75, xp + l + 0.29 + 0.18, ydp + 0.18)
+    y1 = yg - TP - 1.0
+    ring(x, y1, x2, y2, "n", "vdd", spine=False)
+    R("nwell", x - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
+    track("vdd", yvdd, x + 0.4)                     # vdd down to the ring's corner
+    via1(x + 0.2, yvdd)
+    R("m1", x + 0.055, y2 - 0.2, x + 0.345, yvdd + 0.16)
+    xe = max(x2, xf + TF_WL[1] + 0.29)
+    assert xe + 0.6 < COL["nt"] - 0.2, "the tail's line runs into its columns"
+    return xe
+
+
 def pair(ytop):
     """The input pair: M1 (A) and M2 (B) units ABSBA / BASAB over two rows (common centroid; the sense units
-    S1, S2 at the centre of their rows), dummies at both ends; the two Rs side by side at the right."""
+    S1, S2 at the centre of their rows), dummies at both ends; the two Rs side by side at the right, and the
+    tail's local line right of them (tail_line), its nb track over the rows."""
     x = X0 + 1.0
     d = ("dummy", "vss", "vss", "vss")
     a, b = ("XM1", "inp", "sa", "o1"), ("XM2", "inn", "sb", "dm")
     s1, s2 = ("XM1s", "inp", "sa", "s1"), ("XM2s", "inn", "sb", "s2")
     r1, r2 = [d, a, b, s1, b, a, d], [d, b, a, s2, a, b, d]
     xres = x + len(r1) * (3.5 + 0.58 + 0.6) + 1.5    # right of the array, clear of its diffusion
-    y1, xr, bus1 = row(x, ytop - 0.71, 14, 3.5, "nlvt", r1, xend={"sa": xres + 0.7, "sb": xres + 2.7})
+    y1, xr, bus1 = row(x, ytop - 0.71 - TP, 14, 3.5, "nlvt", r1, xend={"sa": xres + 0.7, "sb": xres + 2.7})
     y2, xr, bus2 = row(x, y1, 14, 3.5, "nlvt", r2, extra=("tail",), xend={"tail": xres + 2.7})
     # Rs (res_high_po 1 x RS_L), straight, side by side, the same way up: heads sa / sb at the top, tail below
     ybody = min(bus2["tail"] + 3.0, ytop - 0.41 - 1.2 - 2.19 - RS_L)   # the top head inside the ring
@@ -368,7 +417,10 @@ def pair(ytop):
         R("m1", rx + 0.325, bus2["tail"] - 0.16, rx + 0.675, ybody)        # bottom head down to the tail track
         via1(rx + 0.5, bus2["tail"])
     rpm(xres, ybody - 2.08, xres + 3.0, ybody + RS_L + 2.08)
-    x2 = max(xr, xres + 3.0 + 1.5)
+    g1 = list(dict.fromkeys(u[1] for u in r1))      # row 1's gate tracks; the line's vdd in the next slot
+    y1g = ytop - 0.71 - TP - 0.3
+    xl = tail_line(xres + 4.5, ytop, y1g - g1.index("inp") * TP, y1g - len(g1) * TP)
+    x2 = max(xr, xres + 3.0 + 1.5, xl + 1.0)
     y = min(y2, ybody - 2.08 - 1.0)
     ring(X0, y - 0.5, x2, ytop, "p", "vss")
     return y - 0.5, x2
@@ -422,9 +474,11 @@ def nblock(ytop, drops):
     xr = a[-1][0] + a[-1][2] + 0.29
     for (u1, u2) in ((xl, xr), (2 * XM - xr, 2 * XM - xl)):
         R("lvtn", u1 - 0.18, yd - wmax - 0.18, u2 + 0.18, yd + 0.18 + 0.75)
-    # tail: eight units from nb, dummies at both ends, under the detector's tracks
+    # tail: eight units on nt about the local diode XMtd (the same unit, drain rt), dummies at both ends, under
+    # the detector's tracks; nt and rt run right to their columns, down to the line's devices (tail_line)
     d = ("dummy", "vss", "vss", "vss")
-    y, xr3, _ = row(X0 + 1.0, yg - 6 * TP - 0.7, 1, 4, "n", [d] + [("XMt", "nb", "vss", "tail")] * 8 + [d])
+    t4, td = [("XMt", "nt", "vss", "tail")] * 4, ("XMtd", "nt", "vss", "rt")
+    y, xr3, _ = row(X0 + 1.0, yg - 6 * TP - 0.7, *TAIL_WL, "n", [d] + t4 + [td] + t4 + [d])
     x2 = max(x2 + 0.6, xr3) + 0.5
     ring(X0, y - 0.5, x2, ytop, "p", "vss")
     return y - 0.5, x2
