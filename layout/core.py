@@ -14,16 +14,17 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds"
 
 # Clamp section of cells/det.spice (XMc*, its bias XNcf, XPcd, XPcc*, XNcd*, and XCcl): the counts and sizes
 # that may change. Each entry: (w, l) of one unit; every unit is its own instance.
-NCLAMP, CLAMP_WL = 44, (1.0, 0.5)         # XMc1..XMcN, nfet_01v8, gates ncl, drains y, sources vss
-NCLD, CLD_WL = 2, (1.0, 0.5)              # XNcd*: the clamp's diode (ncl), the same unit, in the clamp rows
-CF_WL = (1.0, 4.0)                        # XNcf: IU from nb into pcl (the reference's N unit)
-NPCC, PC_WL = 2, (2.0, 4.0)               # XPcd (pcl diode) and XPcc* (pcl -> ncl), pfet_01v8_lvt
+NCLAMP, CLAMP_WL = 46, (1.0, 0.5)         # XMc1..XMcN, nfet_01v8, gates ncl, drains y, sources vss
+NCLD, NCLS, CLD_WL = 6, 3, (1.0, 0.5)     # XNcd*: the clamp's diode (ncl), NCLD strings of NCLS series units,
+                                          # gates ncl, the clamp's unit, in the clamp rows
+NCF, NCFS, CF_WL = 2, 2, (1.0, 4.0)       # XNcf*: IU from nb into pcl, NCF strings of NCFS series units
+NPCC, PC_WL = 2, (4.0, 8.0)               # XPcd (pcl diode) and XPcc* (pcl -> ncl), pfet_01v8_lvt
 CCL_W, CCL_L = 24.0, 24.0                 # XCcl, cap_mim_m3_1, top plate ncl, bottom plate vss
-CLAMP_ROW = 23                            # units in a clamp row
+CLAMP_ROW = 32                            # units in a clamp row (clamp units and diode strings' units)
 # Detector section (XD*, XPa1*, XPb2*, XPc*, XNc*, XNa2_*, XNb1_*, XNz*, XNr*, XNo*): (w, l) of one unit.
 P_WL = (3.0, 1.0)                         # sense diodes and their copies, pfet_01v8_lvt
 NSINK, SINK_WL = 8, (1.0, 0.5)            # a rectifier's sinks, nfet_01v8, gates on the other side's N diode
-NSINK_B = 3                               # rectifier B's sinks in use; its other slots hold dummies
+NSINK_B = 4                               # rectifier B's sinks in use; its other slots hold dummies
 RS_L = 42.0                               # Rs, res_high_po 1 x RS_L
 NC_WL = (1.0, 1.0)                        # XNc1, XNc2: the N diodes, nfet_01v8
 DZ_WL = (1.0, 4.0)                        # XNza, XNzb: the dead zone, nfet_01v8 (the reference's N unit)
@@ -77,8 +78,9 @@ def via2(x, y):  # met2 -> met3
 
 # ---- the nets' verticals: a met3 spine line each at the left edge for the nets that leave their block, and a
 # met3 column beside the detector for its sense and copy nets (s1 left of side A, s2 right of side B, c1 and c2
-# on its axis). Every row's met2 track of a net ends on its vertical, with a via2.
-NETS = ["vdd", "vss", "inp", "inn", "o1", "dm", "sa", "sb", "tail", "y", "ncl", "nb", "pcl"]
+# on its axis). Every row's met2 track of a net ends on its vertical, with a via2. pcl, whose line starts under
+# the clamp rows, stands between y's and the slow ncl and nb.
+NETS = ["vdd", "vss", "inp", "inn", "o1", "dm", "sa", "sb", "tail", "y", "pcl", "ncl", "nb"]
 PITCH_SP = 0.8
 TP = 0.65                                  # met2 track pitch in the rows
 COL = {"vdd": 0.6, "vss": 2.0}             # the supplies get 1 um lines
@@ -137,19 +139,23 @@ def mos(x, y, w, l, down=False, ends=(None, None), hc=None):
     return x - 0.145, x + l + 0.145, hc, hy + 0.115
 
 
-def row(x, ytop, w, l, kind, units, extra=(), xend=None, gap=0.6):
+def row(x, ytop, w, l, kind, units, extra=(), xend=None, gap=0.6, bottom=()):
     """A row of MOS units (name, gate, source, drain[, w, l]), left to right, bottoms of the diffusions aligned.
-    Gate tracks lie above the row, source/drain tracks below it (plus the extra nets),
-    each from its net's vertical to its last via (a source/drain track to xend[net], for a device beyond the row).
+    Gate tracks lie above the row, source/drain tracks below it (plus the extra nets; the nets in bottom first,
+    in that order), each from its net's vertical to its last via (a source/drain track to xend[net], for a
+    device beyond the row). A source/drain net with no vertical is local to neighbouring units (a series
+    string's inner node): a met1 bar just under their diffusions, no track.
     Returns (y below the row, x of its right end, {net: track y})."""
     units = [u if len(u) == 6 else tuple(u) + (w, l) for u in units]
     gnets = list(dict.fromkeys(u[1] for u in units))
-    bnets = list(dict.fromkeys([n for u in units for n in (u[2], u[3])] + list(extra)))
+    bnets = list(dict.fromkeys(list(bottom) + [n for u in units for n in (u[2], u[3])] + list(extra)))
+    bnets = [n for n in bnets if n in COL]
     wmax = max(u[4] for u in units)
     gy = {n: ytop - 0.3 - i * TP for i, n in enumerate(gnets)}
     ydiff = ytop - 0.3 - len(gnets) * TP - 0.4 - 0.75 - wmax
     by = {n: ydiff - 0.9 - i * TP for i, n in enumerate(bnets)}
     xg, reach, start = x + 0.29, {("b", n): xe for n, xe in (xend or {}).items()}, {}   # track -> x of its ends
+    straps = []                                                   # (x, net) of every source/drain strap
     for (name, gn, sn, dn, uw, ul) in units:
         xs, xd, xc, yh = mos(xg, ydiff, uw, ul)
         R("m1", xc - 0.145, yh - 0.1, xc + 0.145, gy[gn] + 0.16)   # gate strap up to its track
@@ -157,11 +163,19 @@ def row(x, ytop, w, l, kind, units, extra=(), xend=None, gap=0.6):
         reach["g", gn] = max(reach.get(("g", gn), 0), xc + 0.2)
         start.setdefault(("g", gn), xc - 0.2)
         for sx, net in ((xs, sn), (xd, dn)):                      # source and drain straps down to theirs
+            straps.append((sx, net))
+            if net not in by:                                     # local: down to its bar only
+                R("m1", sx - 0.145, ydiff + uw + 0.02, sx + 0.145, ydiff - 0.45)
+                continue
             R("m1", sx - 0.145, ydiff + uw + 0.02, sx + 0.145, by[net] - 0.16)
             via1(sx, by[net])
             reach["b", net] = max(reach.get(("b", net), 0), sx + 0.2)
             start.setdefault(("b", net), sx - 0.2)
         xg += ul + 0.58 + gap
+    for n in dict.fromkeys(n for _, n in straps if n not in by):   # the local nets' bars
+        xs = [sx for sx, m in straps if m == n]
+        assert len(xs) > 1 and all(m == n for sx, m in straps if min(xs) < sx < max(xs)), n + ": not neighbours"
+        R("m1", min(xs) - 0.145, ydiff - 0.45, max(xs) + 0.145, ydiff - 0.15)
     xr = xg - 0.29
     dx0, dx1 = x, xr - gap
     R("psdm" if kind == "plvt" else "nsdm", dx0 - 0.125, ydiff - 0.125, dx1 + 0.125, ydiff + wmax + 0.125)
@@ -442,10 +456,10 @@ def nblock(ytop, drops):
         a.append((x,) + u)
         x += u[1] + 0.58 + 0.6
     b = [side_b(u) for u in a]
-    # rectifier B keeps the sinks nearest its diode (the last of the first group, the first of the second) and
-    # one more; the other slots are shorted dummies, so both sides keep the same shapes
+    # rectifier B keeps the NSINK_B sinks nearest its diode, in drain-sharing pairs where it can; the other slots
+    # are shorted dummies, so both sides keep the same shapes
     nb = 1 + len(pairs)
-    keep = {nb - 1, nb + 1, nb + 2}
+    keep = set([nb - 1, nb + 1, nb + 2, nb - 2, nb - 3, nb + 3, nb + 4, nb - 4][:NSINK_B])
     assert len(keep) == NSINK_B
     for k in range(1, 1 + 2 * len(pairs) + 1):
         if k != nb and k not in keep:
@@ -484,27 +498,48 @@ def nblock(ytop, drops):
     return y - 0.5, x2
 
 
+def string(name, gn, top, bot, n, k, wl):
+    """Series string k of n units from top to bot (inner nodes NAMEka, NAMEkb, ...), left to right from bot, every
+    unit source left, drain right, as a row's other units: each inner node joins two neighbours' straps."""
+    nodes = [top] + [f"{name}{k}{chr(97 + i)}" for i in range(n - 1)] + [bot]
+    return [(name, gn, nodes[i + 1], nodes[i], *wl) for i in reversed(range(n))]
+
+
 def clamp(ytop):
-    """The clamp (det.spice, DR-2): NCLAMP units on ncl with the NCLD diode units of the same size at the centre
-    of their rows (the mirror's ratio NCLAMP : NCLD is the units' count), XNcf, then the P mirror that feeds the
-    diode in its own nwell; XCcl sits over the clamp rows, its vss bottom plate shielding them."""
+    """The clamp (det.spice, DR-2): NCLAMP units on ncl and the diode's NCLD strings of NCLS units of the same size
+    among them, spread evenly along each row and in mirrored order in the next, so that the diode's units share
+    the clamp units' centroid (the mirror's ratio is NCLAMP : NCLD / NCLS in units); XNcf's strings, then the P
+    mirror that feeds the diode in its own nwell; XCcl sits over the clamp rows, its vss bottom plate shielding
+    them. Under each clamp row y lies next to the diffusions and vss between it and ncl."""
     x = X0 + 1.0
     d = ("dummy", "vss", "vss", "vss")
-    nrows = -(-(NCLAMP + NCLD) // CLAMP_ROW)
-    units = [("XMc", "ncl", "vss", "y", *CLAMP_WL)] * NCLAMP
-    for k in range(NCLD):                          # diodes at the centres of the rows, one by one
-        r = k % nrows
-        units.insert(r * CLAMP_ROW + CLAMP_ROW // 2, ("XNcd", "ncl", "vss", "ncl", *CLD_WL))
+    total = NCLAMP + NCLD * NCLS
+    nrows = -(-total // CLAMP_ROW)
+    rows, k = [], 0
+    for r in range(nrows):
+        n = total // nrows + (r < total % nrows)   # units in this row, strings in it, their first slots
+        ns = NCLD // nrows + (r < NCLD % nrows)
+        seq, slot = [], 0                          # groups (a clamp unit, a string), slots they fill
+        for i in range(ns):
+            at = max(slot, int((i + 0.5) * n / ns - NCLS / 2 + 0.5))
+            seq += [[("XMc", "ncl", "vss", "y", *CLAMP_WL)]] * (at - slot)
+            k += 1
+            seq.append(string("ncd", "ncl", "ncl", "vss", NCLS, k, CLD_WL))
+            slot = at + NCLS
+        seq += [[("XMc", "ncl", "vss", "y", *CLAMP_WL)]] * (n - slot)
+        rows.append([u for grp in (seq[::-1] if r % 2 else seq) for u in grp])
+    assert sum(u[0] == "XMc" for rw in rows for u in rw) == NCLAMP
     cx, cy = X0 + 4.0, ytop - 1.0 - CCL_L          # XCcl's capm
     tx = cx + CCL_W + 2.5                           # its top plate's via3 / via2 stack, over the ncl track
     y, xr, buses = ytop - 0.71, x, []
-    for r in range(nrows):
+    for units in rows:
         dc = d + CLAMP_WL
-        y, xr_r, bus = row(x, y, *CLAMP_WL, "n", [dc] + units[r * CLAMP_ROW:(r + 1) * CLAMP_ROW] + [dc],
-                           xend={"ncl": tx + 0.4})
+        y, xr_r, bus = row(x, y, *CLAMP_WL, "n", [dc] + units + [dc], xend={"ncl": tx + 0.4},
+                           bottom=("y", "vss", "ncl"))
         xr = max(xr, xr_r)
         buses.append(bus)
-    y, xr_f, _ = row(x, y, *CF_WL, "n", [d, ("XNcf", "nb", "vss", "pcl"), d])
+    cf = [u for j in range(NCF) for u in string("ncf", "nb", "pcl", "vss", NCFS, j + 1, CF_WL)]
+    y, xr_f, _ = row(x, y, *CF_WL, "n", [d] + cf + [d])
     x2 = max(xr, xr_f, x + CCL_W + 6.0) + 0.5
     y = min(y, cy - 0.5)                            # the ring 1 um round XCcl
     ring(X0, y - 0.5, x2, ytop, "p", "vss")

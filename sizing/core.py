@@ -8,7 +8,8 @@ sizes with their reasons. Budgets are architecture.md's: tail 2.0 uA (8 N units 
 which a fifth in the sense unit, bounded gm growth under the boost (DR-1), boosted tail 6x rest (DR-2), mirror
 pole above GBW (DR-3), headroom at 0.5 and 1.3 V input at 1.62 V (DR-4), offset shares (DR-7).
 Second pass (gain, falling slew, offset): pair 14/3.5, Rs 12 kOhm, load 15/4. Third (the boost's end, review R4):
-Rs 14 kOhm, Cc 2.25 pF, the detector a ratio test (A at 8, B at 3), output k = 24.
+Rs 14 kOhm, Cc 2.25 pF, the detector a ratio test (A at 8, B at 3), output k = 24. Fourth (the slow corner over
+mismatch, review R5): the tail on a local line, B at 4, the clamp's diode, feed and mirror for matching.
 """
 import math
 import re
@@ -30,7 +31,7 @@ RS_L = 42                # res_high_po w=1: 325 ohm/sq body plus heads, 14.02 kO
 RS_TT = 14.02e3
 CC = 2.25e-12            # cells/outstage.spice (34 x 33 um)
 A_RECT, K_OUT = 2, 24    # detector: 4 copy units over the sense diode's 2 (a = 2); output 3/0.5 over 0.5/2
-M_A, M_B = 8, 3          # the ratio tests: sinks of 2 I2s (A, eight 1/0.5 units) or 2 I1s (B, three) each
+M_A, M_B = 8, 4          # the ratio tests: sinks of 2 I2s (A, eight 1/0.5 units) or 2 I1s (B, four) each
 # kit mismatch coefficients (models_global.spice, sw_mm_vth0_*: a device's sigma is A/sqrt(W L))
 A_VT = {"nfet_01v8_lvt": 5.456e-3, "nfet_01v8": 3.356e-3, "pfet_01v8_lvt": 10.89e-3, "pfet_01v8": 5.856e-3}
 UT = {"tt_27C_1v80": 0.02587, "ss_m20C_1v62": 0.02181, "sf_m20C_1v62": 0.02181}
@@ -105,10 +106,15 @@ def detector():
     k = (3 / 0.5) / (0.5 / 2)
     print(f"  output nfet_01v8_lvt 3/0.5 over the rectifier diode 0.5/2: k = {k:.0f}")
     print("  dead zone: one N unit (IU) on each rectifier node, so neither conducts at rest")
-    print("  clamp 44 N units (nfet_01v8 1/0.5) mirrored 22:1 from a two-unit diode fed 2 IU = 11 uA at tt under the")
-    print("   outputs, its gate line held by 1.15 pF: tail at most (8 + 44) IU = 6.5x rest. Short units: their channel")
-    print("   charge, which kicks the clamp's gate line as y leaves triode, goes with L^2, so the tail peaks within")
-    print("   1.3x the DC clamp in transient (step bench, tail_peak_ratio; R3-1)")
+    print("  clamp 46 N units (nfet_01v8 1/0.5) mirrored 23:1 from a diode of the W/L of two units fed 2 IU, under the")
+    print("   outputs, its gate line held by 1.15 pF: tail at most (8 + 46) IU = 6.75x rest, less the diode's series")
+    print("   strings' 5 % (11.8 uA at tt in the step bench). Short units: their channel charge, which kicks the clamp's")
+    print("   gate line as y leaves triode, goes with L^2, so the tail peaks within 1.3x the DC clamp (tail_peak_ratio)")
+    for name, area, kind in (("diode, six strings of three 1/0.5 units", 9.0, "nfet_01v8"),
+                             ("feed from nb, two strings of two 1/4 units", 16.0, "nfet_01v8"),
+                             ("P mirror 4/8, each device", 32.0, "pfet_01v8_lvt")):
+        print(f"  clamp {name}: {area:.0f} um2, sigma Vt {A_VT[kind] / math.sqrt(area) * 1e3:.2f} mV")
+    print("  the slew at ss cold follows the clamp, about 0.19 V/us a uA, so these are sized for matching (R5-14)")
 
 
 def offset_budget(corner="tt_27C_1v80", vcm=0.9):
