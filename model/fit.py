@@ -456,7 +456,9 @@ def fit_core(runs, vdd, pgq, copies, p, info):
     tvh, (vh, itp, itn, itz, vtp, vtz) = waves.load(folder / "core_dc_vh.txt", 6)
     up = tvh <= 100e-6
     vh, itp, itn, itz, vtp, vtz = vh[up], itp[up], itn[up], itz[up], vtp[up], vtz[up]
-    imax = 0.5 * (itp + itn)
+    # the inp-high copy alone: with inp the lower gate and under the input range (vh under 1.0 V here) the tail's
+    # local line, whose follower sits on inp, lifts the tail past the clamp (cells/pair.spice)
+    imax = itp
     at = lambda x, y: float(np.interp(x, vh, y))
     itr = at(0.9, itz)
     p["itr"] = itr
