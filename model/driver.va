@@ -115,7 +115,7 @@ module sessile_core(vdd, vss, inp, inn, o1, itail);
         h = e / pow(1.0 + pow(e, pb), 1.0 / pb);
         I(hz, vss) <+ 1e-9 * (V(hz, vss) - h) / tko + 1e-9 * ddt(V(hz, vss));
         bt = iclb * (h + ko * max(h - V(hz, vss), 0.0));
-        it = pow(pow(ihead, -ph) + pow(itr * (1.0 + lr * (vh - 0.9)) + bt, -ph), -1.0 / ph);
+        it = itr * pow(pow(ihead / itr, -ph) + pow(1.0 + lr * (vh - 0.9) + bt / itr, -ph), -1.0 / ph);
         gm = gm1 * pow(it / itr, beta);
         vs = ao1 * it / gm;
         x = vd / vs;

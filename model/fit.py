@@ -262,7 +262,8 @@ def fit_gate_charge(v, c, what):
 
 
 def smin(a, b, p):
-    return (a ** -p + b ** -p) ** (-1.0 / p)
+    m = np.maximum(a, b)          # scaled, so that a sharp knee (large p) does not overflow
+    return m * ((a / m) ** -p + (b / m) ** -p) ** (-1.0 / p)
 
 
 def ihead(vh, gh, vh0, wh):
@@ -472,7 +473,7 @@ def fit_core(runs, vdd, pgq, copies, p, info):
 
     def head_cost(x):
         gh, vh0, wh, ph = x
-        if gh <= 0 or wh <= 0.002 or ph < 1:
+        if gh <= 0 or wh <= 0.002 or not 1 <= ph <= 20:   # a sharper knee overflows the model's smin
             return 1e9
         a = smin(ihead(vh[use], gh, vh0, wh), full_line(vh[use]), ph)
         b = smin(ihead(vh[use], gh, vh0, wh), rest_line(vh[use]), ph)
