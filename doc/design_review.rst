@@ -2,7 +2,8 @@ Design review
 =============
 
 This table keeps every finding of the design reviews of sessile-driver: DR of the plan, R2 of its second round,
-R3 of the first circuit and R4 of the drawn core and the model. Each row gives the failing case, its severity, the
+R3 of the first circuit, R4 of the drawn core and the model, and R5 of the ratio-detector core, its slow corner over
+mismatch and its model. Each row gives the failing case, its severity, the
 fix or the reason for none, and the row, bench, planted fault or test that covers it. The figures stand in the
 datasheet.
 
@@ -251,3 +252,100 @@ datasheet.
      - moderate
      - Closed-form block fits, or a few tens of model runs a corner.
      - the CI time recorded in the README
+   * - R5-1
+     - Model bench at sf and ff. Up to about 0.55 us the model follows the transistors within a millivolt, but
+       features of a millivolt near the 1 mV band, a hold of the model's at sf and a return of the transistors' at
+       ff, decide 15 to 30% of the settling time.
+     - major
+     - The model is compared where the band is decided (open, with the model's next fit), and the circuit's
+       return is printed on each edge at every corner and sample.
+     - row model_agreement (model bench; open in signoff/pending); stretch rows return_stretch,
+       return_mismatch_stretch and return_mismatch_slow_stretch (step bench)
+   * - R5-2
+     - Falling step at the fast-P corners. As the slew ends, the slew current in Rz vanishes and the output jumps
+       past its final value by its speed times Rz Cc, about 47 mV at ff 85 C.
+     - moderate
+     - Rectifier B lets go earlier (a ratio of 4), which the lever table showed to cut the jump by half without
+       costing a locked row's margin; Rz either way costs one. What is left is printed.
+     - figures overshoot_fall_mv and return_fall_mv (step bench); the lever table in the failures note
+   * - R5-3
+     - Model bench at sf, rising. The model holds 2 mV short with its tail at rest where the transistors are within
+       a fraction of a millivolt.
+     - major
+     - Open: the model's load mirror and phase margin, refitted on this circuit.
+     - row model_agreement at sf_m20C_1v62 (open in signoff/pending)
+   * - R5-4
+     - Lines of the model. The model and its fit outweigh the circuit's cells.
+     - minor
+     - Open: a model node that no comparison needs goes with the next fit.
+     - reading
+   * - R5-5
+     - CI where python3 is the distribution's own. pip refuses to install outside a virtual environment, so the
+       run stops at its first step.
+     - moderate
+     - .ci/run installs its Python packages into a virtual environment under build/ and puts it first on PATH.
+     - bash .ci/run with each kind of python3 first on PATH
+   * - R5-6
+     - Idle bench over mismatch at tt. The spread of the idle current brings its worst samples within a few
+       percent of the limit.
+     - minor
+     - The datasheet gives the samples' mean, sigma and worst, and the worst sample stays under the limit.
+     - row iq_mismatch (idle bench)
+   * - R5-7
+     - Step at tt, one sample. The boost lets go far short of final and the output returns past final by about
+       2 mV, which the overshoot figure does not show, while settling moves by a fifth.
+     - major
+     - The return (the largest excursion of either sign after the output first reaches its final value) is
+       printed at every corner and sample and held as a stretch row at 0.5 mV.
+     - tests/test_measure.py; stretch rows return_stretch, return_mismatch_stretch, return_mismatch_slow_stretch
+   * - R5-8
+     - The model's operating point without initial conditions. gmin and source stepping fail and ngspice's fallback
+       lands on a false state.
+     - major
+     - Open: bounded device laws and rail limits in the model, an operating-point check in its bench.
+     - the model bench's operating-point check (to be built)
+   * - R5-9
+     - The model's loop. Its unity-gain frequency matches the transistors' but its phase margin is several degrees
+       higher, which matching the unity-gain frequency cannot show.
+     - major
+     - Open: the phase margin fitted from the output side's poles; small steps and fixed-time errors compared.
+     - model bench figures (to be built)
+   * - R5-10
+     - Model bench at ff, rising. The transistors hold 1 to 2 mV with the tail at rest where the model does not.
+     - major
+     - The hold came from the bias line nb (R5-12), now mostly kept off it; the model is refitted with the next
+       fit.
+     - row model_agreement at ff_85C_1v98 (open in signoff/pending)
+   * - R5-11
+     - Levers on the fast corner's return and the slow corner's slew. A smaller Rz costs pm_boost at sf, an earlier
+       release of rectifier B costs slew_fall at ss, and a smaller Rs raises the boosted gm1.
+     - moderate
+     - A table of the levers at ss, sf and ff before each cell change; a change stands only where every locked
+       row keeps its margin.
+     - the lever table in the failures note
+   * - R5-12
+     - Step at ff 85 C. The step kicks the shared bias line nb, which relaxes over half a microsecond and holds the
+       output through the ng sink and the P stack's sink.
+     - major
+     - The tail takes its gate from a local line (the tail node's kick no longer reaches nb), and nb's met3 line in
+       the drawn core no longer runs beside the tail's and y's. The rest of the kick is printed.
+     - figures nb_kick_rise_mv and nb_kick_fall_mv (step bench); row startup (startup bench)
+   * - R5-13
+     - The model's residual at the boost's end hangs on a single load-mirror capacitance, which the boost changes.
+     - moderate
+     - Open: the mirror's capacitance as the boost sets it, with the next fit.
+     - row model_agreement at sf and ff (open in signoff/pending)
+   * - R5-14
+     - Step at ss cold over ten samples. Mismatch takes the rising and falling slews under the limit, and where the
+       boost starts and lets go moves with the sample.
+     - major
+     - The slew there follows the clamp, so the clamp's diode, feed and mirror are built of series-parallel units
+       for matching; the onset and release are printed per edge.
+     - rows slew_rise_mismatch_slow, slew_fall_mismatch_slow, settle_rise_mismatch_slow and
+       settle_fall_mismatch_slow (ten samples at ss and sf); figures onset_*_ns and release_*_mv
+   * - R5-15
+     - Step at 0.5 V input. The tail's sink runs out of Vds, so the rest tail sags and the loop is slowest where the
+       falling edge settles.
+     - moderate
+     - The tail's local diode sits at the tail's own Vds through a follower on inp, so the tail keeps its current.
+     - row tail_rest_ratio (step bench)

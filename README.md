@@ -26,7 +26,7 @@ figure, each with the run that made it.
    +-----------+   |       sense units 1:4, Rs 14 kOhm +----->| floating    +------>| MP, MN  CS  +--+--> out
                    | load  pfet_01v8_lvt mirror        |      | translinear |  ng   | Cc 2.25 pF +|  |
       inp --1k---->| det   ratio tests I1s > 8 I2s,    |      | pair        +------>| Rz 21 kOhm  |  |
-      inn -------->|       I2s > 3 I1s -> tail, clamp  |      +-------------+       | Cn ng->out  |  |
+      inn -------->|       I2s > 4 I1s -> tail, clamp  |      +-------------+       | Cn ng->out  |  |
                    | tail  test point                  |                            +-------------+  |
                    +-----------------------------------+                                             |
       unity gain: inn = out;   out --> transmission gate --> 5 pF cap_mim_m3_1 (the SAR) -------------+
@@ -35,8 +35,8 @@ figure, each with the run that made it.
 | file | subcircuit and ports | content |
 |---|---|---|
 | cells/ref.spice | `ref vdd vss nb pb` | beta multiplier on res_high_po (K = 8, 337 kOhm), three-device start-up that turns itself off |
-| cells/pair.spice | `pair vdd vss inp inn o1 s1 s2 nb tail` | M1/M2 four nfet_01v8_lvt units of 14/3.5 um each plus a sense unit per side; Rs res_high_po 14 kOhm a side; pfet_01v8_lvt load 4 x 15/4 a side; tail 8 nb units (2 uA at tt) |
-| cells/det.spice | `det vdd vss s1 s2 nb tail` | small sense diodes; two ratio tests (A fires while I1s > 8 I2s, B while I2s > 3 I1s) less a dead zone of one unit each, output k = 24 into the tail over a clamp of 44 short units mirrored from a local diode fed 2 IU (11 uA at tt), its gate line held by 1.15 pF |
+| cells/pair.spice | `pair vdd vss inp inn o1 s1 s2 nb tail` | M1/M2 four nfet_01v8_lvt units of 14/3.5 um each plus a sense unit per side; Rs res_high_po 14 kOhm a side; pfet_01v8_lvt load 4 x 15/4 a side; tail of 8 N units (2 uA at tt) on a local line whose diode a follower on inp holds at the tail's own Vds |
+| cells/det.spice | `det vdd vss s1 s2 nb tail` | small sense diodes; two ratio tests (A fires while I1s > 8 I2s, B while I2s > 4 I1s) less a dead zone of one unit each, output k = 24 into the tail over a clamp of 46 short units mirrored from a local diode of series-parallel units fed 2 IU (11.8 uA at tt), its gate line held by 1.15 pF |
 | cells/core.spice | `core vdd vss inp inn o1 nb tail` | pair and det, the drawn leaf (layout/core.py) |
 | cells/abbias.spice | `abbias vdd vss nb pb o1 pg ng` | Monticelli floating pair (four units, 0.8 uA), P stack of pfet_01v8_lvt and N stack of nfet_01v8, pg source mirrored from a twin of the ng sink |
 | cells/outstage.spice | `outstage vdd vss pg ng out` | MP pfet_01v8_lvt 210/1.5, MN nfet_01v8 45/0.75, Cc cap_mim_m3_1 34 x 33 um and Rz res_high_po 21 kOhm from out to pg, Cn cap_mim_m3_1 10 x 10 um from ng to out |
@@ -53,43 +53,48 @@ schematic driver in every row.
 
 Every row below runs the **core extracted** from its layout (build/gds/core.gds, capacitance only) inside the
 otherwise **schematic** driver (ref, abbias, outstage, the SAR front end), as the specification asks. Figures are
-from `signoff run signoff/driver.toml` in a CI run (`bash .ci/run` on a clean clone) of commit a58a0c6. Each corner
-shows its worst value over its conditions (vcm 0.5, 0.9 and 1.3 V, switch closed and open); the mismatch rows run
-ten fixed-seed samples at tt. The datasheet, doc/datasheet.md, holds the rest of the figures.
+from `signoff run signoff/driver.toml` on commit b7b3727, the circuit as now; the model's rows are from the model
+bench on commit fb5b50c, which mends the model's fit on this core (`signoff sim signoff/driver.toml model`). Each
+corner shows its worst value over its conditions (vcm 0.5, 0.9 and 1.3 V, switch closed and open); the mismatch rows
+run ten fixed-seed samples at tt, or at ss and sf where named. The datasheet, doc/datasheet.md, holds the rest of the
+figures.
 
 | row | limit | tt_27C_1v80 | ss_m20C_1v62 | sf_m20C_1v62 | ff_85C_1v98 | fs_85C_1v98 | status |
 |---|---|---|---|---|---|---|---|
-| iq_tt, quiescent supply current (uA) | <= 20 | 16.15 | | | | | met |
-| gain, open-loop (dB) | >= 70 | 75.6 | 73.1 | 70.7 | 74.0 | 70.9 | met |
-| pm, phase margin at rest (deg) | >= 55 | 66.9 | 68.8 | 63.2 | 63.4 | 68.8 | met |
-| pm_boost, tail forced to its largest boosted current in transient (deg) | >= 55 | 62.6 | 66.0 | 56.2 | 57.9 | 67.4 | met |
-| slew_rise, 10-90% (V/us) | >= 2 | 3.09 | 2.46 | 2.79 | 3.57 | 3.18 | met |
-| slew_fall, 10-90% (V/us) | >= 2 | 3.40 | 2.07 | 3.40 | 3.56 | 2.88 | met |
-| settle_rise to 1 mV (us) | <= 2.5 (stretch 1.5) | 0.76 | 0.98 | 0.59 | 0.56 | 1.03 | met, stretch met |
-| settle_fall to 1 mV (us) | <= 2.5 (stretch 1.5) | 0.95 | 1.23 | 1.02 | 1.07 | 1.01 | met, stretch met |
-| offset_sigma, 40 mismatch samples (mV) | <= 1.5 (stretch 1.0) | 1.089 | | | | | met; stretch missed |
+| iq_tt, quiescent supply current (uA) | <= 20 | 16.86 | | | | | met |
+| gain, open-loop (dB) | >= 70 | 75.65 | 73.07 | 70.75 | 73.93 | 70.81 | met |
+| pm, phase margin at rest (deg) | >= 55 | 66.8 | 68.2 | 63.1 | 63.2 | 67.8 | met |
+| pm_boost, tail forced to its largest boosted current in transient (deg) | >= 55 | 62.6 | 65.9 | 56.2 | 57.8 | 66.6 | met |
+| slew_rise, 10-90% (V/us) | >= 2 | 3.36 | 2.44 | 2.96 | 4.58 | 3.71 | met |
+| slew_fall, 10-90% (V/us) | >= 2 | 3.20 | 2.29 | 3.28 | 3.35 | 2.78 | met |
+| settle_rise to 1 mV (us) | <= 2.5 (stretch 1.5) | 0.70 | 0.91 | 0.54 | 0.38 | 0.94 | met, stretch met |
+| settle_fall to 1 mV (us) | <= 2.5 (stretch 1.5) | 0.93 | 0.85 | 1.03 | 0.80 | 0.96 | met, stretch met |
+| offset_sigma, 40 mismatch samples (mV) | <= 1.5 (stretch 1.0) | 1.083 | | | | | met; stretch missed |
 | startup, reference at 95% (us) | <= 20 | 9.3 | 10.4 | 10.6 | 8.5 | 8.4 | met |
-| function_tt, sample error (mV) | <= 1 | 0.090 | | | | | met |
-| function, sample error (mV) | <= 1 | 0.090 | 0.152 | 0.102 | 0.050 | 0.074 | met |
-| model_agreement, the model's settling against the transistors', worse edge (%) | <= 15 | 9.7 | 5.2 | 35.6 | 22.3 | 3.1 | **missed** at sf and ff: open in signoff/pending |
-| model_settle_rise / _fall, project rows: the model's own settling (us) | <= 2.5 | 0.83 / 1.02 | 1.03 / 1.23 | 0.80 / 1.06 | 0.47 / 0.83 | 1.06 / 1.03 | met |
-| ng_recover_rise, project row (us) | <= 1.0 | 0.35 | 0.42 | 0.43 | 0.31 | 0.31 | met |
-| tail_peak_ratio, project row: tail peak after an edge over the DC clamp | <= 1.3 | 1.19 | 1.17 | 1.15 | 1.22 | 1.23 | met |
-| refire, project row: the tail's rise after the boost's end (uA) | <= 0.2 | 0.024 | 0.021 | 0.022 | 0.028 | 0.026 | met |
+| function_tt, sample error (mV) | <= 1 | 0.016 | | | | | met |
+| function, sample error (mV) | <= 1 | 0.016 | 0.025 | 0.019 | 0.009 | 0.006 | met |
+| model_agreement, the model's settling against the transistors', worse edge (%) | <= 15 | 40.9 | 35.7 | 97.3 | 111.3 | 9.0 | **missed** at four corners: open in signoff/pending |
+| model_settle_rise / _fall, project rows: the model's own settling (us) | <= 2.5 | 0.98 / 0.89 | 1.24 / 0.85 | 1.06 / 1.00 | 0.80 / 0.81 | 1.03 / 0.96 | met |
+| ng_recover_rise, project row (us) | <= 1.0 | 0.30 | 0.36 | 0.36 | 0.24 | 0.26 | met |
+| tail_peak_ratio, project row: tail peak after an edge over the DC clamp | <= 1.3 | 1.20 | 1.19 | 1.16 | 1.24 | 1.23 | met |
+| tail_rest_ratio, project row: rest tail at 0.5 V input over that at 1.3 V | >= 0.9 | 0.99 | 1.03 | 0.99 | 0.98 | 0.99 | met |
+| refire, project row: the tail's rise after the boost's end (uA) | <= 0.2 | 0.023 | 0.018 | 0.021 | 0.021 | 0.024 | met |
 | lobes, project row: lobes over 1 mV after the boost's end | <= 1 | 0 | 0 | 0 | 0 | 0 | met |
-| slew_rise_mismatch, 10 samples (V/us) | >= 2 | 2.33 | | | | | met |
-| slew_fall_mismatch, 10 samples (V/us) | >= 2 | 3.25 | | | | | met |
-| settle_rise_mismatch, 10 samples (us) | <= 2.5 | 0.97 | | | | | met |
-| settle_fall_mismatch, 10 samples (us) | <= 2.5 | 1.00 | | | | | met |
-| refire_mismatch, 10 samples (uA) | <= 0.2 | 0.036 | | | | | met |
-| lobes_mismatch, 10 samples | <= 1 | 1 | | | | | met |
-| iq_mismatch, 10 samples (uA) | <= 20 | 19.26 | | | | | met |
-| settle_rise_spread / settle_fall_spread, stretch rows: sigma over mean of 10 samples | <= 5% | 10.8% / 6.3% | | | | | stretch missed |
+| return_stretch, stretch row: return past final after first reaching it (mV) | <= 0.5 | 3.2 | 0.85 | 3.3 | 17.9 | 11.8 | stretch missed |
+| slew_rise_mismatch, 10 samples (V/us); _slow at ss and sf | >= 2 | 2.85 | 2.12 | 2.48 | | | met |
+| slew_fall_mismatch, 10 samples (V/us); _slow at ss and sf | >= 2 | 3.12 | 2.07 | 2.99 | | | met |
+| settle_rise_mismatch, 10 samples (us); _slow at ss and sf | <= 2.5 | 0.97 | 1.21 | 0.98 | | | met |
+| settle_fall_mismatch, 10 samples (us); _slow at ss and sf | <= 2.5 | 1.05 | 1.30 | 1.19 | | | met |
+| refire_mismatch, 10 samples (uA) | <= 0.2 | 0.088 | | | | | met |
+| lobes_mismatch, 10 samples; lobes_mismatch_ff a stretch row | <= 1 | 1 | | | 1 | | met |
+| iq_mismatch, 10 samples (uA) | <= 20 | 19.72 | | | | | met |
+| return_mismatch_stretch, _slow_stretch, 10 samples (mV) | <= 0.5 | 13.1 | 2.8 | 7.0 | | | stretch missed |
+| settle_rise_spread / settle_fall_spread, stretch rows: sigma over mean of 10 samples | <= 5% | 10.3% / 10.9% | | | | | stretch missed |
 
-The thinnest margins are pm_boost at sf with vcm 1.3 V and slew_fall at ss. What is not met stands in
-signoff/pending, which CI prints: model_agreement at sf and ff after five recorded attempts, three stretch rows,
-and one finding of the crossings of the specification's ranges (the rising slew at ff hot with res and cap high)
-that three recorded attempts did not mend.
+The thinnest margins are pm_boost at sf with vcm 1.3 V, the falling slew on one ss sample (2.07 V/us) and the idle
+current's worst tt sample (19.72 uA). What is not met stands in signoff/pending, which CI prints: model_agreement,
+which the model's next fit is to close, the stretch rows, and one finding of the crossings of the specification's
+ranges (the rising slew at ff hot with res and cap high).
 
 The behavioural model (model/driver.va, compiled by OpenVAF with `make model`) holds the first stage with its
 detector, the output side and the SAR's switch and capacitor. model/fit.py fits every parameter at the corner from
@@ -121,8 +126,9 @@ matplotlib). `make crossings` runs every block bench and the step, loop and boos
 the specification's ranges (crossings/driver.toml) and writes doc/crossings.md. It is neither a sign-off nor part
 of CI.
 
-`bash .ci/run` installs what the checks use (make and patch from Debian, NumPy and pytest from PyPI) and runs
-`make check`. It needs ngspice, Magic, netgen, KLayout's Python module, OpenVAF, the sky130A kit under $PDK_ROOT
+`bash .ci/run` installs what the checks use (make, patch and python3-venv from Debian; NumPy and pytest from PyPI
+into a virtual environment under build/venv, which then comes first on PATH, so a distribution's python3 that refuses
+pip serves as well) and runs `make check`. It needs ngspice, Magic, netgen, KLayout's Python module, OpenVAF, the sky130A kit under $PDK_ROOT
 and `signoff` on the machine. A whole run of `bash .ci/run` on a clean clone of commit a58a0c6, with an empty HOME, took 10.2 min of wall time
 (614 s) on 8 cores, with the model bench and its fault at five corners.
 

@@ -6,20 +6,25 @@ Micropower unity-gain ADC driver for a SAR's 5 pF sampling capacitor, SKY130 (sk
 
 Every figure below names the run that made it and says whether it comes from the **extracted** core (the core drawn
 by layout/core.py, extracted with capacitance, inside the otherwise schematic driver), the **schematic**, or the
-**model**. "Sign-off run" is `signoff run signoff/driver.toml` in a CI run of commit a58a0c6 (the locked rows, worst
-over each corner's conditions: vcm 0.5, 0.9 and 1.3 V, switch closed and open). Corners: tt_27C_1v80; ss_m20C_1v62
-with res and cap high; sf_m20C_1v62; ff_85C_1v98 with res and cap low; fs_85C_1v98.
+**model**. "Sign-off run" is `signoff run signoff/driver.toml` on commit b7b3727, the circuit as now (the locked rows,
+worst over each corner's conditions: vcm 0.5, 0.9 and 1.3 V, switch closed and open). Its model bench failed on the
+new core, and the model's figures come from the model bench on the next commit, which changes only the model's fit
+(see The behavioural model). Corners: tt_27C_1v80; ss_m20C_1v62 with res and cap high; sf_m20C_1v62; ff_85C_1v98
+with res and cap low; fs_85C_1v98.
 
 ## What it is and how it works
 
 A two-stage Miller amplifier in unity gain, in subthreshold at about 15 uA. Alone it would slew under 1 V/us, so its
 first stage uses **dynamic tail biasing**: a slew detector reads the input pair's imbalance through sense units (a
 fifth of each side's current) and runs a ratio test on the two sense currents. Rectifier A fires while the inp
-side's sense current exceeds 8 times the inn side's, rectifier B while the inn side's exceeds 3 times the inp
+side's sense current exceeds 8 times the inn side's, rectifier B while the inn side's exceeds 4 times the inp
 side's, each past a dead zone of one bias unit, and the rectified excess, 24 times over, pulls on the pair's tail,
-bounded by a clamp mirrored from the reference (about 6 times the rest tail). The boost flows only while the pair
+bounded by a clamp mirrored from the reference (about 6 times the rest tail) through a diode, feed and mirror built
+for matching, since the slew at the slow corner follows the clamp. The boost flows only while the pair
 is overdriven and lets go while the off side still carries a share of the tail, so it fades before the pair
-balances. At rest the detector is off and the loop is an ordinary two-stage amplifier. The second stage is a
+balances. At rest the detector is off and the loop is an ordinary two-stage amplifier. The rest tail (2 uA at tt)
+comes from a local gate line whose diode a follower on inp holds at the tail's own drain voltage, so it keeps its
+current at the bottom of the input range, and the tail node's swing stays off the shared bias line. The second stage is a
 push-pull common-source output (PMOS 210/1.5 lvt, NMOS 45/0.75) biased by a floating translinear (Monticelli)
 class-AB pair, compensated by Cc 2.25 pF (cap_mim_m3_1) and Rz 21 kOhm (res_high_po) from the output to the PMOS
 gate, with Cn 0.2 pF (cap_mim_m3_1) from the NMOS gate to the output. A beta-multiplier reference with a start-up that
@@ -59,54 +64,71 @@ each corner's figure is the worst over its conditions.
 
 | parameter | limit | tt (typ) | ss_m20C_1v62 | sf_m20C_1v62 | ff_85C_1v98 | fs_85C_1v98 | min | max | unit |
 |---|---|---|---|---|---|---|---|---|---|
-| open-loop DC gain (loop bench) | >= 70 | 75.6 | 73.1 | 70.7 | 74.0 | 70.9 | 70.7 | 75.6 | dB |
-| phase margin at rest (loop bench) | >= 55 | 66.9 | 68.8 | 63.2 | 63.4 | 68.8 | 63.2 | 68.8 | deg |
-| phase margin, tail at its largest boost (boost bench) | >= 55 | 62.6 | 66.0 | 56.2 | 57.9 | 67.4 | 56.2 | 67.4 | deg |
-| slew rate, rising, 10-90% (step bench) | >= 2 | 3.09 | 2.46 | 2.79 | 3.57 | 3.18 | 2.46 | 3.57 | V/us |
-| slew rate, falling, 10-90% (step bench) | >= 2 | 3.40 | 2.07 | 3.40 | 3.56 | 2.88 | 2.07 | 3.56 | V/us |
-| settling to 1 mV, 0.5 to 1.3 V (step bench) | <= 2.5 | 0.76 | 0.98 | 0.59 | 0.56 | 1.03 | 0.56 | 1.03 | us |
-| settling to 1 mV, 1.3 to 0.5 V (step bench) | <= 2.5 | 0.95 | 1.23 | 1.02 | 1.07 | 1.01 | 0.95 | 1.23 | us |
-| sample error after a 2.5 us track (sample bench) | <= 1 | 0.090 | 0.152 | 0.102 | 0.050 | 0.074 | 0.050 | 0.152 | mV |
-| NMOS gate recovery after the rising step (step bench) | <= 1.0 | 0.35 | 0.42 | 0.43 | 0.31 | 0.31 | 0.31 | 0.43 | us |
-| boosted tail's peak over its DC clamp (step bench) | <= 1.3 | 1.19 | 1.17 | 1.15 | 1.22 | 1.23 | 1.15 | 1.23 | x |
-| re-fire after the boost's end (step bench) | <= 0.2 | 0.024 | 0.021 | 0.022 | 0.028 | 0.026 | 0.021 | 0.028 | uA |
+| open-loop DC gain (loop bench) | >= 70 | 75.65 | 73.07 | 70.75 | 73.93 | 70.81 | 70.75 | 75.65 | dB |
+| phase margin at rest (loop bench) | >= 55 | 66.8 | 68.2 | 63.1 | 63.2 | 67.8 | 63.1 | 68.2 | deg |
+| phase margin, tail at its largest boost (boost bench) | >= 55 | 62.6 | 65.9 | 56.2 | 57.8 | 66.6 | 56.2 | 66.6 | deg |
+| slew rate, rising, 10-90% (step bench) | >= 2 | 3.36 | 2.44 | 2.96 | 4.58 | 3.71 | 2.44 | 4.58 | V/us |
+| slew rate, falling, 10-90% (step bench) | >= 2 | 3.20 | 2.29 | 3.28 | 3.35 | 2.78 | 2.29 | 3.35 | V/us |
+| settling to 1 mV, 0.5 to 1.3 V (step bench) | <= 2.5 | 0.70 | 0.91 | 0.54 | 0.38 | 0.94 | 0.38 | 0.94 | us |
+| settling to 1 mV, 1.3 to 0.5 V (step bench) | <= 2.5 | 0.93 | 0.85 | 1.03 | 0.80 | 0.96 | 0.80 | 1.03 | us |
+| sample error after a 2.5 us track (sample bench) | <= 1 | 0.016 | 0.025 | 0.019 | 0.009 | 0.006 | 0.006 | 0.025 | mV |
+| NMOS gate recovery after the rising step (step bench) | <= 1.0 | 0.30 | 0.36 | 0.36 | 0.24 | 0.26 | 0.24 | 0.36 | us |
+| boosted tail's peak over its DC clamp (step bench) | <= 1.3 | 1.20 | 1.19 | 1.16 | 1.24 | 1.23 | 1.16 | 1.24 | x |
+| re-fire after the boost's end (step bench) | <= 0.2 | 0.023 | 0.018 | 0.021 | 0.021 | 0.024 | 0.018 | 0.024 | uA |
 | lobes over 1 mV after the boost's end (step bench) | <= 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | |
+| rest tail at 0.5 V input over that at 1.3 V (step bench) | >= 0.9 | 0.99 | 1.03 | 0.99 | 0.98 | 0.99 | 0.98 | 1.03 | x |
 | reference start-up, 95% (startup bench) | <= 20 | 9.3 | 10.4 | 10.6 | 8.5 | 8.4 | 8.4 | 10.6 | us |
-| quiescent current (idle bench) | <= 20 at tt | 16.15 | | | | | | | uA |
-| input offset, sigma of 40 samples (offset bench) | <= 1.5 | 1.089 | | | | | | | mV |
+| quiescent current (idle bench) | <= 20 at tt | 16.86 | | | | | | | uA |
+| input offset, sigma of 40 samples (offset bench) | <= 1.5 | 1.083 | | | | | | | mV |
 
-Mismatch at tt, 10 fixed-seed samples each (step and idle benches, same run): rising slew at least 2.33 V/us,
-falling at least 3.25 V/us, rising settling at most 0.97 us, falling at most 1.00 us, re-fire at most 0.036 uA, at
-most one lobe over 1 mV, idle current at most 19.3 uA. The spread of the settling times over the ten samples
-(sigma over mean) is 10.8% rising and 6.3% falling, against a stretch of 5%. Of the other stretch goals (1.5 us
-settling, 1.0 mV offset), settling is met at every corner and offset is missed.
+Mismatch, ten fixed-seed samples at each of three corners (step and idle benches, sign-off run, core extracted;
+each sample must hold the limit):
+
+| figure (limit) | tt_27C_1v80 | ss_m20C_1v62 | sf_m20C_1v62 |
+|---|---|---|---|
+| rising slew (>= 2 V/us) | 2.85 to 4.04 | 2.12 to 3.08 | 2.48 to 3.78 |
+| falling slew (>= 2 V/us) | 3.12 to 3.27 | 2.07 to 2.93 | 2.99 to 3.44 |
+| rising settling (<= 2.5 us) | 0.68 to 0.97 | 0.80 to 1.21 | 0.52 to 0.98 |
+| falling settling (<= 2.5 us) | 0.73 to 1.05 | 0.85 to 1.30 | 0.66 to 1.19 |
+| re-fire (<= 0.2 uA, tt) | 0.019 to 0.088 | | |
+| lobes over 1 mV (<= 1, tt) | 0 to 1 | | |
+| return past final (stretch 0.5 mV) | 1.9 to 13.1 | 0.8 to 2.8 | 1.9 to 7.0 |
+| idle current (<= 20 uA, tt) | 15.8 to 19.7 (mean 17.5, sigma 1.3) | | |
+
+At ff_85C_1v98 the ten samples show at most one lobe over 1 mV (a stretch row). The spread of the settling times
+over the ten tt samples (sigma over mean) is 10.3% rising and 10.9% falling, against a stretch of 5%. Of the other
+stretch goals, 1.5 us settling is met at every corner and on every sample, the 1.0 mV offset is missed, and the
+return is over 0.5 mV at every corner (see the step's table below). The idle current's worst sample has 0.3 uA of
+margin.
 
 ## Quiescent current at every corner
 
-Idle bench (sign-off run, core extracted): 16.15 uA at tt_27C_1v80, 12.28 at ss_m20C_1v62, 12.71 at sf_m20C_1v62,
-21.95 at ff_85C_1v98, 20.84 at fs_85C_1v98. The figure is the mean supply current over the last 10 us of a 50 us
+Idle bench (`signoff sim signoff/driver.toml idle` at the five corners on commit b87ba8f (the circuit of b7b3727), `--out build/w/blk5`, core
+extracted): 16.86 uA at tt_27C_1v80, 12.79 at ss_m20C_1v62, 13.25 at sf_m20C_1v62, 22.94 at ff_85C_1v98, 21.76 at
+fs_85C_1v98. The figure is the mean supply current over the last 10 us of a 50 us
 rest in unity gain at 0.9 V, and the SAR's clock inverters, on their own supply, are not counted. Only tt is a row
 (iq_tt, at most 20 uA). Of the current at tt, the output stage takes 8.3 uA with an ideal bias unit
-(blk_abbias), and the floating class-AB pair and its stacks, the first stage with its detector and the reference
-the rest.
+(blk_abbias), and the floating class-AB pair and its stacks, the first stage with its detector and the tail's local
+line (0.5 uA), and the reference the rest. Over ten mismatch samples at tt (sign-off run) the idle current is 15.8 to
+19.7 uA, mean 17.5 uA, sigma 1.3 uA; the worst sample is 0.3 uA under the limit.
 
 ## Offset and its contributions
 
 The offset bench's sigma over 40 fixed-seed mismatch samples at tt is in the characteristics table above.
 Budget from the DC sensitivity of the whole driver to each device's threshold times the kit's mismatch sigma
-(`python3 sizing/core.py --offset`, schematic, tt, vcm 0.9 V):
+(`python3 sizing/core.py --offset` on commit b7b3727, schematic, tt, vcm 0.9 V):
 
 | contribution | sigma (mV) |
 |---|---|
-| load mirror, output side (pair_xm3) | 0.666 |
-| load mirror, diode side (pair_xm4) | 0.658 |
-| input pair, inp side (pair_xm1) | 0.423 |
-| input pair, inn side (pair_xm2) | 0.423 |
-| class-AB pg source and its reference (abbias_xps, xpl) | 0.157 each |
-| class-AB sinks (abbias_xsg1, xsl1) | 0.090, 0.088 |
-| sense units (pair_xm1s, xm2s) | 0.068, 0.066 |
-| systematic, no mismatch | 0.292 |
-| total (root sum of squares) | 1.16 |
+| load mirror, output side (pair_xm3) | 0.677 |
+| load mirror, diode side (pair_xm4) | 0.669 |
+| input pair, inp side (pair_xm1) | 0.426 |
+| input pair, inn side (pair_xm2) | 0.425 |
+| class-AB pg source and its reference (abbias_xps, xpl) | 0.151, 0.150 |
+| class-AB sinks (abbias_xsg1, xsl1) | 0.087, 0.085 |
+| sense units (pair_xm1s, xm2s) | 0.072, 0.070 |
+| systematic, no mismatch | 0.325 |
+| total (root sum of squares) | 1.17 |
 
 The load mirror dominates, and its 240 um2 a side is set by this budget (see Design failures, Whole driver).
 
@@ -129,17 +151,17 @@ vcm 0.9 V, the 1 kOhm source made noiseless (it adds 4.07 nV/rtHz at 27 C). `sig
 
 | corner | density at 1 kHz (nV/rtHz) | at 100 kHz (nV/rtHz) | closed-loop -3 dB (MHz) | input-referred, 1 Hz to -3 dB (uVrms) | on the 5 pF, 1 Hz to 1 GHz (uVrms) |
 |---|---|---|---|---|---|
-| tt_27C_1v80 | 108.0 | 95.3 | 1.32 | 150 | 236 |
-| ss_m20C_1v62 | 110.6 | 95.6 | 1.03 | 127 | 193 |
-| sf_m20C_1v62 | 99.9 | 87.0 | 1.34 | 153 | 213 |
-| ff_85C_1v98 | 107.3 | 95.7 | 1.72 | 195 | 296 |
-| fs_85C_1v98 | 118.6 | 106.4 | 1.27 | 168 | 276 |
+| tt_27C_1v80 | 105.4 | 93.0 | 1.40 | 166 | 258 |
+| ss_m20C_1v62 | 108.8 | 94.0 | 1.06 | 139 | 209 |
+| sf_m20C_1v62 | 98.9 | 85.9 | 1.38 | 161 | 230 |
+| ff_85C_1v98 | 104.5 | 93.0 | 1.83 | 221 | 325 |
+| fs_85C_1v98 | 114.8 | 102.9 | 1.37 | 186 | 303 |
 
-(`signoff sim signoff/driver.toml noise` at the five corners, `--out build/signoff/blk5`, core extracted, on
-commit d907267, the circuit as now.)
+(`signoff sim signoff/driver.toml noise` at the five corners, `--out build/w/blk5`, core extracted, on commit
+b87ba8f, the circuit of b7b3727 as now.)
 
 The noise on the capacitor is what the SAR samples: it includes the switch's kT/C (28.8 uVrms for 5 pF at 27 C) and
-the driver's density near the loop's crossover, which the closed loop does not cut. 0.19 to 0.30 mVrms is a
+the driver's density near the loop's crossover, which the closed loop does not cut. 0.21 to 0.33 mVrms is a
 sizeable part of an LSB at 12 bits on 1.8 V (0.44 mV); the specification sets no noise limit.
 
 The input-referred figure is integrated only up to the closed-loop bandwidth, because above it the input-referred
@@ -152,22 +174,33 @@ is left out.
 
 Step bench (sign-off run, core extracted): 0.5 to 1.3 V and back from 1 kOhm with 20 ns edges, switch closed.
 measure/step.py takes each figure against a running extreme from the edge's 50% crossing (design review, R4-9).
+The onset is the time from the input edge to the tail at half its DC clamp, the release how far the output is still
+short of its final value when the tail is back within 0.1 uA of rest (negative once past it), the return the
+largest excursion of either sign from the final value after the output first reaches it, and nb's kick the largest
+move of the shared bias line within 2 us of the edge.
 
 | figure | tt | ss_m20C_1v62 | sf_m20C_1v62 | ff_85C_1v98 | fs_85C_1v98 |
 |---|---|---|---|---|---|
-| overshoot on the rising edge (mV) | 0.81 | 0.66 | 0.01 | 0.35 | 1.67 |
-| undershoot after the rising boost's end (mV) | 1.03 | 0.87 | 0.18 | 0.59 | 1.86 |
-| overshoot below final on the falling edge (mV) | 4.9 | 3.9 | 3.4 | 46.8 | 17.1 |
-| rebound of the falling edge (mV) | 5.3 | 4.3 | 3.7 | 48.7 | 17.5 |
-| boosted tail's peak, rising / falling (uA) | 14.5 / 14.4 | 10.8 / 10.6 | 12.0 / 11.9 | 19.9 / 19.8 | 17.3 / 17.4 |
-| DC clamp of the tail (uA) | 12.1 | 9.2 | 10.4 | 16.3 | 14.1 |
+| overshoot on the rising edge (mV) | 0.82 | 0.85 | 0.12 | 0.19 | 1.48 |
+| undershoot after the rising boost's end (mV) | 0.88 | 0.88 | 0.14 | 0.34 | 1.50 |
+| overshoot below final on the falling edge (mV) | 3.2 | 0.8 | 3.3 | 17.9 | 11.8 |
+| rebound of the falling edge (mV) | 3.3 | 0.9 | 3.4 | 18.5 | 11.8 |
+| return past final, rising / falling (mV) | 0.82 / 3.2 | 0.85 / 0.84 | 0.12 / 3.3 | 0.19 / 17.9 | 1.48 / 11.8 |
+| boost onset, rising / falling (ns) | 53 / 93 | 18 / 90 | 20 / 123 | 53 / 95 | 52 / 74 |
+| boost release, rising / falling (mV short of final) | 44 / 10 | 42 / 18 | 29 / 30 | 33 / -3 | 63 / 7 |
+| boosted tail's peak, rising / falling (uA) | 14.1 / 13.8 | 10.8 / 11.0 | 11.8 / 11.6 | 19.0 / 18.2 | 16.6 / 16.2 |
+| DC clamp of the tail (uA) | 11.8 | 9.2 | 10.2 | 15.4 | 13.5 |
+| rest tail at 0.5 / 1.3 V input (uA) | 2.12 / 2.14 | 1.69 / 1.64 | 1.81 / 1.83 | 2.81 / 2.86 | 2.48 / 2.50 |
+| nb's kick, rising / falling edge (mV) | 0.56 / 0.27 | 0.54 / 0.24 | 0.54 / 0.24 | 0.60 / 0.38 | 0.59 / 0.33 |
 
-Over the ten mismatch samples at tt: undershoot after the rising boost 0.5 to 3.4 mV, rebound 2.0 to 9.0 mV. The
-boost now lets go while the off side still carries a share of the tail, so its end no longer kicks the loop; the
-drawn core before this circuit undershot 61 to 76 mV there and rebounded 190 to 220 mV on the falling edge
-(design review, R4-1 and R4-2). At the fast hot corner the falling edge still dives past its final value and comes
-back 49 mV; no row bounds it. The plot below is from `make plots` (the step bench at the five corners, core
-extracted).
+Over the ten mismatch samples (same run): the rising onset spans 35 to 93 ns at tt and 5 to 112 ns at ss, the rising
+release 28 to 88 mV at tt and 28 to 86 mV at ss, the falling release 3 to 16 mV at tt and 12 to 25 mV at ss. On the
+circuit before this one (commit df166c3, the step bench on ten samples at ss) the rising onset spanned 42 to 217 ns
+and the rest tail at 0.5 V was 0.76 to 0.83 of that at 1.3 V; nb's kick was 2.2 to 2.9 mV at the five corners. The
+boost lets go while the off side still carries a share of the tail, so its end no longer kicks the loop (design
+review, R4-1 and R4-2). At the fast hot corner the falling slew's current in Rz still throws the output 18 mV past
+final as the slew ends; no locked row bounds it, and the return's stretch row prints it. The plot below is from the
+sign-off run's step bench at the five corners (doc/plots/step.py, core extracted).
 
 ![Step on the sampling capacitor at the five corners](plots/step.png)
 
@@ -175,15 +208,17 @@ extracted).
 
 ![Loop gain and phase at rest and with the tail at its largest boost](plots/loop.png)
 
-From `make plots`: the loop and boost benches at each corner (core extracted), the loop of least phase margin
-among vcm 0.5, 0.9 and 1.3 V and switch closed and open; the red line is the 55 degree limit. Unity-gain
-frequency (sign-off run, loop and boost benches' ugf figures over vcm, open loop): at rest 0.80 to 0.88 MHz at tt,
-0.60 to 0.71 at ss, 0.79 to 0.86 at sf, 1.02 to 1.10 at ff, 0.77 to 0.86 at fs; boosted 1.35 to 2.40 MHz at tt,
-0.86 to 1.93 at ss, 1.36 to 2.29 at sf, 1.88 to 2.88 at ff, 1.29 to 2.22 at fs (gm1 grows 2.3 times while the tail
-grows about 6 times, blk_core_ac). The least boosted margin is at sf, vcm 1.3 V.
+From the sign-off run's loop and boost benches at each corner (doc/plots/loop.py, core extracted), the loop of least
+phase margin among vcm 0.5, 0.9 and 1.3 V and switch closed and open; the red line is the 55 degree limit.
+Unity-gain frequency (same run, ugf figures over vcm and both switch states): at rest 0.89 to 0.92 MHz at tt, 0.71
+to 0.72 at ss, 0.85 to 0.88 at sf, 1.11 to 1.15 at ff, 0.88 to 0.91 at fs; boosted 1.50 to 2.38 MHz at tt, 0.98
+to 1.94 at ss, 1.47 to 2.28 at sf, 2.08 to 2.84 at ff, 1.43 to 2.20 at fs. The least boosted margin is at sf, vcm
+1.3 V.
 
 ## Settling against step size and position (model)
 
+This sweep was made on an earlier circuit and model (commit e9b33ea, before the ratio detector's present form, the
+tail's local line and the matched clamp) and was not run again on this one; its figures describe that circuit.
 `make sweep` (model/sweep.py; not CI), recorded in "Settling against step size and position" (doc/sweep.md):
 **the model** at four of the corners (tt, ss, sf, ff), every step size from 0.1 to 0.8 V and every position with both
 ends in 0.5 to 1.3 V (36 steps, 72 edges a corner), fitted at each corner by the model bench on commit e9b33ea; and
@@ -206,31 +241,34 @@ step from 0.5 V at ss (the sweep's record lists every pair).
 ## Crossings of the specification's ranges
 
 `make crossings` (crossings/run.py, not CI and not a sign-off; core extracted), run on commit eb7eb1c (the circuit
-as now): each row bench and block bench once at eight crossings of the ranges (ss hot at 1.62 V; ff cold at 1.98 V
-and hot at 1.62 V; sf hot at 1.62 V; fs cold at 1.62 V; ss cold at 1.62 V with res and cap low; ff hot at 1.98 V
-with res and cap high), with tt as the reference column. Worst over the eight (the crossings' record,
-doc/crossings.md, has every figure):
+before the tail's local line and the matched clamp): each row bench and block bench once at eight crossings of the
+ranges (ss hot at 1.62 V; ff cold at 1.98 V and hot at 1.62 V; sf hot at 1.62 V; fs cold at 1.62 V; ss cold at 1.62
+V with res and cap low; ff hot at 1.98 V with res and cap high), with tt as the reference column; the crossings'
+record, doc/crossings.md, has every figure of that run. On the circuit as now, only the step bench was run again at
+the seven crossings (`signoff sim crossings/driver.toml step` on commit b87ba8f, the circuit of b7b3727, `--out
+build/w/cross`, and ten mismatch samples at ff hot with res and cap high, `--out build/w/cross_rc10`); the loop,
+boost and block benches were not. Worst over the crossings:
 
-| parameter | limit | worst at a crossing | where |
-|---|---|---|---|
-| slew rate, rising | >= 2 V/us | **1.89, missed** | ff_85C_1v98_rchigh |
-| slew rate, falling | >= 2 V/us | 2.43 | ff_85C_1v98_rchigh |
-| settling, rising | <= 2.5 us | 1.28 | ff_85C_1v98_rchigh |
-| settling, falling | <= 2.5 us | 1.15 | ff_85C_1v98_rchigh |
-| open-loop gain | >= 70 dB | 71.1 | ff_85C_1v62 |
-| phase margin at rest | >= 55 deg | 63.3 | ss_m20C_1v62_rclow |
-| phase margin boosted | >= 55 deg | 58.0 | ss_m20C_1v62_rclow |
-| NMOS gate recovery | <= 1.0 us | 0.45 | ff_85C_1v98_rchigh |
-| rising slew, 10 mismatch samples | >= 2 V/us | **1.64, missed** | ff_85C_1v98_rchigh |
-| falling slew, 10 mismatch samples | >= 2 V/us | 2.38 | ff_85C_1v98_rchigh |
-| re-fire, 10 mismatch samples | <= 0.2 uA | **0.40, missed** | ff_85C_1v98_rchigh |
-| tail peak over clamp | <= 1.3 | 1.23 | ss_85C_1v62 |
+| parameter | limit | circuit of eb7eb1c (make crossings) | circuit as now (step bench) | where |
+|---|---|---|---|---|
+| slew rate, rising | >= 2 V/us | **1.89, missed** | 2.15 | ff_85C_1v98_rchigh |
+| slew rate, falling | >= 2 V/us | 2.43 | 2.27 | ff_85C_1v98_rchigh |
+| settling, rising | <= 2.5 us | 1.28 | 1.12 | ff_85C_1v98_rchigh |
+| settling, falling | <= 2.5 us | 1.15 | 1.11 | ff_85C_1v98_rchigh |
+| open-loop gain | >= 70 dB | 71.1 (ff_85C_1v62) | not run | |
+| phase margin at rest | >= 55 deg | 63.3 (ss_m20C_1v62_rclow) | not run | |
+| phase margin boosted | >= 55 deg | 58.0 (ss_m20C_1v62_rclow) | not run | |
+| NMOS gate recovery | <= 1.0 us | 0.45 | 0.36 | ff_85C_1v98_rchigh |
+| rising slew, 10 mismatch samples | >= 2 V/us | **1.64, missed** | **1.95, missed** | ff_85C_1v98_rchigh |
+| falling slew, 10 mismatch samples | >= 2 V/us | 2.38 | 2.21 | ff_85C_1v98_rchigh |
+| re-fire, 10 mismatch samples | <= 0.2 uA | **0.40, missed** | 0.048 | ff_85C_1v98_rchigh |
+| tail peak over clamp | <= 1.3 | 1.23 (ss_85C_1v62) | 1.26 (ss_m20C_1v62_rclow) | |
+| rest tail at 0.5 V over 1.3 V | >= 0.9 | | 0.98 (sf_85C_1v62) | |
 
-The findings of the crossings on the earlier core (pm_boost at fs 85 C 1.98 V, now a locked corner; ng recovery and
-the falling slew under mismatch at ff hot with res and cap high and at fs cold) are met on this one. The misses at
-ff hot with res and cap high, where the reference's current is low and Cc and Rs are high, so the ratio test lets
-go with the output about 100 mV short, stay in signoff/pending with three recorded attempts (see Design failures,
-item 41).
+At ff hot with res and cap high the reference's current is low and Cc and Rs are high, so the ratio test lets go with
+the output short of 1.3 V and the 90% level falls in the slow approach after it. The matched clamp and the tail's
+local line bring the nominal point over the limit and the re-fire well under its row, but one of the ten samples
+still rises at 1.95 V/us there; it stays in signoff/pending (see Design failures, items 41 and 49).
 
 ## The behavioural model
 
@@ -248,27 +286,25 @@ squares on their curves, and the detector's four node capacitances by a simplex 
 model's first stage on the block step's inputs; it prints them as p_NAME with the settling times. A corner's bench
 takes about 70 s.
 
-Agreement with the transistors on the step bench's step (sign-off run, core extracted; model against transistors,
+Agreement with the transistors on the step bench's step (`signoff sim signoff/driver.toml model` at the five corners
+on commit fb5b50c, the circuit of b7b3727, `--out build/w/model5`, core extracted; model against transistors,
 rising / falling settling to 1 mV):
 
 | corner | model (us) | transistors (us) | settle_err_pct (limit 15) |
 |---|---|---|---|
-| tt_27C_1v80 | 0.835 / 1.018 | 0.761 / 0.949 | 9.7 |
-| ss_m20C_1v62 | 1.030 / 1.231 | 0.979 / 1.233 | 5.2 |
-| sf_m20C_1v62 | 0.803 / 1.059 | 0.592 / 1.017 | 35.6, missed |
-| ff_85C_1v98 | 0.469 / 0.832 | 0.564 / 1.071 | 22.3, missed |
-| fs_85C_1v98 | 1.059 / 1.027 | 1.028 / 1.008 | 3.1 |
+| tt_27C_1v80 | 0.981 / 0.885 | 0.696 / 0.931 | 40.9, missed |
+| ss_m20C_1v62 | 1.241 / 0.851 | 0.914 / 0.854 | 35.7, missed |
+| sf_m20C_1v62 | 1.064 / 0.996 | 0.540 / 1.031 | 97.3, missed |
+| ff_85C_1v98 | 0.803 / 0.806 | 0.380 / 0.796 | 111.3, missed |
+| fs_85C_1v98 | 1.027 / 0.958 | 0.942 / 0.958 | 9.0 |
 
-At two crossings (`signoff sim crossings/driver.toml model --corner C`, outside CI, same commit): ss_85C_1v62
-0.827 / 0.998 against 1.028 / 0.934 (19.6%), ff_m20C_1v98 0.739 / 1.067 against 0.742 / 1.002 (6.4%).
-
-**The model misses the agreement row at sf and ff**; it stays open in signoff/pending with its five recorded
-attempts (see Design failures, items 26 to 29 and 42). There, features of about a millivolt near the 1 mV band
-decide 20 to 35% of the settling time: at sf the model holds 1.6 mV short on the rising edge where the transistors
-are within 0.3 mV, and at ff the transistors keep a slow tail of a few mV on the rising edge and come back 1.7 mV
-past final on the falling one. The slew, the boost's timing and the first tens of mV of the approach follow the
-transistors at every corner. Use it for trends and for the course of a step, not for a 1 mV settling figure
-closer than about 35% at the fast-N corners.
+**The model misses the agreement row at four corners**; it stays open in signoff/pending. It was fitted and
+tuned on the circuit before this one, where it met the row at tt, ss and fs (9.7, 5.2 and 3.1%) and missed at sf
+and ff (35.6 and 22.3%; see Design failures, items 26 to 29 and 42). The circuit as now settles its rising edge
+20 to 35% faster at tt, ss and ff (the tail keeps its current at 0.5 V input and nb no longer holds the output),
+and the model has neither the tail's local line nor its falling edge's earlier release, so its rising settling
+now runs long. Its falling edge still follows the transistors within 4% at every corner. Use it for the course of
+a step and for trends, not for a 1 mV settling figure, until its next fit.
 
 The model's own settling is a project row (model_settle_rise and model_settle_fall in the results), and the planted
 fault miller_cap_oversized (Cc drawn 68 x 66 um) is aimed at it. Under that fault the refitted model settles in
@@ -276,10 +312,10 @@ fault miller_cap_oversized (Cc drawn 68 x 66 um) is aimed at it. Under that faul
 
 ## Block benches
 
-`signoff sim signoff/driver.toml BENCH` at the five locked corners (tt / ss / sf / ff / fs; `--out
-build/signoff/blk5`, on commit d907267 with the block benches' Rs replica already at 14 kOhm, as committed in
-ed2a7cc), run while designing and not in CI. The core's benches (blk_core_law,
-blk_core_step, blk_core_ac) run its extracted netlist; the others are schematic.
+`signoff sim signoff/driver.toml BENCH` at the five locked corners (tt / ss / sf / ff / fs), run while designing and
+not in CI. The core's benches (blk_core_law, blk_core_step, blk_core_ac) run its extracted netlist, on commit b87ba8f
+(the circuit of b7b3727, `--out build/w/blk5`); the others are schematic, on commit d907267 (`--out
+build/signoff/blk5`), and their cells (ref, abbias, outstage, the SAR's switch) are unchanged since.
 
 | bench | figure | tt | ss | sf | ff | fs |
 |---|---|---|---|---|---|---|
@@ -288,22 +324,24 @@ blk_core_step, blk_core_ac) run its extracted netlist; the others are schematic.
 | blk_ref_startup | start-up current once running (nA) | 17 | 1.0 | 0.8 | 66 | 59 |
 | blk_abbias | output quiescent current, ideal IU (uA) | 8.34 | 7.45 | 6.86 | 9.36 | 10.33 |
 | blk_abbias | Vsg(MP) (mV) / smallest stack headroom (mV) | 440 / 585 | 613 / 294 | 663 / 217 | 252 / 894 | 199 / 792 |
-| blk_core_law | largest boosted tail (uA) / ratio to rest | 12.6 / 6.37 | 9.11 / 6.07 | 10.4 / 6.08 | 17.7 / 6.63 | 15.2 / 6.64 |
-| blk_core_law | dead zone (mV of input) / core's rest current (uA) | 37 / 4.5 | 33 / 3.3 | 38 / 3.7 | 45 / 6.2 | 39 / 5.6 |
-| blk_core_step | boost build-up / decay (us) | 0.15 / 0.08 | 0.18 / 0.10 | 0.18 / 0.09 | 0.14 / 0.06 | 0.14 / 0.07 |
-| blk_core_ac | gm1 at rest / boosted (uS); mirror pole (MHz) | 14.5 / 33.4; 1.72 | 12.5 / 29.4; 1.58 | 14.1 / 33.2; 1.81 | 16.8 / 38.3; 1.84 | 14.5 / 33.2; 1.59 |
+| blk_core_law | largest boosted tail (uA) / ratio to rest | 12.5 / 5.76 | 9.69 / 5.72 | 10.4 / 5.74 | 16.9 / 5.77 | 14.8 / 5.74 |
+| blk_core_law | dead zone (mV of input) / core's rest current (uA) | 51 / 5.2 | 44 / 3.8 | 49 / 4.2 | 63 / 7.3 | 57 / 6.5 |
+| blk_core_step | boost build-up / decay (us) | 0.11 / 0.08 | 0.16 / 0.10 | 0.13 / 0.09 | 0.09 / 0.07 | 0.11 / 0.07 |
+| blk_core_ac | gm1 at rest / boosted (uS); mirror pole (MHz) | 15.1 / 33.1; 1.82 | 12.9 / 29.3; 1.67 | 14.5 / 33.0; 1.88 | 17.6 / 37.8; 1.93 | 15.4 / 32.7; 1.71 |
 
 The dead zone is the smaller of the two sides' (blk_core_law sweeps the input slowly; A's ratio of 8 needs about
-twice B's input).
+1.7 times B's input at a ratio of 4).
 
 ## Drawn core
 
 layout/core.py (klayout.db; `make layout` writes build/gds/core.gds, not committed) draws the core: the pair and its
 sense units in two common-centroid rows with dummies, the two degeneration resistors side by side, the load
 interdigitated, each detector side about its small sense diodes with its rectifier's sinks beside them (side B's
-unused sink places hold shorted dummies), the clamp under its hold capacitor, tap rings. Its cell is 72.1 x
-141.9 um, 10,227 um2. `signoff run signoff/core.toml` in the same CI run: zero DRC errors (the kit's KLayout
-deck and Magic), LVS match, boost_ratio 6.07 (ss) to 6.63 (ff). The other blocks are schematic; their devices' gate
-area is in cells/*.spice, and the Miller capacitor alone is 34 x 33 um.
+unused sink places hold shorted dummies), the clamp under its hold capacitor with its diode's series strings spread
+among its units, the tail row about its local diode with the tail's local line right of the resistors, tap rings.
+Its cell is 72.8 x 144.6 um, 10,528 um2. `signoff run signoff/core.toml` on commit b7b3727: zero DRC errors (the
+kit's KLayout deck and Magic), LVS match, boost_ratio 5.72 (ss) to 5.77 (ff), the planted layout fault caught. The
+other blocks are schematic; their devices' gate area is in cells/*.spice, and the Miller capacitor alone is 34 x 33
+um.
 
 ![The drawn core](plots/core_layout.png)

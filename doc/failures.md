@@ -341,3 +341,105 @@ figures were not kept the item says so.
     rising edge at sf and ff by 0.2 to 0.3 us either way (scratch runs of the model's step). Not mended: the row
     model_agreement stays open in signoff/pending with these figures; the planted fault miller_cap_oversized still
     fails model_settle_rise (4.36 us at tt).
+
+## The slow corner over mismatch (review of the ratio-detector core, R5-11 to R5-15)
+
+Figures in this section come from the step bench with the core extracted (`signoff sim signoff/driver.toml step`)
+unless an item says schematic. Mismatch samples are fixed-seed draws in instance order, so a sample number names a
+different draw once devices are added to the core: compare the sets of ten, not a sample with its namesake.
+
+43. **The lever table (R5-11), before any cell change.** Each lever was run alone on the circuit of df166c3 with the
+    core as its schematic (step, loop and boost benches at ss_m20C_1v62, sf_m20C_1v62 and ff_85C_1v98, vcm 0.5, 0.9
+    and 1.3 V; scratch copies of the cells). Slews in V/us, settling in us, overshoot in mV (the return equals the
+    overshoot on all these edges: the largest excursion after the output first reaches its final value is the
+    overshoot itself), gain at vcm 1.3 V in dB, pm_boost at vcm 0.5 / 0.9 / 1.3 V in degrees:
+
+    | lever | corner | slew rise / fall | settle rise / fall | overshoot rise / fall | refire (uA) | gain | pm_boost |
+    |---|---|---|---|---|---|---|---|
+    | none | ss | 2.54 / 2.00 | 0.97 / 1.14 | 0.76 / 2.0 | 0.045 | 73.0 | 70.5 / 69.7 / 67.1 |
+    | none | sf | 3.09 / 3.43 | 0.63 / 0.99 | 0.96 / 2.4 | 0.036 | 70.7 | 64.5 / 62.0 / 57.3 |
+    | none | ff | 4.54 / 3.58 | 0.73 / 0.98 | 1.4 / 43.7 | 0.028 | 74.0 | 61.9 / 59.5 / 58.8 |
+    | Rz 19 kOhm | ss | 2.51 / 2.08 | 0.94 / 1.18 | 0.71 / 3.1 | 0.036 | 73.0 | 69.3 / 68.4 / 65.7 |
+    | Rz 19 kOhm | sf | 3.06 / 3.42 | 0.85 / 0.99 | 3.8 / 3.4 | 0.039 | 70.7 | 63.1 / 60.6 / 56.0 |
+    | Rz 19 kOhm | ff | 4.59 / 3.82 | 0.65 / 1.00 | 4.5 / 43.2 | 0.021 | 74.0 | 60.6 / 58.8 / 58.0 |
+    | Rz 23 kOhm | ss | 2.56 / 1.93 | 0.99 / 1.05 | 0.72 / 1.1 | 0.024 | 73.0 | 71.7 / 70.7 / 68.2 |
+    | Rz 23 kOhm | sf | 3.11 / 3.43 | 0.95 / 0.98 | 1.0 / 1.7 | 0.272 | 70.7 | 65.7 / 63.1 / 58.5 |
+    | Rz 23 kOhm | ff | 4.49 / 3.37 | 0.80 / 0.76 | 1.8 / 45.4 | 0.053 | 74.0 | 63.0 / 59.8 / 59.4 |
+    | rectifier B at 4 | ss | 2.51 / 2.09 | 0.90 / 0.89 | 0.96 / 0.35 | 0.028 | 73.1 | 69.6 / 69.6 / 67.0 |
+    | rectifier B at 4 | sf | 3.10 / 3.35 | 0.85 / 0.98 | 1.1 / 1.7 | 0.029 | 70.7 | 63.3 / 61.9 / 57.2 |
+    | rectifier B at 4 | ff | 5.00 / 3.46 | 0.69 / 0.78 | 1.9 / 21.0 | 0.022 | 73.9 | 60.0 / 59.4 / 58.8 |
+
+    Rz moves pm_boost at sf against the slew at ss, as the review found, and 23 kOhm also re-fires at sf (0.27 uA,
+    row limit 0.2): neither way stands. Rectifier B at a ratio of 4 (it lets go earlier) gained slew_fall at ss
+    and halved the fast corner's jump past final at no cost to pm_boost or gain, contrary to the review's estimate
+    for an earlier release (R5-11), because at a ratio of 3 the boost held on into the headroom-starved end of the
+    edge; it was taken (item 46). Rectifier B at 2 and Rs at 10 kOhm were not run. The tail's local line (item 44)
+    and the clamp's matching (item 45) were judged by tables of their own before they were taken.
+44. **The rest tail sagged at 0.5 V input, and the step kicked nb (R5-15, R5-12).** At 0.5 V input the tail node
+    sits some 60 mV over vss at ss cold, so the eight tail units (nfet_01v8 1/4 on nb) ran in triode: rest tail at
+    0.5 V over its value at 1.3 V 0.81 at ss, 0.89 to 0.93 elsewhere (df166c3, extracted). Their gates on nb also
+    carried the tail node's 0.8 V swing into the shared line (nb_kick_rise_mv 2.2 to 2.9 mV at the five corners),
+    which the ng sink and the P stack's sink passed to the output. A device bench showed that no tail geometry
+    carries within 10% of its current at 68 mV at ss (w4 l8 and w8 l16 reach 0.86 to 0.87 of it, w1 l4 0.78).
+    Fix (cells/pair.spice): the tail takes its gate from a local line nt, mirrored from a local diode XMtd (a tail
+    unit) fed IU through a P mirror from one nb unit, whose drain a follower on inp (XMtr, nfet_01v8_lvt 9/1) holds
+    within a few mV of the tail node, so the diode sees the tail's own Vds and the tail keeps its current in triode.
+    Tried first (schematic, step bench at five corners): the follower on inn, as a 2/0.5 device (its threshold sat
+    50 mV over M1's; at ss the line ran away to a 4.3 uA tail), as an exact M1 unit (in triode above 1 V it dumped
+    charge into nt: refire 0.27 uA and tail_peak_ratio 1.29 at ff) and as 9/1 (slew_fall at ss 1.93, its 90%
+    crossing 12 ns later in the edge's last stall); on inp as 9/1 it gives 2.04 there and is the one kept. The
+    drawn core adds the four devices right of Rs inside the pair's ring and XMtd at the centre of the tail row.
+    Result (commit 9981930, extracted): tail_rest_ratio 0.98 to 1.03 at the five corners; nb_kick_rise_mv 1.35 to
+    1.38; slew_fall at ss 2.07 to 2.24 V/us and the rising onset at ss 119 to 19 ns (the rest tail at 0.5 V no
+    longer starts the rising edge short); iq_tt 16.9 uA and iq_mismatch at most 19.1 uA (schematic, ten samples),
+    startup and pm_boost within 0.1 us and 0.1 deg of before (schematic, five corners).
+45. **The rest of nb's kick came through the drawn core's wiring (R5-12).** With the tail off nb, the extracted core
+    still coupled 5.7 fF from tail and 7.3 fF from y into nb, whose met3 spine line ran between theirs. nb's line
+    now stands between ncl's and pcl's, both held still, and the clamp rows keep vss between y and ncl: nb to tail
+    0.33 fF, nb to y 2.3 fF. nb_kick_rise_mv fell to 0.50 to 0.54 mV (commit b7b3727). Scratch runs at
+    ff_85C_1v98 on commit 9981930, each holding one block's nb at its rest value: with the core's nb held, the kick
+    on nb fell to 0.06 mV, so what is left enters in the core; with abbias's nb held, settle_rise went from 0.418 to
+    0.397 us (the core's held, 0.394), so the ng sink and the P stack's sink still carry about 20 ns of it. No row
+    bounds it; the datasheet prints the kick.
+46. **The slew at ss cold over mismatch followed the clamp (R5-14).** The review inferred that the ratio tests'
+    small devices set the boost's onset and release. A sensitivity run (schematic, ss_m20C_1v62, each device
+    group's threshold moved 5 mV through a source in its gate, 23 groups) found otherwise: the sense diodes, their
+    copies and the N diodes move the rising onset by 2 to 4 ns a mV (sigma of the onset over samples about 33 ns)
+    and the release by up to 1 mV a mV, but neither slew by more than 0.01 V/us; the slews follow the clamp alone,
+    about 0.19 V/us a uA of peak tail, and the clamp's two-unit diode (5.1 mV sigma) set 0.26 and 0.22 V/us of
+    sigma on the rising and falling slews, and 12 mV of the rising release. At ss the falling edge needs a high
+    clamp (its last part slews on what headroom the tail node has, some 45 mV), and the rising edge a clamp not too
+    high (a large boost lets go over 80 mV short and re-fires). Fix (cells/det.spice): the clamp's diode as six
+    strings of three clamp units (the W/L of two, 9 um2), its feed from nb as two strings of two N units, its P
+    mirror at 4/8; 46 clamp units, since the strings read some 5% low; rectifier B at a ratio of 4 (item 43). The
+    drawn core spreads the diode's strings along the clamp rows, in mirrored order in the second row. Tried and
+    dropped (schematic, ss nominal or ten samples): clamp units and diode at 2/1 (y's rise kicked ncl through the
+    larger gates, tail_peak_ratio 1.37); the N diodes at 2/2 (the ratio moved with the diode's length: the falling
+    release at 2 to 3 mV, no slew gained); boost outputs at 6/0.5 over 1/2 diodes for headroom (the clamp fell to
+    9.0 uA and the slews with it); the feed as two 2/4 units in series (13% high: three ss samples under 2 V/us on
+    the rising edge); the strings with 44 units (ss slew_fall 1.96 nominal); 52 units (one ss sample's rising slew
+    1.96 V/us and re-fires of 1.7 to 9.3 uA as the boost let go 90 to 106 mV short).
+47. **Result on the drawn core (R5-14, R5-15).** `signoff run signoff/driver.toml` on commit b7b3727, core extracted
+    (before: df166c3, the step bench on ten fixed-seed samples of that netlist, `--out build/base`). Ten samples at ss_m20C_1v62: rising
+    slew 2.12 to 3.08 V/us (before 1.85 to 3.20, one sample under 2), falling 2.07 to 2.93 (before 1.91 to 2.84,
+    three under 2); at sf_m20C_1v62 at least 2.48 and 2.99. Nominal at ss: slew_fall 2.29 V/us (2.07 before),
+    settle_fall 0.85 us (1.23). Every locked row keeps its margin: gain at sf vcm 1.3 V 70.75 dB (70.7), pm_boost
+    there 56.2 deg (56.2), startup 8.4 to 10.6 us (8.4 to 10.6). iq_tt rises to 16.9 uA (16.2) with the tail's
+    local line, and iq_mismatch's worst sample to 19.7 uA (19.3): its margin is thinner. The new rows
+    slew_rise_mismatch_slow, slew_fall_mismatch_slow and the settling rows on the same samples are met, the least
+    margin 0.07 V/us on one ss sample's falling edge.
+48. **The model's fit failed on the new core.** Its core_dc deck reads the largest tail against the higher gate from
+    two overdriven copies, one each way. With inp the lower gate and under the input range (vh under 1.0 V there),
+    the tail's follower on inp leaves the local diode without Vds, so nt rises and the tail passes the clamp (21 uA
+    at tt against a 12 uA clamp); averaging the two copies gave the model a law that its first-stage run could not
+    solve. The step stays inside the range and its falling peak is no larger than its rising one (tail_peak_ratio
+    1.16 to 1.24). Fix (model/fit.py): the clamp's law from the inp-high copy alone. At ss cold the fit then drew
+    the tail's headroom knee so sharp (ph 45 to 95) that the model's smooth minimum overflowed to a tail of NaN
+    at its operating point; the minimum is now taken on currents scaled to the rest tail (model/driver.va) and to
+    the larger current (the fit), and the fit keeps ph at 20 or under. model_agreement stays open for the model's
+    next fit (see the datasheet's model section for its figures on this core).
+49. **The crossing at ff 85 C 1.98 V with res and cap high, on the new circuit (item 41).** The step bench at the
+    seven crossings (`signoff sim crossings/driver.toml step`, commit b87ba8f, the circuit of b7b3727, core
+    extracted): every row met at every crossing, the rising slew there 2.15 V/us (1.89 before). On ten samples there:
+    rising slew 1.95 to 2.60 V/us (1.64 to 2.17 before), falling 2.21 to 2.34, re-fire at most 0.048 uA (0.40
+    before). One sample still rises under 2 V/us; no fourth attempt was made on it, and it stays listed.
