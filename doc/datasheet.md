@@ -308,7 +308,7 @@ a step and for trends, not for a 1 mV settling figure, until its next fit.
 
 The model's own settling is a project row (model_settle_rise and model_settle_fall in the results), and the planted
 fault miller_cap_oversized (Cc drawn 68 x 66 um) is aimed at it. Under that fault the refitted model settles in
-4.36 us at tt (model bench on a patched copy, not CI).
+4.24 us at tt (model bench on a patched copy of commit 280dc44, not CI; CI runs the fault at the five corners).
 
 ## Block benches
 
