@@ -284,7 +284,8 @@ datasheet.
        run stops at its first step.
      - moderate
      - .ci/run installs its Python packages into a virtual environment under build/ and puts it first on PATH.
-     - bash .ci/run with each kind of python3 first on PATH
+     - bash .ci/run on a clean clone (a python3 that accepts pip); its install and test steps with Debian's
+       python3, which refuses pip, first on PATH
    * - R5-6
      - Idle bench over mismatch at tt. The spread of the idle current brings its worst samples within a few
        percent of the limit.
