@@ -127,18 +127,21 @@ def release(t, v, tail, start, stop, rising):
     return (short if rising else -short) * 1e3
 
 
-def onset(t, tail, start, stop, clamp):
-    """The boost's onset delay (ns): from the input edge's start to the tail's first crossing of half the DC
-    clamp."""
+def onset(t, tail, start, stop, clamp, edge=30e-9):
+    """The boost's onset delay (ns): from the input edge's start to the tail's last rise through half the DC clamp
+    before its peak. The input edge's kick in its first `edge` (the tail node's charge through Rs, which can pass
+    half the clamp by itself) is no boost; where it runs into the boost without falling back under half the clamp
+    the onset is withheld."""
     if not clamp > 0:
         raise waves.MeasureError(f"the DC clamp {clamp:g} uA is not a current")
-    tw, iw = waves.window(t, tail, start, stop)
-    over = np.nonzero(iw >= clamp / 2)[0]
-    if len(over) == 0:
+    tw, iw = waves.window(t, tail, start + edge, stop)
+    peak = int(np.argmax(iw))
+    under = np.nonzero(iw[:peak + 1] < clamp / 2)[0]
+    if iw[peak] < clamp / 2:
         raise waves.NoFigure(f"the tail never reaches half the clamp ({clamp / 2:.3g} uA)")
-    k = over[0]
-    if k == 0:
-        return 0.0
+    if len(under) == 0:
+        raise waves.NoFigure("the input edge's kick runs into the boost over half the clamp")
+    k = under[-1] + 1
     when = tw[k - 1] + (tw[k] - tw[k - 1]) * (clamp / 2 - iw[k - 1]) / (iw[k] - iw[k - 1])
     return (when - start) * 1e9
 
@@ -176,29 +179,26 @@ def _first_crossing(t, v, level):
     return float(times[0])
 
 
-def read_times(path):
+def read_numbers(path, count, what):
     try:
         numbers = [float(word) for word in open(path).read().split()]
     except (OSError, ValueError) as error:
         raise waves.MeasureError(f"{path}: {error}") from None
-    if len(numbers) != 4 or not (numbers[0] < numbers[1] <= numbers[2] < numbers[3]):
+    if len(numbers) != count or not np.all(np.isfinite(numbers)):
+        raise waves.MeasureError(f"{path}: expected {what}")
+    return numbers
+
+
+def read_times(path):
+    numbers = read_numbers(path, 4, "rise start, rise window end, fall start, fall window end")
+    if not (numbers[0] < numbers[1] <= numbers[2] < numbers[3]):
         raise waves.MeasureError(f"{path}: expected rise start, rise window end, fall start, fall window end")
     return numbers
 
 
-def read_clamp(path):
-    try:
-        numbers = [float(word) for word in open(path).read().split()]
-    except (OSError, ValueError) as error:
-        raise waves.MeasureError(f"{path}: {error}") from None
-    if len(numbers) != 1 or not np.isfinite(numbers[0]):
-        raise waves.MeasureError(f"{path}: expected one number, the DC clamp in uA")
-    return numbers[0]
-
-
 def main(folder):
     rise, rise_end, fall, fall_end = read_times(folder / "step.times")
-    clamp = read_clamp(folder / "step.clamp")
+    clamp, = read_numbers(folder / "step.clamp", 1, "one number, the DC clamp in uA")
     t, (top, _inp, ng, tail, nb) = waves.load(folder / "step.txt", 5)
     shown("slew_rise_vus", slew, t, top, rise, rise_end, True)
     shown("slew_fall_vus", slew, t, top, fall, fall_end, False)

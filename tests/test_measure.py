@@ -350,10 +350,17 @@ def test_return_of_an_edge_that_never_reaches_final_and_of_the_wrong_edge():
         step.returned(T, up, 1 * US, 10 * US, False)
 
 
-def test_onset_of_a_ramped_boost():
+def test_onset_of_a_ramped_boost_past_the_input_edge_kick():
     ramp = np.interp(T, 1 * US + np.array([0, 0.1, 0.2]) * US, [2.0, 2.0, 12.0])   # 2 to 12 uA from 0.1 to 0.2 us
     assert step.onset(T, ramp, 1 * US, 10 * US, 12.0) == pytest.approx(140.0, abs=1.0)  # 6 uA at 0.14 us
     assert step.onset(T, ramp, 1 * US, 10 * US, 8.0) == pytest.approx(120.0, abs=1.0)
+    # the input edge's kick to 7 uA in its first 20 ns, back to rest, then the boost: the boost's crossing
+    kicked = ramp + np.where((T > 1 * US) & (T < 1.02 * US), 5.0, 0.0)
+    assert step.onset(T, kicked, 1 * US, 10 * US, 12.0) == pytest.approx(140.0, abs=1.0)
+    # a kick that runs into the boost over half the clamp gives no onset
+    merged = np.maximum(ramp, np.where((T > 1 * US) & (T < 1.2 * US), 7.0, 0.0))
+    with pytest.raises(waves.NoFigure):
+        step.onset(T, merged, 1 * US, 10 * US, 12.0)
     with pytest.raises(waves.NoFigure):
         step.onset(T, ramp, 1 * US, 10 * US, 30.0)
     with pytest.raises(waves.MeasureError):

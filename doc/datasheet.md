@@ -172,9 +172,11 @@ is left out.
 
 ## Step on the capacitor: the boost's end
 
-Step bench (sign-off run, core extracted): 0.5 to 1.3 V and back from 1 kOhm with 20 ns edges, switch closed.
+Step bench (sign-off run, core extracted; the onsets taken again from that run's waveforms by measure/step.py as
+now, see Design failures, item 50): 0.5 to 1.3 V and back from 1 kOhm with 20 ns edges, switch closed.
 measure/step.py takes each figure against a running extreme from the edge's 50% crossing (design review, R4-9).
-The onset is the time from the input edge to the tail at half its DC clamp, the release how far the output is still
+The onset is the time from the input edge to the tail's last rise through half its DC clamp before its peak (the
+input edge's own kick on the tail in its first 30 ns is left out), the release how far the output is still
 short of its final value when the tail is back within 0.1 uA of rest (negative once past it), the return the
 largest excursion of either sign from the final value after the output first reaches it, and nb's kick the largest
 move of the shared bias line within 2 us of the edge.
@@ -186,14 +188,15 @@ move of the shared bias line within 2 us of the edge.
 | overshoot below final on the falling edge (mV) | 3.2 | 0.8 | 3.3 | 17.9 | 11.8 |
 | rebound of the falling edge (mV) | 3.3 | 0.9 | 3.4 | 18.5 | 11.8 |
 | return past final, rising / falling (mV) | 0.82 / 3.2 | 0.85 / 0.84 | 0.12 / 3.3 | 0.19 / 17.9 | 1.48 / 11.8 |
-| boost onset, rising / falling (ns) | 53 / 93 | 18 / 90 | 20 / 123 | 53 / 95 | 52 / 74 |
+| boost onset, rising / falling (ns) | 53 / 93 | 46 / 90 | 69 / 123 | 53 / 95 | 52 / 74 |
 | boost release, rising / falling (mV short of final) | 44 / 10 | 42 / 18 | 29 / 30 | 33 / -3 | 63 / 7 |
 | boosted tail's peak, rising / falling (uA) | 14.1 / 13.8 | 10.8 / 11.0 | 11.8 / 11.6 | 19.0 / 18.2 | 16.6 / 16.2 |
 | DC clamp of the tail (uA) | 11.8 | 9.2 | 10.2 | 15.4 | 13.5 |
 | rest tail at 0.5 / 1.3 V input (uA) | 2.12 / 2.14 | 1.69 / 1.64 | 1.81 / 1.83 | 2.81 / 2.86 | 2.48 / 2.50 |
 | nb's kick, rising / falling edge (mV) | 0.56 / 0.27 | 0.54 / 0.24 | 0.54 / 0.24 | 0.60 / 0.38 | 0.59 / 0.33 |
 
-Over the ten mismatch samples (same run): the rising onset spans 35 to 93 ns at tt and 5 to 112 ns at ss, the rising
+Over the ten mismatch samples (same run): the rising onset spans 35 to 93 ns at tt and 31 to 112 ns at ss (one ss
+sample gives none, its edge's kick running into the boost over half the clamp), the rising
 release 28 to 88 mV at tt and 28 to 86 mV at ss, the falling release 3 to 16 mV at tt and 12 to 25 mV at ss. On the
 circuit before this one (commit df166c3, the step bench on ten samples at ss) the rising onset spanned 42 to 217 ns
 and the rest tail at 0.5 V was 0.76 to 0.83 of that at 1.3 V; nb's kick was 2.2 to 2.9 mV at the five corners. The

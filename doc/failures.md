@@ -390,8 +390,8 @@ different draw once devices are added to the core: compare the sets of ten, not 
     crossing 12 ns later in the edge's last stall); on inp as 9/1 it gives 2.04 there and is the one kept. The
     drawn core adds the four devices right of Rs inside the pair's ring and XMtd at the centre of the tail row.
     Result (commit 9981930, extracted): tail_rest_ratio 0.98 to 1.03 at the five corners; nb_kick_rise_mv 1.35 to
-    1.38; slew_fall at ss 2.07 to 2.24 V/us and the rising onset at ss 119 to 19 ns (the rest tail at 0.5 V no
-    longer starts the rising edge short); iq_tt 16.9 uA and iq_mismatch at most 19.1 uA (schematic, ten samples),
+    1.38; slew_fall at ss 2.07 to 2.24 V/us and the rising onset at ss 119 to 48 ns (the rest tail at 0.5 V no
+    longer starts the rising edge short; onsets here as measure/step.py now takes them, item 50); iq_tt 16.9 uA and iq_mismatch at most 19.1 uA (schematic, ten samples),
     startup and pm_boost within 0.1 us and 0.1 deg of before (schematic, five corners).
 45. **The rest of nb's kick came through the drawn core's wiring (R5-12).** With the tail off nb, the extracted core
     still coupled 5.7 fF from tail and 7.3 fF from y into nb, whose met3 spine line ran between theirs. nb's line
@@ -443,3 +443,11 @@ different draw once devices are added to the core: compare the sets of ten, not 
     extracted): every row met at every crossing, the rising slew there 2.15 V/us (1.89 before). On ten samples there:
     rising slew 1.95 to 2.60 V/us (1.64 to 2.17 before), falling 2.21 to 2.34, re-fire at most 0.048 uA (0.40
     before). One sample still rises under 2 V/us; no fourth attempt was made on it, and it stays listed.
+50. **The onset figure read the input edge's kick.** With the tail on its local line, the rising input edge's
+    charge on the tail node (through Rs, and onto nt) lifts the measured tail past half the clamp within 20 ns at
+    ss and sf, before any boost, so measure/step.py's first crossing gave 5 to 20 ns where the boost crosses at 30
+    to 70 ns. Fix: the onset is the tail's last rise through half the clamp before its peak, the first 30 ns left
+    out as the re-fire figure leaves them; where the kick runs into the boost over half the clamp the onset is
+    withheld (one ss sample). The figures in this note and the datasheet were taken again with it from the saved
+    waveforms of the same runs; no row uses the onset.
+
