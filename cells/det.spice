@@ -52,7 +52,7 @@ XNob tail xb y vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58
 * clamp: 46 short units under both outputs, mirrored from a local diode fed 2 IU, so the largest boost follows
 * I0. Short units carry little channel charge, so y's rise kicks ncl by only a few mV. The slew at the slow corner
 * follows the clamp, so its diode, feed and mirror are built of series-parallel units for matching.
-XNcf1t pcl nb ncf1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ IU from nb: two strings of two N units, 4 um2
+XNcf1t pcl nb ncf1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ IU from nb: two strings of two N units, 16 um2
 XNcf1b ncf1 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ string 1
 XNcf2t pcl nb ncf2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ string 2
 XNcf2b ncf2 nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ string 2
