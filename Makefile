@@ -1,7 +1,7 @@
 # sessile-driver: the commands a designer runs.
 #   make sim     the whole driver at typical (tt_27C_1v80), every bench of a locked row, figures printed
-#   make check   the tests as CI runs them: measurement tests, the drawn core, the whole sign-off of both
-#                configurations (signoff/core.toml, signoff/driver.toml), then the pending list
+#   make check   the tests as CI runs them: measurement tests, the drawn core, the whole sign-off of every
+#                configuration (signoff/core.toml, signoff/driver.toml, signoff/ranges.toml), then the pending list
 #   make blocks  the block benches at typical
 #   make plots   the datasheet's plots: step, loop gain at rest and boosted, the drawn core, the sweep
 #   make layout  the drawn core, build/gds/core.gds (layout/core.py; checked by signoff/core.toml)
@@ -25,6 +25,7 @@ sim: layout model
 check: test layout model
 	@status=0; $(SIGNOFF) run signoff/core.toml || status=$$?; \
 	$(SIGNOFF) run signoff/driver.toml || status=$$?; \
+	$(SIGNOFF) run signoff/ranges.toml || status=$$?; \
 	echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending; exit $$status
 
 test:
@@ -33,6 +34,7 @@ test:
 signoff: layout model
 	$(SIGNOFF) run signoff/core.toml
 	$(SIGNOFF) run signoff/driver.toml
+	$(SIGNOFF) run signoff/ranges.toml
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"

@@ -1,4 +1,6 @@
 * boost: phase margin with the tail forced to its largest boosted current
+
+* The loop stays closed and is measured by double injection at the out-to-inn wire, as in benches/loop.spice.
 .include ../cells/driver.spice
 .include sar_front.spice
 .param vcm=0.9
@@ -10,9 +12,8 @@ vin  vin 0 {vcm}
 rin  vin inp 1k                            $ the SAR input's 1 kOhm source
 vsupa vdda 0 {vdd}                         $ the measured driver's own supply
 xdut vdda 0 inp inn out tail driver
-lbrk out inn 1e6                           $ loop closed at DC only
-cbrk inn vac 1                             $ AC drive of inn
-vac  vac 0 dc 0 ac 1
+vinj inn out dc 0 ac 0                     $ voltage injection, out to inn
+iinj 0 out dc 0 ac 0                       $ current injection into out
 ifrc tail 0 dc 0                           $ forced extra tail current
 vsar vdd_sar 0 {vdd}
 vclk clks 0 {vdd}
@@ -48,13 +49,7 @@ xstp vdd 0 inps outs outs tails driver
 xsars vdd_sar 0 outs tops clk sar_front
 
 .control
-* During the transient the measured driver is a plain follower (lbrk and cbrk made small), since ngspice stalls
-* on the open loop through a 1 MH and 1 F break, and an unpowered driver left some runs stalled too.
-alter lbrk = 1e-9
-alter cbrk = 1e-15
 tran 5n 10u
-alter lbrk = 1e6
-alter cbrk = 1
 let ist = (v(xstp.xcore.xp_sa) + v(xstp.xcore.xp_sb) - 2*v(tails))/(v(rcal)/1e-6)
 meas tran pkr max ist from=2.03u to=4u
 meas tran pkf max ist from=6.03u to=8u
@@ -104,9 +99,18 @@ foreach result loop_closed.txt loop_open.txt
   let itail_ua = (v(xdut.xcore.xp_sa) + v(xdut.xcore.xp_sb) - 2*v(tail))/v(rcal)
   echo "itail_ua = $&itail_ua"
   if (vref_mv > 20) & (vref_mv < 200) & (itail_ua > 0.9*$imax) & (itail_ua < 1.1*$imax) & ($ratio > 0.9)
+* Tv from the voltage in series, then Ti from the current into out (i(vinj) flows from inn to out)
+    alter @vinj[acmag] = 1
+    alter @iinj[acmag] = 0
     ac dec 40 10 1g
-    let t = -v(out)/v(inn)
-    wrdata $result t
+    let tv = -v(out)/v(inn)
+    set vplot = $curplot
+    alter @vinj[acmag] = 0
+    alter @iinj[acmag] = 1
+    ac dec 40 10 1g
+    let ti = -(i(vinj) + 1)/i(vinj)
+    let tv = {$vplot}.tv
+    wrdata $result tv ti
   else
     echo "bias off its window: vref $&vref_mv mV, tail $&itail_ua uA, peak ratio $ratio" >> bias.off
   end

@@ -1,8 +1,10 @@
-"""Open-loop gain and phase margin from a loop broken at inn.
+"""Open-loop gain and phase margin from a loop measured by double injection.
 
-The loop and boost benches break the unity-gain loop at inn with a large L (closing it at DC) and drive inn
-through a large C; they write the loop gain T = -v(out)/v(inn) with wrdata (frequency, real, imaginary), one file
-for each switch state: loop_closed.txt and loop_open.txt. At DC T is the open-loop gain, positive and real.
+The loop and boost benches keep the unity-gain loop closed and inject at the out-to-inn wire, so that out carries
+inn's gate as in use: once a voltage in series (Tv = -v(out)/v(inn)), once a current into out (Ti from the current
+through the series source), and T = (Tv Ti - 1)/(Tv + Ti + 2). They write Tv and Ti with wrdata (for each, frequency,
+real, imaginary), one file for each switch state: loop_closed.txt and loop_open.txt. At DC T is the open-loop gain,
+positive and real.
 - gain: 20 log10 |T| at the lowest frequency, in dB;
 - phase margin: 180 degrees plus the phase of T (unwrapped from the lowest frequency) where |T| first falls
   through 1, in degrees.
@@ -12,6 +14,11 @@ A loop whose phase at the lowest frequency is not within 45 degrees of 0 (a feed
 import numpy as np
 
 from measure import waves
+
+
+def double_injection(tv, ti):
+    """Loop gain from the voltage and current injection ratios (Middlebrook)."""
+    return (tv * ti - 1) / (tv + ti + 2)
 
 
 def gain_db(f, loop):
@@ -38,7 +45,8 @@ def phase_margin(f, loop):
 
 def main(folder, names=("closed", "open")):
     for name in names:
-        f, (loop,) = waves.load(folder / f"loop_{name}.txt", 1, complex_=True)
+        f, (tv, ti) = waves.load(folder / f"loop_{name}.txt", 2, complex_=True)
+        loop = double_injection(tv, ti)
         pm, unity = phase_margin(f, loop)
         waves.figure("gain_db", gain_db(f, loop))
         waves.figure("pm_deg", pm)

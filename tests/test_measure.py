@@ -441,15 +441,47 @@ def test_phase_margin_refuses_positive_feedback_and_no_crossing():
         ac.phase_margin(f, two_pole(f, 0.5, 160.0, 2e6))
 
 
+def injections(f, gain, source_ohm, load_farad):
+    """Tv and Ti at a wire whose driving side is -gain times the load side's voltage behind source_ohm, and whose
+    load side is load_farad; the loop gain with the load in place is gain Zl / (Zl + Zs)."""
+    zs = source_ohm + 0j * f
+    zl = 1 / (2j * np.pi * f * load_farad)
+    return gain + zs / zl, (gain + 1) * zl / zs, gain * zl / (zl + zs)
+
+
+def write_injections(path, f, tv, ti):
+    write(path, f, tv.real, tv.imag, f, ti.real, ti.imag)
+
+
+def test_double_injection_recovers_the_loaded_loop():
+    f = np.logspace(0, 9, 901)
+    tv, ti, loaded = injections(f, two_pole(f, 1e4, 160.0, 2e6), 20e3, 1e-12)
+    assert np.allclose(ac.double_injection(tv, ti), loaded, rtol=1e-9)
+    # The voltage ratio alone misses the load's pole near the crossover.
+    assert ac.phase_margin(f, tv)[0] > ac.phase_margin(f, loaded)[0] + 3
+
+
 def test_ac_main_prints_both_switch_states(tmp_path, monkeypatch, capsys):
     f = np.logspace(0, 9, 901)
+    expected = {}
     for name, p2 in (("closed", 4e6), ("open", 1e6)):
-        loop = two_pole(f, 1e4, 160.0, p2)
-        write(tmp_path / f"loop_{name}.txt", f, loop.real, loop.imag)
+        tv, ti, loaded = injections(f, two_pole(f, 1e4, 160.0, p2), 20e3, 1e-12)
+        write_injections(tmp_path / f"loop_{name}.txt", f, tv, ti)
+        expected[name] = ac.phase_margin(f, loaded)[0]
     ac.main(tmp_path)
     lines = capsys.readouterr().out.strip().split("\n")
     pms = [float(line.split(" = ")[1]) for line in lines if line.startswith("pm_deg")]
-    assert len(pms) == 2 and pms[0] > pms[1] + 10
+    assert pms == pytest.approx([expected["closed"], expected["open"]], abs=1e-3)
+    assert pms[0] > pms[1] + 10
+
+
+def test_ac_main_refuses_a_file_of_one_ratio(tmp_path):
+    f = np.logspace(0, 9, 901)
+    loop = two_pole(f, 1e4, 160.0, 2e6)
+    for name in ("closed", "open"):
+        write(tmp_path / f"loop_{name}.txt", f, loop.real, loop.imag)
+    with pytest.raises(waves.MeasureError):
+        ac.main(tmp_path)
 
 
 def test_ac_load_refuses_a_real_file_as_complex(tmp_path):
