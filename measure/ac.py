@@ -21,6 +21,12 @@ def double_injection(tv, ti):
     return (tv * ti - 1) / (tv + ti + 2)
 
 
+def load_loop(path):
+    """(frequency, T) from a loop file of the loop or boost bench."""
+    f, (tv, ti) = waves.load(path, 2, complex_=True)
+    return f, double_injection(tv, ti)
+
+
 def gain_db(f, loop):
     return float(20 * np.log10(abs(loop[0])))
 
@@ -45,8 +51,7 @@ def phase_margin(f, loop):
 
 def main(folder, names=("closed", "open")):
     for name in names:
-        f, (tv, ti) = waves.load(folder / f"loop_{name}.txt", 2, complex_=True)
-        loop = double_injection(tv, ti)
+        f, loop = load_loop(folder / f"loop_{name}.txt")
         pm, unity = phase_margin(f, loop)
         waves.figure("gain_db", gain_db(f, loop))
         waves.figure("pm_deg", pm)

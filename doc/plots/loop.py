@@ -7,10 +7,10 @@ Each FOLDER is the --out folder of one corner's run of
     signoff sim signoff/driver.toml loop boost --corner CORNER --out FOLDER --samples 0
 
 (core extracted, the rest schematic). Such a run holds, for each bench and each vcm of the rows gain, pm and
-pm_boost (0.5, 0.9, 1.3 V), FOLDER/spec/BENCH/CORNER_vcm_V/loop_closed.txt and loop_open.txt: the loop gain
-T = -v(out)/v(inn) (wrdata: frequency, real, imaginary) of the unity-gain loop broken at inn, into the SAR's 5 pF
-with the switch closed and open. benches/loop.spice takes it at rest, benches/boost.spice with the tail forced to
-its largest boosted current.
+pm_boost (0.5, 0.9, 1.3 V), FOLDER/spec/BENCH/CORNER_vcm_V/loop_closed.txt and loop_open.txt: the voltage and
+current injection ratios of the closed unity-gain loop at the out-to-inn wire, into the SAR's 5 pF with the switch
+closed and open, which measure.ac turns into the loop gain T. benches/loop.spice takes them at rest,
+benches/boost.spice with the tail forced to its largest boosted current.
 
 The plot draws |T| in dB and the phase of T (unwrapped from the lowest frequency, 0 at DC) against frequency, at
 rest (left) and boosted (right), one colour a corner. Of the six loops of a corner and state (three vcm, switch
@@ -28,7 +28,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from measure import ac, waves  # noqa: E402
+from measure import ac  # noqa: E402
 
 CORNERS = ["tt_27C_1v80", "ss_m20C_1v62", "sf_m20C_1v62", "ff_85C_1v98", "fs_85C_1v98"]
 VCMS = ["0.5", "0.9", "1.3"]
@@ -54,7 +54,7 @@ def worst_loop(folder, bench, corner):
             if not path.is_file():
                 why = (run / "bias.off").read_text().strip() if (run / "bias.off").is_file() else "no file"
                 raise SystemExit(f"{path}: missing ({why})")
-            f, (loop,) = waves.load(path, 1, complex_=True)
+            f, loop = ac.load_loop(path)
             pm, _ = ac.phase_margin(f, loop)
             if worst is None or pm < worst[0]:
                 worst = (pm, f, loop, vcm, switch)
