@@ -3,9 +3,9 @@ Design review
 
 This table keeps every finding of the design reviews of sessile-driver: DR of the plan, R2 of its second round,
 R3 of the first circuit, R4 of the drawn core and the model, and R5 of the ratio-detector core, its slow corner over
-mismatch and its model. Each row gives the failing case, its severity, the
-fix or the reason for none, and the row, bench, planted fault or test that covers it. The figures stand in the
-datasheet.
+mismatch and its model; L rows are findings made on the circuit after those reviews. Each row gives the failing
+case, its severity, the fix or the reason for none, and the row, bench, planted fault or test that covers it. The
+figures stand in the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -350,3 +350,9 @@ datasheet.
      - moderate
      - The tail's local diode sits at the tail's own Vds through a follower on inp, so the tail keeps its current.
      - row tail_rest_ratio (step bench)
+   * - L-1
+     - Loop with out carrying inn's gate, sf cold at vcm 1.3 V and ff at 1.62 V, low passives: boosted margin 53.6
+       to 54.5 deg.
+     - moderate
+     - Open: each mend tried cost the slew at ss.
+     - rows pm, pm_boost (double injection); signoff/ranges.toml

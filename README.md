@@ -54,7 +54,9 @@ schematic driver in every row.
 Every row below runs the **core extracted** from its layout (build/gds/core.gds, capacitance only) inside the
 otherwise **schematic** driver (ref, abbias, outstage, the SAR front end), as the specification asks. Figures are
 from `signoff run signoff/driver.toml` on commit b7b3727, the circuit as now; the model's rows are from the model
-bench on commit fb5b50c, which mends the model's fit on this core (`signoff sim signoff/driver.toml model`). Each
+bench on commit fb5b50c, which mends the model's fit on this core (`signoff sim signoff/driver.toml model`), and the
+gain and phase margin rows from the loop and boost benches on commit ad0861d, which measure the loop closed by
+double injection at the out-to-inn wire, so that out carries inn's gate as in use. Each
 corner shows its worst value over its conditions (vcm 0.5, 0.9 and 1.3 V, switch closed and open); the mismatch rows
 run ten fixed-seed samples at tt, or at ss and sf where named. The datasheet, doc/datasheet.md, holds the rest of the
 figures.
@@ -62,9 +64,9 @@ figures.
 | row | limit | tt_27C_1v80 | ss_m20C_1v62 | sf_m20C_1v62 | ff_85C_1v98 | fs_85C_1v98 | status |
 |---|---|---|---|---|---|---|---|
 | iq_tt, quiescent supply current (uA) | <= 20 | 16.86 | | | | | met |
-| gain, open-loop (dB) | >= 70 | 75.65 | 73.07 | 70.75 | 73.93 | 70.81 | met |
-| pm, phase margin at rest (deg) | >= 55 | 66.8 | 68.2 | 63.1 | 63.2 | 67.8 | met |
-| pm_boost, tail forced to its largest boosted current in transient (deg) | >= 55 | 62.6 | 65.9 | 56.2 | 57.8 | 66.6 | met |
+| gain, open-loop (dB) | >= 70 | 75.65 | 73.06 | 70.74 | 73.92 | 70.81 | met |
+| pm, phase margin at rest (deg) | >= 55 | 65.8 | 67.3 | 61.9 | 62.1 | 67.0 | met |
+| pm_boost, tail forced to its largest boosted current in transient (deg) | >= 55 | 61.2 | 64.6 | 54.5 | 56.3 | 65.3 | **missed** at sf: open in signoff/pending |
 | slew_rise, 10-90% (V/us) | >= 2 | 3.36 | 2.44 | 2.96 | 4.58 | 3.71 | met |
 | slew_fall, 10-90% (V/us) | >= 2 | 3.20 | 2.29 | 3.28 | 3.35 | 2.78 | met |
 | settle_rise to 1 mV (us) | <= 2.5 (stretch 1.5) | 0.70 | 0.91 | 0.54 | 0.38 | 0.94 | met, stretch met |
@@ -91,10 +93,13 @@ figures.
 | return_mismatch_stretch, _slow_stretch, 10 samples (mV) | <= 0.5 | 13.1 | 2.8 | 7.0 | | | stretch missed |
 | settle_rise_spread / settle_fall_spread, stretch rows: sigma over mean of 10 samples | <= 5% | 10.3% / 10.9% | | | | | stretch missed |
 
-The thinnest margins are pm_boost at sf with vcm 1.3 V, the falling slew on one ss sample (2.07 V/us) and the idle
-current's worst tt sample (19.72 uA). What is not met stands in signoff/pending, which CI prints: model_agreement,
-which the model's next fit is to close, the stretch rows, and one finding of the crossings of the specification's
-ranges (the rising slew at ff hot with res and cap high).
+The boosted phase margin misses the limit at sf with vcm 1.3 V (54.5 deg), and at two crossings of the supply and
+temperature ranges with the fast corner's low passives, which signoff/ranges.toml keeps with the rows pm and pm_boost
+(53.6 and 54.3 deg). Every mend tried so far took the slew at ss under 2 V/us (doc/failures.md, items 51 to 57). The
+thinnest met margins are the falling slew on one ss sample (2.07 V/us) and the idle current's worst tt sample (19.72
+uA). What is not met stands in signoff/pending, which CI prints: pm_boost, model_agreement, which the model's next
+fit is to close, the stretch rows, and one finding of the crossings of the specification's ranges (the rising slew at
+ff hot with res and cap high).
 
 The behavioural model (model/driver.va, compiled by OpenVAF with `make model`) holds the first stage with its
 detector, the output side and the SAR's switch and capacitor. model/fit.py fits every parameter at the corner from
@@ -109,16 +114,18 @@ KLayout deck and Magic's full rules), an LVS match and one DC row on the core al
 benches/blocks/core_boost_law.spice), and plants the layout fault. `signoff run signoff/driver.toml` runs every
 bench of the locked rows and of the project's own rows at every corner and on the mismatch samples, with the core
 extracted. It judges each figure against signoff/driver.limits.toml, an equal copy of the specification's locked
-limits that the command compares itself, and plants the circuit faults of tests/faults/. Its last line is the
-verdict, and **only SIGNOFF PASS is signed off**. Today core ends in SIGNOFF PASS and driver in SIGNOFF OPEN,
-because everything that fails is on signoff/pending.
+limits that the command compares itself, and plants the circuit faults of tests/faults/. `signoff run
+signoff/ranges.toml` runs the rows pm and pm_boost at two crossings of the supply and temperature ranges that are not
+locked corners (the fast corner's low passives at 1.62 V, cold and hot). Its last line is the verdict, and **only
+SIGNOFF PASS is signed off**. Today core ends in SIGNOFF PASS, and driver and ranges in SIGNOFF OPEN, because
+everything that fails is on signoff/pending.
 
 ## Commands
 
     make layout   # the drawn core, build/gds/core.gds (layout/core.py, KLayout's Python: $PYTHON_EXE)
     make sim      # every bench of a locked row at tt_27C_1v80, figures printed
     make model    # the Verilog-A model, build/model/driver.osdi (OpenVAF)
-    make check    # the tests as CI runs them: pytest, the drawn core, the model, both sign-offs, signoff/pending
+    make check    # the tests as CI runs them: pytest, the drawn core, the model, the three sign-offs, signoff/pending
     make sweep    # settling against step size and position on the model, doc/sweep.md (not CI)
 
 `make blocks` runs the block benches at typical, and `make plots` draws the datasheet's plots (it needs
@@ -142,12 +149,12 @@ benches/blocks/ holds the block benches. measure/ holds the Python measurements 
 phase margin, t95 with its floor, sample error, offset), which tests/ tests. sizing/ holds the gm/Id tables and
 each block's sizing.
 
-signoff/ holds the locked copy of the limits (driver.limits.toml), the driver's configuration with its cells,
-layout, benches, faults and own rows (driver.toml), the drawn core's configuration (core.toml) and the pending
-list. crossings/ holds the crossings' configuration and runner. tests/faults/ holds the planted faults, which are a
-start-up that never fires, a swapped net in the detector in schematic and layout alike, an inverted SAR clock in
-the sample bench, a Miller capacitor drawn four times too large (the model's fault) and a sense unit's drain
-strapped to o1 in the layout.
+signoff/ holds the locked copy of the limits (driver.limits.toml), the cells, the core's view and the benches
+(benches.toml), the driver's configuration with its faults and own rows (driver.toml), the crossings kept with rows
+(ranges.toml), the drawn core's configuration (core.toml) and the pending list. crossings/ holds the crossings'
+configuration and runner. tests/faults/ holds the planted faults, which are a start-up that never fires, a swapped
+net in the detector in schematic and layout alike, an inverted SAR clock in the sample bench, a Miller capacitor
+drawn four times too large (the model's fault) and a sense unit's drain strapped to o1 in the layout.
 
 doc/ holds the documents. doc/datasheet.md is the datasheet, doc/design_review.rst the design review table (each
 finding, its severity and what covers it) and doc/failures.md each design failure with its cause and fix.

@@ -60,13 +60,17 @@ turns itself off sets every bias (IU = 0.25 uA at tt).
 ## Electrical characteristics at the locked corners
 
 Sign-off run (core extracted, the rest schematic). "typ" is tt_27C_1v80; min and max are over the five corners;
-each corner's figure is the worst over its conditions.
+each corner's figure is the worst over its conditions. The gain and the two phase margins come from the loop and boost
+benches on commit ad0861d (`signoff sim signoff/driver.toml loop boost`, the circuit of b7b3727), which measure the
+closed loop by double injection at the out-to-inn wire, so that out carries inn's gate as in use. The boosted margin
+at sf_m20C_1v62, vcm 1.3 V, misses the limit and stays listed in signoff/pending (see Design failures, items 51 to
+57).
 
 | parameter | limit | tt (typ) | ss_m20C_1v62 | sf_m20C_1v62 | ff_85C_1v98 | fs_85C_1v98 | min | max | unit |
 |---|---|---|---|---|---|---|---|---|---|
-| open-loop DC gain (loop bench) | >= 70 | 75.65 | 73.07 | 70.75 | 73.93 | 70.81 | 70.75 | 75.65 | dB |
-| phase margin at rest (loop bench) | >= 55 | 66.8 | 68.2 | 63.1 | 63.2 | 67.8 | 63.1 | 68.2 | deg |
-| phase margin, tail at its largest boost (boost bench) | >= 55 | 62.6 | 65.9 | 56.2 | 57.8 | 66.6 | 56.2 | 66.6 | deg |
+| open-loop DC gain (loop bench) | >= 70 | 75.65 | 73.06 | 70.74 | 73.92 | 70.81 | 70.74 | 75.65 | dB |
+| phase margin at rest (loop bench) | >= 55 | 65.8 | 67.3 | 61.9 | 62.1 | 67.0 | 61.9 | 67.3 | deg |
+| phase margin, tail at its largest boost (boost bench) | >= 55 | 61.2 | 64.6 | **54.5, missed** | 56.3 | 65.3 | 54.5 | 65.3 | deg |
 | slew rate, rising, 10-90% (step bench) | >= 2 | 3.36 | 2.44 | 2.96 | 4.58 | 3.71 | 2.44 | 4.58 | V/us |
 | slew rate, falling, 10-90% (step bench) | >= 2 | 3.20 | 2.29 | 3.28 | 3.35 | 2.78 | 2.29 | 3.35 | V/us |
 | settling to 1 mV, 0.5 to 1.3 V (step bench) | <= 2.5 | 0.70 | 0.91 | 0.54 | 0.38 | 0.94 | 0.38 | 0.94 | us |
@@ -211,12 +215,26 @@ sign-off run's step bench at the five corners (doc/plots/step.py, core extracted
 
 ![Loop gain and phase at rest and with the tail at its largest boost](plots/loop.png)
 
-From the sign-off run's loop and boost benches at each corner (doc/plots/loop.py, core extracted), the loop of least
-phase margin among vcm 0.5, 0.9 and 1.3 V and switch closed and open; the red line is the 55 degree limit.
-Unity-gain frequency (same run, ugf figures over vcm and both switch states): at rest 0.89 to 0.92 MHz at tt, 0.71
-to 0.72 at ss, 0.85 to 0.88 at sf, 1.11 to 1.15 at ff, 0.88 to 0.91 at fs; boosted 1.50 to 2.38 MHz at tt, 0.98
-to 1.94 at ss, 1.47 to 2.28 at sf, 2.08 to 2.84 at ff, 1.43 to 2.20 at fs. The least boosted margin is at sf, vcm
-1.3 V.
+From the loop and boost benches at each corner on commit ad0861d (`signoff sim signoff/driver.toml loop boost
+--corner CORNER --out build/signoff/plots_loop/CORNER`, then doc/plots/loop.py; core extracted), the loop of least
+phase margin among vcm 0.5, 0.9 and 1.3 V and switch closed and open; the red line is the 55 degree limit. The loop
+is measured closed, by a voltage and a current injected at the out-to-inn wire, so that out drives inn's gate as in
+use (at sf, vcm 1.3 V, boosted, 1.75 deg less than the earlier break at inn, which left that gate off out). Unity-gain
+frequency (same runs, over vcm and both switch states): at rest 0.89 to 0.92 MHz at tt, 0.71 to 0.72 at ss, 0.85 to
+0.88 at sf, 1.11 to 1.15 at ff, 0.88 to 0.91 at fs; boosted 1.50 to 2.39 MHz at tt, 0.98 to 1.95 at ss, 1.46 to
+2.29 at sf, 2.07 to 2.85 at ff, 1.43 to 2.21 at fs. The least boosted margin is at sf, vcm 1.3 V: 54.5 deg, under
+the limit.
+
+Two crossings of the supply and temperature ranges with the fast corner's low passives are kept with the rows pm
+and pm_boost in signoff/ranges.toml, which CI runs (`signoff sim signoff/ranges.toml loop boost` on commit ad0861d,
+core extracted):
+
+| corner | gain at rest (dB) | pm at rest (deg) | pm boosted (deg) |
+|---|---|---|---|
+| ff_m20C_1v62_rclow (ff, 1.62 V, -20 C, res and cap low) | 73.59 | 60.3 | 53.6 |
+| ff_85C_1v62_rclow (ff, 1.62 V, 85 C, res and cap low) | 71.28 | 60.6 | 54.3 |
+
+Both boosted margins miss the limit and stay listed in signoff/pending.
 
 ## Settling against step size and position (model)
 
@@ -268,10 +286,12 @@ boost and block benches were not. Worst over the crossings:
 | tail peak over clamp | <= 1.3 | 1.23 (ss_85C_1v62) | 1.26 (ss_m20C_1v62_rclow) | |
 | rest tail at 0.5 V over 1.3 V | >= 0.9 | | 0.98 (sf_85C_1v62) | |
 
-At ff hot with res and cap high the reference's current is low and Cc and Rs are high, so the ratio test lets go with
-the output short of 1.3 V and the 90% level falls in the slow approach after it. The matched clamp and the tail's
-local line bring the nominal point over the limit and the re-fire well under its row, but one of the ten samples
-still rises at 1.95 V/us there; it stays in signoff/pending (see Design failures, items 41 and 49).
+At ff hot with res and cap high the reference's current is low and Cc and Rs are high, so the ratio test lets go
+with the output short of 1.3 V and the 90% level falls in the slow approach after it. The matched clamp and the
+tail's local line bring the nominal point over the limit and the re-fire well under its row, but one of the ten
+samples still rises at 1.95 V/us there; it stays in signoff/pending (see Design failures, items 41 and 49). The
+phase margins in the table above were taken with the loop broken at inn, before the benches measured it closed (see
+Loop gain at rest and boosted for the two crossings that signoff/ranges.toml keeps).
 
 ## The behavioural model
 

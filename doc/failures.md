@@ -451,3 +451,62 @@ different draw once devices are added to the core: compare the sets of ten, not 
     withheld (one ss sample). The figures in this note and the datasheet were taken again with it from the saved
     waveforms of the same runs; no row uses the onset.
 
+
+## Phase margin with inn's gate on out (pm_boost, signoff/ranges.toml)
+
+Figures in this section come from scratch copies of the cells on the circuit of commit 4f10444, with the core
+extracted and the rest schematic. The phase margins of items 52 to 57 come from one AC deck per case, cut from the
+boost bench's own netlist at that corner and vcm with its forced tail (the bench's figure, held fixed), switch
+closed: sf_m20C_1v62 at vcm 1.3 V, ff_m20C_1v62_rclow at 1.3 and 0.9 V, ff_85C_1v62_rclow at 1.3 and 0.5 V, and
+ff_85C_1v98 at 1.3 V. The same deck gives the rest margin, the gain at rest at sf and fs (vcm 1.3 V) and the supply
+current at tt. The step figures come from `signoff sim signoff/driver.toml step --corner ss_m20C_1v62 --samples 10`
+on each copy. None of these trials was kept in the cells.
+
+51. **The loop benches left inn's gate off out.** They broke the loop at inn with 1 MH and drove inn through 1 F
+    from an ideal source, so out never carried the pair's gate, which adds about an eighth to the 5 pF load at the
+    boosted crossover. Fix (benches/loop.spice, benches/boost.spice, measure/ac.py): the loop stays closed and is
+    measured by double injection at the out-to-inn wire. pm_boost at sf_m20C_1v62, vcm 1.3 V, reads 54.48 deg (56.23
+    with the old break), and the rest margins read about 1 deg lower. The crossings ff_m20C_1v62_rclow and
+    ff_85C_1v62_rclow, never run with the loop benches, read 53.62 and 54.33 deg; they stay in signoff/ranges.toml
+    with the rows pm and pm_boost.
+52. **Levers on the boosted margin** (least of the six cases, deg; gain at rest at sf and fs, dB; supply current at
+    tt, uA):
+
+    | lever | least boosted margin | gain sf / fs | current at tt |
+    |---|---|---|---|
+    | none | 53.62 | 70.74 / 70.81 | 16.86 |
+    | Rz 22.6 / 24.5 / 26.3 / 28.2 kOhm (l = 48, 52, 56, 60) | 54.40 / 54.94 / 55.19 / 54.92 | as none | as none |
+    | Rz 22.6 kOhm, Cn 0.145 / 0.1 pF | 54.60 / 54.68 | as none | as none |
+    | floating PMOS 40/1.0 (same current) | 54.70 | 70.44 / 70.38 | 16.89 |
+    | floating PMOS 45/1.0 | 55.50 | 70.77 / 71.24 | 17.22 |
+    | MP 210/1.2 | 59.16 | 70.87 / 70.95 | 18.57 |
+    | MP 160/1.5 with xd1 22.9/1.5 (same loop ratio) | 54.60 | 70.43 / 72.14 | 16.67 |
+    | Rs 16 kOhm (l = 48) | 56.55 | 70.55 / 70.47 | 16.86 |
+    | Cc 34 x 34 um, Rz 26.3 kOhm | 56.64 | as none | as none |
+    | 50 clamp units, Cc 35 x 34.8 um (tail forced 50/46 higher) | 57.26 | as none | as none |
+
+    Rz alone tops out near 55.2 deg, since the pole that Rz makes with pg's capacitance comes down with the zero.
+    Raising the output stage's current gains most, but iq_mismatch's worst tt sample has 0.28 uA of margin. Five
+    candidates that reach 55.5 deg or more at equal current were taken to the step bench (items 53 to 57).
+53. **Attempt 1: Rz at 24.5 kOhm with the floating PMOS at 40/1.0** (least boosted margin 56.45 deg). The nominal
+    falling slew at ss_m20C_1v62 fell to 1.98 V/us (2.29 before); the floating PMOS alone gives 2.08.
+54. **Attempt 2: Cc 34 x 34 um with Rz at 26.3 kOhm** (56.64 deg). Nominal at ss 2.38 / 2.34 V/us, but on the ten
+    samples the rising slew fell to 1.59 V/us and the falling to 1.75 (2.12 and 2.07 before), and sample 1 re-fired
+    9.5 uA (0.027 before). Rz at 24.5 kOhm alone re-fires the same sample (3.4 uA, rising slew 1.77); Rz at 22.6
+    kOhm keeps the samples at 2.05 / 2.02 V/us and a re-fire of 0.097 uA, but reaches only 54.40 deg.
+55. **Attempt 3: the clamp and Cc raised together** (50 clamp units in layout/core.py and det.spice, drawn and
+    matched by LVS; Cc 35 x 34.8 um), so that the slew's current over Cc holds while the degenerated gm1, near 1/Rs
+    at the clamp, grows less than Cc (57.26 deg). The nominal falling slew at ss fell to 1.89 V/us.
+56. **Attempt 4: MP at 160/1.5 with xd1 at 22.9/1.5 and Rz at 24.5 kOhm** (55.97 deg, 0.19 uA less at tt). Nominal
+    falling slew at ss 1.998 V/us, under the limit; on the samples 1.78 rising and 1.89 falling, and sample 1
+    re-fired 3.7 uA.
+57. **Attempt 5: Rs at 16 kOhm** (l = 48 in layout/core.py and cells/pair.spice, drawn and matched by LVS; 56.55
+    deg). The ratio tests let go earlier on the degenerated pair: on the ss samples the rising slew fell to 1.92
+    V/us and the falling to 1.90.
+
+    Cause common to the five: at ss cold the falling edge meets its 90% level (0.58 V) where the boosted tail runs
+    out of headroom near 0.6 V input and the output pauses on a shelf; any change to the loop's damping moves that
+    shelf across the level, and more Rz or Cc slows the loop's recovery enough for one sample's detector to fire
+    again. pm_boost stays listed in signoff/pending, unmet, at its best figure, the circuit as it is (54.48 deg at
+    sf_m20C_1v62, 53.62 and 54.33 deg at the two crossings). A mend needs the falling edge's end at ss made robust
+    first, in the first stage.
