@@ -351,8 +351,8 @@ figures stand in the datasheet.
      - The tail's local diode sits at the tail's own Vds through a follower on inp, so the tail keeps its current.
      - row tail_rest_ratio (step bench)
    * - L-1
-     - Loop with out carrying inn's gate, sf cold at vcm 1.3 V and ff at 1.62 V, low passives: boosted margin 53.6
-       to 54.5 deg.
+     - Loop with out carrying inn's gate, sf cold at vcm 1.3 V and ff at 1.62 V, low passives: boosted margin
+       under 55 deg.
      - moderate
      - Open: each mend tried cost the slew at ss.
      - rows pm, pm_boost (double injection); signoff/ranges.toml

@@ -93,13 +93,13 @@ figures.
 | return_mismatch_stretch, _slow_stretch, 10 samples (mV) | <= 0.5 | 13.1 | 2.8 | 7.0 | | | stretch missed |
 | settle_rise_spread / settle_fall_spread, stretch rows: sigma over mean of 10 samples | <= 5% | 10.3% / 10.9% | | | | | stretch missed |
 
-The boosted phase margin misses the limit at sf with vcm 1.3 V (54.5 deg), and at two crossings of the supply and
-temperature ranges with the fast corner's low passives, which signoff/ranges.toml keeps with the rows pm and pm_boost
-(53.6 and 54.3 deg). Every mend tried so far took the slew at ss under 2 V/us (doc/failures.md, items 51 to 57). The
-thinnest met margins are the falling slew on one ss sample (2.07 V/us) and the idle current's worst tt sample (19.72
-uA). What is not met stands in signoff/pending, which CI prints: pm_boost, model_agreement, which the model's next
-fit is to close, the stretch rows, and one finding of the crossings of the specification's ranges (the rising slew at
-ff hot with res and cap high).
+The boosted phase margin misses the limit at sf with vcm 1.3 V, and at two crossings of the supply and temperature
+ranges with the fast corner's low passives, which signoff/ranges.toml keeps with the rows pm and pm_boost (the
+datasheet's loop section gives their figures). Every mend tried so far took the slew at ss under 2 V/us
+(doc/failures.md, items 51 to 57). The thinnest met margins are the falling slew on one ss sample (2.07 V/us) and
+the idle current's worst tt sample (19.72 uA). What is not met stands in signoff/pending, which CI prints: pm_boost,
+model_agreement, which the model's next fit is to close, the stretch rows, and one finding of the crossings of the
+specification's ranges (the rising slew at ff hot with res and cap high).
 
 The behavioural model (model/driver.va, compiled by OpenVAF with `make model`) holds the first stage with its
 detector, the output side and the SAR's switch and capacitor. model/fit.py fits every parameter at the corner from

@@ -219,11 +219,10 @@ From the loop and boost benches at each corner on commit ad0861d (`signoff sim s
 --corner CORNER --out build/signoff/plots_loop/CORNER`, then doc/plots/loop.py; core extracted), the loop of least
 phase margin among vcm 0.5, 0.9 and 1.3 V and switch closed and open; the red line is the 55 degree limit. The loop
 is measured closed, by a voltage and a current injected at the out-to-inn wire, so that out drives inn's gate as in
-use (at sf, vcm 1.3 V, boosted, 1.75 deg less than the earlier break at inn, which left that gate off out). Unity-gain
-frequency (same runs, over vcm and both switch states): at rest 0.89 to 0.92 MHz at tt, 0.71 to 0.72 at ss, 0.85 to
-0.88 at sf, 1.11 to 1.15 at ff, 0.88 to 0.91 at fs; boosted 1.50 to 2.39 MHz at tt, 0.98 to 1.95 at ss, 1.46 to
-2.29 at sf, 2.07 to 2.85 at ff, 1.43 to 2.21 at fs. The least boosted margin is at sf, vcm 1.3 V: 54.5 deg, under
-the limit.
+use. Unity-gain frequency (same runs, over vcm and both switch states): at rest 0.89 to 0.92 MHz at tt, 0.71 to 0.72
+at ss, 0.85 to 0.88 at sf, 1.11 to 1.15 at ff, 0.88 to 0.91 at fs; boosted 1.50 to 2.39 MHz at tt, 0.98 to 1.95 at
+ss, 1.46 to 2.29 at sf, 2.07 to 2.85 at ff, 1.43 to 2.21 at fs. The least boosted margin is at sf, vcm 1.3 V, under
+the limit (characteristics table above).
 
 Two crossings of the supply and temperature ranges with the fast corner's low passives are kept with the rows pm
 and pm_boost in signoff/ranges.toml, which CI runs (`signoff sim signoff/ranges.toml loop boost` on commit ad0861d,
