@@ -1,9 +1,10 @@
 * det: slew detector, a ratio test on the sense currents that boosts the tail
 
-* Rectifier A fires while I1s exceeds 8 I2s, so it lets go while the off side still carries a ninth of the tail on
-* the rising edge: the boost fades before the pair balances, the load's diode side never carries the boosted
-* current, and firing again needs a real overdrive rather than a mismatch-sized margin. Rectifier B mirrors it at a
-* ratio of 4.
+* Rectifier A fires while I1s exceeds 6 I2s and the dead zone's share, so it lets go while the off side still
+* carries a seventh of the tail on the rising edge: the boost fades before the pair balances and the load's diode
+* side never carries the boosted current. At the boosted tail the ratio sets the release, at ss hot with high
+* passives just past the 90% level; at the rest tail the dead zone of 2 IU sets what firing again takes, a real
+* overdrive rather than a mismatch-sized margin. Rectifier B mirrors it at a ratio of 4, over one IU.
 .subckt det vdd vss s1 s2 nb tail
 
 * sense diode of side 1 and its copies
@@ -16,16 +17,14 @@ XPa1d xa s1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 
 XPc1a c1 s1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ I1s into the N diode c1
 XPc1b c1 s1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy into c1
 XNc1 c1 c1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ N diode of I1s
-* rectifier A: 2 I1s in, 16 I2s and the dead zone out
-XNa2_1 xa c2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 I2s each, W/L twice the diode's: m = 8
-XNa2_2 xa c2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink 2 of 8
-XNa2_3 xa c2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink 3 of 8
-XNa2_4 xa c2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink 4 of 8
-XNa2_5 xa c2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink 5 of 8
-XNa2_6 xa c2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink 6 of 8
-XNa2_7 xa c2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink 7 of 8
-XNa2_8 xa c2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink 8 of 8
-XNza xa nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dead zone, one N unit (IU)
+* rectifier A: 2 I1s in, 12 I2s and the dead zone out
+XNa2_1 xa c2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 I2s each, W/L twice the diode's: m = 6
+XNa2_2 xa c2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink 2 of 6
+XNa2_3 xa c2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink 3 of 6
+XNa2_4 xa c2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink 4 of 6
+XNa2_5 xa c2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink 5 of 6
+XNa2_6 xa c2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink 6 of 6
+XNza xa nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dead zone, two N units wide (2 IU)
 XNra xa xa vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ rectified current into a W/L 1/4 diode
 XNoa tail xa y vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ boost output, W/L 6: k = 24
 

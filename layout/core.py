@@ -24,10 +24,10 @@ CLAMP_ROW = 32                            # units in a clamp row (clamp units an
 # Detector section (XD*, XPa1*, XPb2*, XPc*, XNc*, XNa2_*, XNb1_*, XNz*, XNr*, XNo*): (w, l) of one unit.
 P_WL = (3.0, 1.0)                         # sense diodes and their copies, pfet_01v8_lvt
 NSINK, SINK_WL = 8, (1.0, 0.5)            # a rectifier's sinks, nfet_01v8, gates on the other side's N diode
-NSINK_B = 4                               # rectifier B's sinks in use; its other slots hold dummies
+NSINK_A, NSINK_B = 6, 4                   # the sinks in use in rectifiers A and B; the other slots hold dummies
 RS_L = 42.0                               # Rs, res_high_po 1 x RS_L
 NC_WL = (1.0, 1.0)                        # XNc1, XNc2: the N diodes, nfet_01v8
-DZ_WL = (1.0, 4.0)                        # XNza, XNzb: the dead zone, nfet_01v8 (the reference's N unit)
+DZ_WL, DZA_W = (1.0, 4.0), 2.0            # XNzb, the dead zone, nfet_01v8 (the reference's N unit); XNza DZA_W wide
 NR_WL = (0.5, 2.0)                        # XNra, XNrb: the rectifier diodes, nfet_01v8_lvt
 NO_WL = (3.0, 0.5)                        # XNoa, XNob: the boost outputs, nfet_01v8_lvt
 # Tail section of cells/pair.spice (XMt*, XMtd and the local line XMtf, XMtp, XMtc, XMtr): (w, l) of one unit.
@@ -449,21 +449,24 @@ def nblock(ytop, drops):
     yd = yb - 1.0                                   # top of the diffusions: the bars 0.85 um over the gates' ends
     sink = lambda ln, rn: (*SINK_WL, "c2", ln, rn, True)
     pairs = [sink("vss", "xa"), sink("xa", "vss")] * (NSINK // 4)
-    spec = [(*DZ_WL, "nb", "vss", "xa", True)] + pairs + [(*NC_WL, "c2", "vss", "c2", True)] + pairs + \
+    spec = [(DZA_W, DZ_WL[1], "nb", "vss", "xa", True)] + pairs + [(*NC_WL, "c2", "vss", "c2", True)] + pairs + \
         [(*NR_WL, "xa", "xa", "vss", False), (*NO_WL, "xa", "y", "tail", False)]
     a, x = [], XA - DZ_WL[1] / 2                    # left to right, 0.6 um between diffusions
     for u in spec:
         a.append((x,) + u)
         x += u[1] + 0.58 + 0.6
     b = [side_b(u) for u in a]
-    # rectifier B keeps the NSINK_B sinks nearest its diode, in drain-sharing pairs where it can; the other slots
-    # are shorted dummies, so both sides keep the same shapes
+    b[0] = b[0][:1] + (DZ_WL[0],) + b[0][2:]       # side B's dead zone, one unit wide
+    # each rectifier keeps its sinks nearest its diode, in drain-sharing pairs where it can; the other slots are
+    # shorted dummies, so both sides keep the same shapes
     nb = 1 + len(pairs)
-    keep = set([nb - 1, nb + 1, nb + 2, nb - 2, nb - 3, nb + 3, nb + 4, nb - 4][:NSINK_B])
-    assert len(keep) == NSINK_B
-    for k in range(1, 1 + 2 * len(pairs) + 1):
-        if k != nb and k not in keep:
-            b[k] = b[k][:3] + ("vss", "vss", "vss", b[k][6])
+    order = [nb - 1, nb + 1, nb + 2, nb - 2, nb - 3, nb + 3, nb + 4, nb - 4]
+    for side, n in ((a, NSINK_A), (b, NSINK_B)):
+        keep = set(order[:n])
+        assert len(keep) == n
+        for k in range(1, 1 + 2 * len(pairs) + 1):
+            if k != nb and k not in keep:
+                side[k] = side[k][:3] + ("vss", "vss", "vss", side[k][6])
     units = a + b
     wdown = max(u[1] for u in a if u[6])            # the widest unit whose head is down
     wmax = max(u[1] for u in a)

@@ -105,7 +105,7 @@ def detector():
     print("   so its level does not hold the copies on; it must charge again before the boost ends")
     k = (3 / 0.5) / (0.5 / 2)
     print(f"  output nfet_01v8_lvt 3/0.5 over the rectifier diode 0.5/2: k = {k:.0f}")
-    print("  dead zone: one N unit (IU) on each rectifier node, so neither conducts at rest")
+    print("  dead zone: two N units (2 IU) on rectifier A's node, one on B's, so neither conducts at rest")
     print("  clamp 46 N units (nfet_01v8 1/0.5) mirrored 23:1 from a diode of the W/L of two units fed 2 IU, under the")
     print("   outputs, its gate line held by 1.15 pF: tail at most (8 + 46) IU = 6.75x rest, less the diode's series")
     print("   strings' 5 % (11.8 uA at tt in the step bench). Short units: their channel charge, which kicks the clamp's")
