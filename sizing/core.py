@@ -9,7 +9,8 @@ which a fifth in the sense unit, bounded gm growth under the boost (DR-1), boost
 pole above GBW (DR-3), headroom at 0.5 and 1.3 V input at 1.62 V (DR-4), offset shares (DR-7).
 Second pass (gain, falling slew, offset): pair 14/3.5, Rs 12 kOhm, load 15/4. Third (the boost's end, review R4):
 Rs 14 kOhm, Cc 2.25 pF, the detector a ratio test (A at 8, B at 3), output k = 24. Fourth (the slow corner over
-mismatch, review R5): the tail on a local line, B at 4, the clamp's diode, feed and mirror for matching.
+mismatch, review R5): the tail on a local line, B at 4, the clamp's diode, feed and mirror for matching. Fifth
+(the rising release at ss hot with high passives): A at 6 over a dead zone of 2 IU.
 """
 import math
 import re
@@ -31,7 +32,7 @@ RS_L = 42                # res_high_po w=1: 325 ohm/sq body plus heads, 14.02 kO
 RS_TT = 14.02e3
 CC = 2.25e-12            # cells/outstage.spice (34 x 33 um)
 A_RECT, K_OUT = 2, 24    # detector: 4 copy units over the sense diode's 2 (a = 2); output 3/0.5 over 0.5/2
-M_A, M_B = 8, 4          # the ratio tests: sinks of 2 I2s (A, eight 1/0.5 units) or 2 I1s (B, four) each
+M_A, M_B = 6, 4          # the ratio tests: sinks of 2 I2s (A, six 1/0.5 units) or 2 I1s (B, four) each
 # kit mismatch coefficients (models_global.spice, sw_mm_vth0_*: a device's sigma is A/sqrt(W L))
 A_VT = {"nfet_01v8_lvt": 5.456e-3, "nfet_01v8": 3.356e-3, "pfet_01v8_lvt": 10.89e-3, "pfet_01v8": 5.856e-3}
 UT = {"tt_27C_1v80": 0.02587, "ss_m20C_1v62": 0.02181, "sf_m20C_1v62": 0.02181}
