@@ -356,3 +356,8 @@ figures stand in the datasheet.
      - moderate
      - Open: each mend tried cost the slew at ss.
      - rows pm, pm_boost (double injection); signoff/ranges.toml
+   * - L-2
+     - Step at ss hot, 1.98 V, high passives: the boost let go short of the 90% level (1.96 V/us).
+     - moderate
+     - Rectifier A: ratio 6, dead zone 2 IU.
+     - row slew_rise at ss_85C_1v98_rchigh (signoff/ranges.toml)

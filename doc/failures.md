@@ -510,3 +510,43 @@ on each copy. None of these trials was kept in the cells.
     again. pm_boost stays listed in signoff/pending, unmet, at its best figure, the circuit as it is (54.48 deg at
     sf_m20C_1v62, 53.62 and 54.33 deg at the two crossings). A mend needs the falling edge's end at ss made robust
     first, in the first stage.
+
+
+## The rising release at ss hot with high passives (slew_rise, signoff/ranges.toml)
+
+Figures in items 58 and 59 come from the step deck of the signoff runs on commit b4f7c53 (core extracted, the rest
+schematic), rerun with the extracted core's netlist edited in place: a sink left out by shorting its gate and
+drain to vss, so that every device keeps its place and each sample its mismatch draws; the dead zone widened in
+its w. Nominal runs at the five locked corners, ss_85C_1v98_rchigh and the crossing ff_85C_1v98_rchigh; ten
+samples each at tt_27C_1v80, ss_m20C_1v62, sf_m20C_1v62, ff_85C_1v98 and the two rc-high corners.
+
+58. **The rising slew at ss, 1.98 V, 85 C with res and cap high read 1.959 V/us.** The ratio test let go with the
+    tail still at 12 uA and the output at 1.197 V: Rs carries most of the pair's differential voltage at the
+    boosted tail, so the test's ratio is reached far from final. The boost current's step in Rz then lifted pg,
+    the output stalled at 1.209 V for some 60 ns and crept on at the rest tail, and the 90% level (1.220 V) fell in
+    the creep. With typical res and cap at the same supply and temperature the release falls past the level.
+59. **Trials** (V/us at ss_85C_1v98_rchigh; the worst re-fire, uA, over the ff_85C_1v98_rchigh samples; the least
+    rising slew over the ss_m20C_1v62 samples; tail_peak_ratio at ff_85C_1v98):
+
+    | rectifier A | ss hot rc high | re-fire, ff rc high samples | ss cold samples | tail_peak_ratio ff |
+    |---|---|---|---|---|
+    | ratio 8, dead zone 1 IU (before) | 1.959 | 0.048 | 2.117 | 1.235 |
+    | dead zone 0.5 IU | 1.974 | not run | not run | 1.236 |
+    | ratio 7 | 2.027 | 0.619 | 2.173 | 1.260 |
+    | ratio 7, dead zone 1.5 / 2 IU | 1.997 / 1.945 | 0.051 / 0.034 | 2.141 / 1.695 | 1.244 / 1.229 |
+    | ratio 6 | 2.093 | 3.807 (three samples run) | 2.175 (two samples run) | 1.286 |
+    | ratio 6, dead zone 1.5 IU | 2.067 | 0.523 (three) | 2.168 (two) | 1.273 |
+    | ratio 6, dead zone 2 IU | 2.037 | 0.048 | 2.152 | 1.260 |
+    | ratio 6, dead zone 2.5 IU | 1.996 | 0.036 (three) | 1.650 (two) | 1.242 |
+    | ratio 5, dead zone 3 IU | 2.052 | 0.034 (three) | 2.114 (two) | 1.260 |
+
+    A lower ratio lets go later, but after the release the tail is back at rest, where the same input voltage
+    gives a larger ratio, and the off side's sense diode, cut off during the boost, still holds its copies low, so
+    the test fired again on the loop's recovery. The dead zone sets that threshold at the rest tail and barely
+    moves the release at the boosted tail; too wide, it holds off the onset at ss cold, and ratio 7 with 2 IU,
+    ratio 6 with 2.5 IU and ratio 5 with 3 IU moved settle_rise at ff_85C_1v98 from 0.38 to 0.48-0.52 us. Fix (cells/det.spice,
+    layout/core.py): rectifier A at a ratio of 6 (its two outer sink slots shorted dummies) over a dead zone of
+    2 IU (XNza two units wide); rectifier B as it was. Over all the runs above every rising slew rose or moved by
+    0.01 V/us or less, no falling slew moved by more than 0.03 V/us, the crossing's ten samples rose to 2.004 V/us
+    and over (1.947 before) and the two worst samples at ss hot with rc high stopped firing again (6.7 and 3.0 uA to
+    0.029 and 0.128).
