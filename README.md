@@ -25,7 +25,7 @@ figure, each with the run that made it.
    | + start-up|   | pair  M1/M2 nfet_01v8_lvt units,  |  o1  | abbias      |  pg   | outstage    |
    +-----------+   |       sense units 1:4, Rs 14 kOhm +----->| floating    +------>| MP, MN  CS  +--+--> out
                    | load  pfet_01v8_lvt mirror        |      | translinear |  ng   | Cc 2.25 pF +|  |
-      inp --1k---->| det   ratio tests I1s > 8 I2s,    |      | pair        +------>| Rz 21 kOhm  |  |
+      inp --1k---->| det   ratio tests I1s > 6 I2s,    |      | pair        +------>| Rz 21 kOhm  |  |
       inn -------->|       I2s > 4 I1s -> tail, clamp  |      +-------------+       | Cn ng->out  |  |
                    | tail  test point                  |                            +-------------+  |
                    +-----------------------------------+                                             |
@@ -36,7 +36,7 @@ figure, each with the run that made it.
 |---|---|---|
 | cells/ref.spice | `ref vdd vss nb pb` | beta multiplier on res_high_po (K = 8, 337 kOhm), three-device start-up that turns itself off |
 | cells/pair.spice | `pair vdd vss inp inn o1 s1 s2 nb tail` | M1/M2 four nfet_01v8_lvt units of 14/3.5 um each plus a sense unit per side; Rs res_high_po 14 kOhm a side; pfet_01v8_lvt load 4 x 15/4 a side; tail of 8 N units (2 uA at tt) on a local line whose diode a follower on inp holds at the tail's own Vds |
-| cells/det.spice | `det vdd vss s1 s2 nb tail` | small sense diodes; two ratio tests (A fires while I1s > 8 I2s, B while I2s > 4 I1s) less a dead zone of one unit each, output k = 24 into the tail over a clamp of 46 short units mirrored from a local diode of series-parallel units fed 2 IU (11.8 uA at tt), its gate line held by 1.15 pF |
+| cells/det.spice | `det vdd vss s1 s2 nb tail` | small sense diodes; two ratio tests (A fires while I1s > 6 I2s, less a dead zone of two units; B while I2s > 4 I1s, less one unit), output k = 24 into the tail over a clamp of 46 short units mirrored from a local diode of series-parallel units fed 2 IU (11.8 uA at tt), its gate line held by 1.15 pF |
 | cells/core.spice | `core vdd vss inp inn o1 nb tail` | pair and det, the drawn leaf (layout/core.py) |
 | cells/abbias.spice | `abbias vdd vss nb pb o1 pg ng` | Monticelli floating pair (four units, 0.8 uA), P stack of pfet_01v8_lvt and N stack of nfet_01v8, pg source mirrored from a twin of the ng sink |
 | cells/outstage.spice | `outstage vdd vss pg ng out` | MP pfet_01v8_lvt 210/1.5, MN nfet_01v8 45/0.75, Cc cap_mim_m3_1 34 x 33 um and Rz res_high_po 21 kOhm from out to pg, Cn cap_mim_m3_1 10 x 10 um from ng to out |
@@ -52,54 +52,52 @@ schematic driver in every row.
 ## Results
 
 Every row below runs the **core extracted** from its layout (build/gds/core.gds, capacitance only) inside the
-otherwise **schematic** driver (ref, abbias, outstage, the SAR front end), as the specification asks. Figures are
-from `signoff run signoff/driver.toml` on commit b7b3727, the circuit as now; the model's rows are from the model
-bench on commit fb5b50c, which mends the model's fit on this core (`signoff sim signoff/driver.toml model`), and the
-gain and phase margin rows from the loop and boost benches on commit ad0861d, which measure the loop closed by
-double injection at the out-to-inn wire, so that out carries inn's gate as in use. Each
-corner shows its worst value over its conditions (vcm 0.5, 0.9 and 1.3 V, switch closed and open); the mismatch rows
-run ten fixed-seed samples at tt, or at ss and sf where named. The datasheet, doc/datasheet.md, holds the rest of the
-figures.
+otherwise **schematic** driver (ref, abbias, outstage, the SAR front end), as the specification asks, at the five
+locked corners, each at its worst over its conditions (vcm 0.5, 0.9 and 1.3 V, switch closed and open); the mismatch
+rows run ten fixed-seed samples at tt, or at ss and sf where named. The status is that of `signoff run
+signoff/driver.toml` on commit 94c382e, the circuit as now, and of the model bench on commit 583e77c for the model's
+rows. The datasheet, doc/datasheet.md, holds every figure with the run that made it.
 
-| row | limit | tt_27C_1v80 | ss_m20C_1v62 | sf_m20C_1v62 | ff_85C_1v98 | fs_85C_1v98 | status |
-|---|---|---|---|---|---|---|---|
-| iq_tt, quiescent supply current (uA) | <= 20 | 16.86 | | | | | met |
-| gain, open-loop (dB) | >= 70 | 75.65 | 73.06 | 70.74 | 73.92 | 70.81 | met |
-| pm, phase margin at rest (deg) | >= 55 | 65.8 | 67.3 | 61.9 | 62.1 | 67.0 | met |
-| pm_boost, tail forced to its largest boosted current in transient (deg) | >= 55 | 61.2 | 64.6 | 54.5 | 56.3 | 65.3 | **missed** at sf: open in signoff/pending |
-| slew_rise, 10-90% (V/us) | >= 2 | 3.36 | 2.44 | 2.96 | 4.58 | 3.71 | met |
-| slew_fall, 10-90% (V/us) | >= 2 | 3.20 | 2.29 | 3.28 | 3.35 | 2.78 | met |
-| settle_rise to 1 mV (us) | <= 2.5 (stretch 1.5) | 0.70 | 0.91 | 0.54 | 0.38 | 0.94 | met, stretch met |
-| settle_fall to 1 mV (us) | <= 2.5 (stretch 1.5) | 0.93 | 0.85 | 1.03 | 0.80 | 0.96 | met, stretch met |
-| offset_sigma, 40 mismatch samples (mV) | <= 1.5 (stretch 1.0) | 1.083 | | | | | met; stretch missed |
-| startup, reference at 95% (us) | <= 20 | 9.3 | 10.4 | 10.6 | 8.5 | 8.4 | met |
-| function_tt, sample error (mV) | <= 1 | 0.016 | | | | | met |
-| function, sample error (mV) | <= 1 | 0.016 | 0.025 | 0.019 | 0.009 | 0.006 | met |
-| model_agreement, the model's settling against the transistors', worse edge (%) | <= 15 | 40.9 | 35.7 | 97.3 | 111.3 | 9.0 | **missed** at four corners: open in signoff/pending |
-| model_settle_rise / _fall, project rows: the model's own settling (us) | <= 2.5 | 0.98 / 0.89 | 1.24 / 0.85 | 1.06 / 1.00 | 0.80 / 0.81 | 1.03 / 0.96 | met |
-| ng_recover_rise, project row (us) | <= 1.0 | 0.30 | 0.36 | 0.36 | 0.24 | 0.26 | met |
-| tail_peak_ratio, project row: tail peak after an edge over the DC clamp | <= 1.3 | 1.20 | 1.19 | 1.16 | 1.24 | 1.23 | met |
-| tail_rest_ratio, project row: rest tail at 0.5 V input over that at 1.3 V | >= 0.9 | 0.99 | 1.03 | 0.99 | 0.98 | 0.99 | met |
-| refire, project row: the tail's rise after the boost's end (uA) | <= 0.2 | 0.023 | 0.018 | 0.021 | 0.021 | 0.024 | met |
-| lobes, project row: lobes over 1 mV after the boost's end | <= 1 | 0 | 0 | 0 | 0 | 0 | met |
-| return_stretch, stretch row: return past final after first reaching it (mV) | <= 0.5 | 3.2 | 0.85 | 3.3 | 17.9 | 11.8 | stretch missed |
-| slew_rise_mismatch, 10 samples (V/us); _slow at ss and sf | >= 2 | 2.85 | 2.12 | 2.48 | | | met |
-| slew_fall_mismatch, 10 samples (V/us); _slow at ss and sf | >= 2 | 3.12 | 2.07 | 2.99 | | | met |
-| settle_rise_mismatch, 10 samples (us); _slow at ss and sf | <= 2.5 | 0.97 | 1.21 | 0.98 | | | met |
-| settle_fall_mismatch, 10 samples (us); _slow at ss and sf | <= 2.5 | 1.05 | 1.30 | 1.19 | | | met |
-| refire_mismatch, 10 samples (uA) | <= 0.2 | 0.088 | | | | | met |
-| lobes_mismatch, 10 samples; lobes_mismatch_ff a stretch row | <= 1 | 1 | | | 1 | | met |
-| iq_mismatch, 10 samples (uA) | <= 20 | 19.72 | | | | | met |
-| return_mismatch_stretch, _slow_stretch, 10 samples (mV) | <= 0.5 | 13.1 | 2.8 | 7.0 | | | stretch missed |
-| settle_rise_spread / settle_fall_spread, stretch rows: sigma over mean of 10 samples | <= 5% | 10.3% / 10.9% | | | | | stretch missed |
+| row | limit | status |
+|---|---|---|
+| iq_tt, quiescent supply current (uA) | <= 20 | met |
+| gain, open-loop (dB) | >= 70 | met |
+| pm, phase margin at rest (deg) | >= 55 | met |
+| pm_boost, tail forced to its largest boosted current in transient (deg) | >= 55 | **missed** at sf: open in signoff/pending |
+| slew_rise, 10-90% (V/us) | >= 2 | met |
+| slew_fall, 10-90% (V/us) | >= 2 | met |
+| settle_rise to 1 mV (us) | <= 2.5 (stretch 1.5) | met, stretch met |
+| settle_fall to 1 mV (us) | <= 2.5 (stretch 1.5) | met, stretch met |
+| offset_sigma, 40 mismatch samples (mV) | <= 1.5 (stretch 1.0) | met, stretch met |
+| startup, reference at 95% (us) | <= 20 | met |
+| function_tt, sample error (mV) | <= 1 | met |
+| function, sample error (mV) | <= 1 | met |
+| model_agreement, the model's settling against the transistors', worse edge (%) | <= 15 | **missed** at four corners: open in signoff/pending |
+| model_settle_rise / _fall, project rows: the model's own settling (us) | <= 2.5 | met |
+| ng_recover_rise, project row (us) | <= 1.0 | met |
+| tail_peak_ratio, project row: tail peak after an edge over the DC clamp | <= 1.3 | met |
+| tail_rest_ratio, project row: rest tail at 0.5 V input over that at 1.3 V | >= 0.9 | met |
+| refire, project row: the tail's rise after the boost's end (uA) | <= 0.2 | met |
+| lobes, project row: lobes over 1 mV after the boost's end | <= 1 | met |
+| return_stretch, stretch row: return past final after first reaching it (mV) | <= 0.5 | stretch missed |
+| slew_rise_mismatch, 10 samples (V/us); _slow at ss and sf | >= 2 | met |
+| slew_fall_mismatch, 10 samples (V/us); _slow at ss and sf | >= 2 | met |
+| settle_rise_mismatch, 10 samples (us); _slow at ss and sf | <= 2.5 | met |
+| settle_fall_mismatch, 10 samples (us); _slow at ss and sf | <= 2.5 | met |
+| refire_mismatch, 10 samples (uA) | <= 0.2 | met |
+| lobes_mismatch, 10 samples; lobes_mismatch_ff a stretch row | <= 1 | met |
+| iq_mismatch, 10 samples (uA) | <= 20 | met |
+| return_mismatch_stretch, _slow_stretch, 10 samples (mV) | <= 0.5 | stretch missed |
+| settle_rise_spread / settle_fall_spread, stretch rows: sigma over mean of 10 samples | <= 5% | stretch missed |
 
 The boosted phase margin misses the limit at sf with vcm 1.3 V, and at two crossings of the supply and temperature
 ranges with the fast corner's low passives, which signoff/ranges.toml keeps with the rows pm and pm_boost (the
 datasheet's loop section gives their figures). Every mend tried so far took the slew at ss under 2 V/us
-(doc/failures.md, items 51 to 57). The thinnest met margins are the falling slew on one ss sample (2.07 V/us) and
-the idle current's worst tt sample (19.72 uA). What is not met stands in signoff/pending, which CI prints: pm_boost,
-model_agreement, which the model's next fit is to close, the stretch rows, and one finding of the crossings of the
-specification's ranges (the rising slew at ff hot with res and cap high).
+(doc/failures.md, items 51 to 57). signoff/ranges.toml also keeps the rising slew at ss hot, 1.98 V, with res and
+cap high, where the boost once let go short of the 90% level (doc/failures.md, items 58 to 60). The thinnest met
+margins are that slew, the idle current's worst tt sample and the tail's peak ratio at ff (the datasheet gives
+their figures). What is not met stands in signoff/pending, which CI prints: pm_boost, model_agreement, which the
+model's next fit is to close, and the stretch rows.
 
 The behavioural model (model/driver.va, compiled by OpenVAF with `make model`) holds the first stage with its
 detector, the output side and the SAR's switch and capacitor. model/fit.py fits every parameter at the corner from
@@ -115,8 +113,9 @@ benches/blocks/core_boost_law.spice), and plants the layout fault. `signoff run 
 bench of the locked rows and of the project's own rows at every corner and on the mismatch samples, with the core
 extracted. It judges each figure against signoff/driver.limits.toml, an equal copy of the specification's locked
 limits that the command compares itself, and plants the circuit faults of tests/faults/. `signoff run
-signoff/ranges.toml` runs the rows pm and pm_boost at two crossings of the supply and temperature ranges that are not
-locked corners (the fast corner's low passives at 1.62 V, cold and hot). Its last line is the verdict, and **only
+signoff/ranges.toml` runs, at crossings of the supply and temperature ranges that are not locked corners, the rows
+pm and pm_boost at two (the fast corner's low passives at 1.62 V, cold and hot) and slew_rise at one (ss at 1.98 V,
+85 C, with res and cap high). Its last line is the verdict, and **only
 SIGNOFF PASS is signed off**. Today core ends in SIGNOFF PASS, and driver and ranges in SIGNOFF OPEN, because
 everything that fails is on signoff/pending.
 

@@ -6,10 +6,10 @@ Micropower unity-gain ADC driver for a SAR's 5 pF sampling capacitor, SKY130 (sk
 
 Every figure below names the run that made it and says whether it comes from the **extracted** core (the core drawn
 by layout/core.py, extracted with capacitance, inside the otherwise schematic driver), the **schematic**, or the
-**model**. "Sign-off run" is `signoff run signoff/driver.toml` on commit b7b3727, the circuit as now (the locked rows,
-worst over each corner's conditions: vcm 0.5, 0.9 and 1.3 V, switch closed and open). Its model bench failed on the
-new core, and the model's figures come from the model bench on the next commit, which changes only the model's fit
-(see The behavioural model). Corners: tt_27C_1v80; ss_m20C_1v62 with res and cap high; sf_m20C_1v62; ff_85C_1v98
+**model**. "Sign-off run" is `signoff run signoff/driver.toml` on commit 94c382e, the circuit as now (the locked rows,
+worst over each corner's conditions: vcm 0.5, 0.9 and 1.3 V, switch closed and open). Its model bench gave no figure,
+since the compiled model (build/model/driver.osdi, which `make model` writes) was missing from that tree, and the
+model's figures come from the model bench on commit 583e77c, the same circuit (see The behavioural model). Corners: tt_27C_1v80; ss_m20C_1v62 with res and cap high; sf_m20C_1v62; ff_85C_1v98
 with res and cap low; fs_85C_1v98.
 
 ## What it is and how it works
@@ -17,8 +17,8 @@ with res and cap low; fs_85C_1v98.
 A two-stage Miller amplifier in unity gain, in subthreshold at about 15 uA. Alone it would slew under 1 V/us, so its
 first stage uses **dynamic tail biasing**: a slew detector reads the input pair's imbalance through sense units (a
 fifth of each side's current) and runs a ratio test on the two sense currents. Rectifier A fires while the inp
-side's sense current exceeds 8 times the inn side's, rectifier B while the inn side's exceeds 4 times the inp
-side's, each past a dead zone of one bias unit, and the rectified excess, 24 times over, pulls on the pair's tail,
+side's sense current exceeds 6 times the inn side's, past a dead zone of two bias units, rectifier B while the inn
+side's exceeds 4 times the inp side's, past one unit, and the rectified excess, 24 times over, pulls on the pair's tail,
 bounded by a clamp mirrored from the reference (about 6 times the rest tail) through a diode, feed and mirror built
 for matching, since the slew at the slow corner follows the clamp. The boost flows only while the pair
 is overdriven and lets go while the off side still carries a share of the tail, so it fades before the pair
@@ -60,67 +60,66 @@ turns itself off sets every bias (IU = 0.25 uA at tt).
 ## Electrical characteristics at the locked corners
 
 Sign-off run (core extracted, the rest schematic). "typ" is tt_27C_1v80; min and max are over the five corners;
-each corner's figure is the worst over its conditions. The gain and the two phase margins come from the loop and boost
-benches on commit ad0861d (`signoff sim signoff/driver.toml loop boost`, the circuit of b7b3727), which measure the
-closed loop by double injection at the out-to-inn wire, so that out carries inn's gate as in use. The boosted margin
-at sf_m20C_1v62, vcm 1.3 V, misses the limit and stays listed in signoff/pending (see Design failures, items 51 to
-57).
+each corner's figure is the worst over its conditions. The loop and boost benches measure the closed loop by double
+injection at the out-to-inn wire, so that out carries inn's gate as in use. The boosted margin at sf_m20C_1v62, vcm
+1.3 V, misses the limit and stays listed in signoff/pending (see Design failures, items 51 to 57).
 
 | parameter | limit | tt (typ) | ss_m20C_1v62 | sf_m20C_1v62 | ff_85C_1v98 | fs_85C_1v98 | min | max | unit |
 |---|---|---|---|---|---|---|---|---|---|
 | open-loop DC gain (loop bench) | >= 70 | 75.65 | 73.06 | 70.74 | 73.92 | 70.81 | 70.74 | 75.65 | dB |
 | phase margin at rest (loop bench) | >= 55 | 65.8 | 67.3 | 61.9 | 62.1 | 67.0 | 61.9 | 67.3 | deg |
-| phase margin, tail at its largest boost (boost bench) | >= 55 | 61.2 | 64.6 | **54.5, missed** | 56.3 | 65.3 | 54.5 | 65.3 | deg |
-| slew rate, rising, 10-90% (step bench) | >= 2 | 3.36 | 2.44 | 2.96 | 4.58 | 3.71 | 2.44 | 4.58 | V/us |
-| slew rate, falling, 10-90% (step bench) | >= 2 | 3.20 | 2.29 | 3.28 | 3.35 | 2.78 | 2.29 | 3.35 | V/us |
-| settling to 1 mV, 0.5 to 1.3 V (step bench) | <= 2.5 | 0.70 | 0.91 | 0.54 | 0.38 | 0.94 | 0.38 | 0.94 | us |
+| phase margin, tail at its largest boost (boost bench) | >= 55 | 61.2 | 64.6 | **54.4, missed** | 56.3 | 65.3 | 54.4 | 65.3 | deg |
+| slew rate, rising, 10-90% (step bench) | >= 2 | 3.49 | 2.46 | 3.02 | 5.00 | 3.92 | 2.46 | 5.00 | V/us |
+| slew rate, falling, 10-90% (step bench) | >= 2 | 3.20 | 2.29 | 3.28 | 3.35 | 2.77 | 2.29 | 3.35 | V/us |
+| settling to 1 mV, 0.5 to 1.3 V (step bench) | <= 2.5 | 0.69 | 0.90 | 0.53 | 0.35 | 0.92 | 0.35 | 0.92 | us |
 | settling to 1 mV, 1.3 to 0.5 V (step bench) | <= 2.5 | 0.93 | 0.85 | 1.03 | 0.80 | 0.96 | 0.80 | 1.03 | us |
-| sample error after a 2.5 us track (sample bench) | <= 1 | 0.016 | 0.025 | 0.019 | 0.009 | 0.006 | 0.006 | 0.025 | mV |
-| NMOS gate recovery after the rising step (step bench) | <= 1.0 | 0.30 | 0.36 | 0.36 | 0.24 | 0.26 | 0.24 | 0.36 | us |
-| boosted tail's peak over its DC clamp (step bench) | <= 1.3 | 1.20 | 1.19 | 1.16 | 1.24 | 1.23 | 1.16 | 1.24 | x |
-| re-fire after the boost's end (step bench) | <= 0.2 | 0.023 | 0.018 | 0.021 | 0.021 | 0.024 | 0.018 | 0.024 | uA |
+| sample error after a 2.5 us track (sample bench) | <= 1 | 0.016 | 0.024 | 0.018 | 0.009 | 0.005 | 0.005 | 0.024 | mV |
+| NMOS gate recovery after the rising step (step bench) | <= 1.0 | 0.28 | 0.35 | 0.34 | 0.23 | 0.24 | 0.23 | 0.35 | us |
+| boosted tail's peak over its DC clamp (step bench) | <= 1.3 | 1.22 | 1.19 | 1.18 | 1.26 | 1.25 | 1.18 | 1.26 | x |
+| re-fire after the boost's end (step bench) | <= 0.2 | 0.022 | 0.016 | 0.022 | 0.018 | 0.021 | 0.016 | 0.022 | uA |
 | lobes over 1 mV after the boost's end (step bench) | <= 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | |
 | rest tail at 0.5 V input over that at 1.3 V (step bench) | >= 0.9 | 0.99 | 1.03 | 0.99 | 0.98 | 0.99 | 0.98 | 1.03 | x |
 | reference start-up, 95% (startup bench) | <= 20 | 9.3 | 10.4 | 10.6 | 8.5 | 8.4 | 8.4 | 10.6 | us |
 | quiescent current (idle bench) | <= 20 at tt | 16.86 | | | | | | | uA |
-| input offset, sigma of 40 samples (offset bench) | <= 1.5 | 1.083 | | | | | | | mV |
+| input offset, sigma of 40 samples (offset bench) | <= 1.5 | 0.925 | | | | | | | mV |
 
 Mismatch, ten fixed-seed samples at each of three corners (step and idle benches, sign-off run, core extracted;
 each sample must hold the limit):
 
 | figure (limit) | tt_27C_1v80 | ss_m20C_1v62 | sf_m20C_1v62 |
 |---|---|---|---|
-| rising slew (>= 2 V/us) | 2.85 to 4.04 | 2.12 to 3.08 | 2.48 to 3.78 |
-| falling slew (>= 2 V/us) | 3.12 to 3.27 | 2.07 to 2.93 | 2.99 to 3.44 |
-| rising settling (<= 2.5 us) | 0.68 to 0.97 | 0.80 to 1.21 | 0.52 to 0.98 |
-| falling settling (<= 2.5 us) | 0.73 to 1.05 | 0.85 to 1.30 | 0.66 to 1.19 |
-| re-fire (<= 0.2 uA, tt) | 0.019 to 0.088 | | |
+| rising slew (>= 2 V/us) | 3.23 to 4.06 | 2.28 to 3.03 | 2.78 to 3.71 |
+| falling slew (>= 2 V/us) | 3.02 to 3.33 | 2.32 to 2.82 | 3.12 to 3.53 |
+| rising settling (<= 2.5 us) | 0.62 to 0.97 | 0.78 to 1.22 | 0.49 to 0.96 |
+| falling settling (<= 2.5 us) | 0.73 to 1.01 | 0.89 to 1.21 | 0.67 to 1.14 |
+| re-fire (<= 0.2 uA, tt) | 0.019 to 0.081 | | |
 | lobes over 1 mV (<= 1, tt) | 0 to 1 | | |
-| return past final (stretch 0.5 mV) | 1.9 to 13.1 | 0.8 to 2.8 | 1.9 to 7.0 |
-| idle current (<= 20 uA, tt) | 15.8 to 19.7 (mean 17.5, sigma 1.3) | | |
+| return past final (stretch 0.5 mV) | 2.6 to 13.4 | 0.66 to 2.5 | 1.7 to 6.6 |
+| idle current (<= 20 uA, tt) | 15.8 to 19.4 (mean 17.3, sigma 1.1) | | |
 
 At ff_85C_1v98 the ten samples show at most one lobe over 1 mV (a stretch row). The spread of the settling times
-over the ten tt samples (sigma over mean) is 10.3% rising and 10.9% falling, against a stretch of 5%. Of the other
-stretch goals, 1.5 us settling is met at every corner and on every sample, the 1.0 mV offset is missed, and the
-return is over 0.5 mV at every corner (see the step's table below). The idle current's worst sample has 0.3 uA of
-margin.
+over the ten tt samples (sigma over mean) is 14.5% rising and 9.3% falling, against a stretch of 5%. Of the other
+stretch goals, 1.5 us settling is met at every corner and on every sample, the 1.0 mV offset is met on these 40
+samples, and the return is over 0.5 mV at every corner (see the step's table below). The idle current's worst sample
+has 0.6 uA of margin. The redrawn core's devices take other mismatch draws than the core before it, so its samples
+are not the same ones.
 
 ## Quiescent current at every corner
 
-Idle bench (`signoff sim signoff/driver.toml idle` at the five corners on commit b87ba8f (the circuit of b7b3727), `--out build/w/blk5`, core
-extracted): 16.86 uA at tt_27C_1v80, 12.79 at ss_m20C_1v62, 13.25 at sf_m20C_1v62, 22.94 at ff_85C_1v98, 21.76 at
+Idle bench (`signoff sim signoff/driver.toml idle` at the five corners on commit 583e77c, `--out build/w21/blk` for
+tt and `build/w21/idle_CORNER` for the others, core extracted): 16.86 uA at tt_27C_1v80, 12.79 at ss_m20C_1v62, 13.25 at sf_m20C_1v62, 22.94 at ff_85C_1v98, 21.76 at
 fs_85C_1v98. The figure is the mean supply current over the last 10 us of a 50 us
 rest in unity gain at 0.9 V, and the SAR's clock inverters, on their own supply, are not counted. Only tt is a row
 (iq_tt, at most 20 uA). Of the current at tt, the output stage takes 8.3 uA with an ideal bias unit
 (blk_abbias), and the floating class-AB pair and its stacks, the first stage with its detector and the tail's local
 line (0.5 uA), and the reference the rest. Over ten mismatch samples at tt (sign-off run) the idle current is 15.8 to
-19.7 uA, mean 17.5 uA, sigma 1.3 uA; the worst sample is 0.3 uA under the limit.
+19.4 uA, mean 17.3 uA, sigma 1.1 uA; the worst sample is 0.6 uA under the limit.
 
 ## Offset and its contributions
 
 The offset bench's sigma over 40 fixed-seed mismatch samples at tt is in the characteristics table above.
 Budget from the DC sensitivity of the whole driver to each device's threshold times the kit's mismatch sigma
-(`python3 sizing/core.py --offset` on commit b7b3727, schematic, tt, vcm 0.9 V):
+(`python3 sizing/core.py --offset` on commit 583e77c, schematic, tt, vcm 0.9 V):
 
 | contribution | sigma (mV) |
 |---|---|
@@ -161,8 +160,8 @@ vcm 0.9 V, the 1 kOhm source made noiseless (it adds 4.07 nV/rtHz at 27 C). `sig
 | ff_85C_1v98 | 104.5 | 93.0 | 1.83 | 221 | 325 |
 | fs_85C_1v98 | 114.8 | 102.9 | 1.37 | 186 | 303 |
 
-(`signoff sim signoff/driver.toml noise` at the five corners, `--out build/w/blk5`, core extracted, on commit
-b87ba8f, the circuit of b7b3727 as now.)
+(`signoff sim signoff/driver.toml noise` at the five corners, `--out build/w21/blk`, core extracted, on commit
+583e77c.)
 
 The noise on the capacitor is what the SAR samples: it includes the switch's kT/C (28.8 uVrms for 5 pF at 27 C) and
 the driver's density near the loop's crossover, which the closed loop does not cut. 0.21 to 0.33 mVrms is a
@@ -176,8 +175,7 @@ is left out.
 
 ## Step on the capacitor: the boost's end
 
-Step bench (sign-off run, core extracted; the onsets taken again from that run's waveforms by measure/step.py as
-now, see Design failures, item 50): 0.5 to 1.3 V and back from 1 kOhm with 20 ns edges, switch closed.
+Step bench (sign-off run, core extracted): 0.5 to 1.3 V and back from 1 kOhm with 20 ns edges, switch closed.
 measure/step.py takes each figure against a running extreme from the edge's 50% crossing (design review, R4-9).
 The onset is the time from the input edge to the tail's last rise through half its DC clamp before its peak (the
 input edge's own kick on the tail in its first 30 ns is left out), the release how far the output is still
@@ -187,23 +185,26 @@ move of the shared bias line within 2 us of the edge.
 
 | figure | tt | ss_m20C_1v62 | sf_m20C_1v62 | ff_85C_1v98 | fs_85C_1v98 |
 |---|---|---|---|---|---|
-| overshoot on the rising edge (mV) | 0.82 | 0.85 | 0.12 | 0.19 | 1.48 |
-| undershoot after the rising boost's end (mV) | 0.88 | 0.88 | 0.14 | 0.34 | 1.50 |
-| overshoot below final on the falling edge (mV) | 3.2 | 0.8 | 3.3 | 17.9 | 11.8 |
-| rebound of the falling edge (mV) | 3.3 | 0.9 | 3.4 | 18.5 | 11.8 |
-| return past final, rising / falling (mV) | 0.82 / 3.2 | 0.85 / 0.84 | 0.12 / 3.3 | 0.19 / 17.9 | 1.48 / 11.8 |
-| boost onset, rising / falling (ns) | 53 / 93 | 46 / 90 | 69 / 123 | 53 / 95 | 52 / 74 |
-| boost release, rising / falling (mV short of final) | 44 / 10 | 42 / 18 | 29 / 30 | 33 / -3 | 63 / 7 |
-| boosted tail's peak, rising / falling (uA) | 14.1 / 13.8 | 10.8 / 11.0 | 11.8 / 11.6 | 19.0 / 18.2 | 16.6 / 16.2 |
+| overshoot on the rising edge (mV) | 0.77 | 0.83 | 0.12 | 0.08 | 1.32 |
+| undershoot after the rising boost's end (mV) | 0.83 | 0.87 | 0.14 | 0.89 | 1.34 |
+| overshoot below final on the falling edge (mV) | 3.2 | 0.8 | 3.3 | 17.8 | 11.8 |
+| rebound of the falling edge (mV) | 3.3 | 0.9 | 3.4 | 18.3 | 11.8 |
+| return past final, rising / falling (mV) | 0.77 / 3.2 | 0.83 / 0.83 | 0.12 / 3.3 | 0.08 / 17.8 | 1.32 / 11.8 |
+| boost onset, rising / falling (ns) | 34 / 93 | withheld / 91 | 40 / 124 | 35 / 96 | 35 / 73 |
+| boost release, rising / falling (mV short of final) | 44 / 10 | 43 / 18 | 29 / 30 | 30 / 0 | 60 / 5 |
+| boosted tail's peak, rising / falling (uA) | 14.3 / 13.8 | 10.9 / 11.0 | 12.1 / 11.6 | 19.4 / 18.2 | 16.8 / 16.2 |
 | DC clamp of the tail (uA) | 11.8 | 9.2 | 10.2 | 15.4 | 13.5 |
 | rest tail at 0.5 / 1.3 V input (uA) | 2.12 / 2.14 | 1.69 / 1.64 | 1.81 / 1.83 | 2.81 / 2.86 | 2.48 / 2.50 |
-| nb's kick, rising / falling edge (mV) | 0.56 / 0.27 | 0.54 / 0.24 | 0.54 / 0.24 | 0.60 / 0.38 | 0.59 / 0.33 |
+| nb's kick, rising / falling edge (mV) | 1.08 / 0.26 | 1.00 / 0.34 | 0.99 / 0.31 | 1.20 / 0.36 | 1.17 / 0.29 |
 
-Over the ten mismatch samples (same run): the rising onset spans 35 to 93 ns at tt and 31 to 112 ns at ss (one ss
-sample gives none, its edge's kick running into the boost over half the clamp), the rising
-release 28 to 88 mV at tt and 28 to 86 mV at ss, the falling release 3 to 16 mV at tt and 12 to 25 mV at ss. On the
-circuit before this one (commit df166c3, the step bench on ten samples at ss) the rising onset spanned 42 to 217 ns
-and the rest tail at 0.5 V was 0.76 to 0.83 of that at 1.3 V; nb's kick was 2.2 to 2.9 mV at the five corners. The
+At ss the rising onset is withheld: the input edge's kick runs into the boost over half the clamp. Over the ten
+mismatch samples (same run): the rising onset spans 32 to 51 ns at tt (one sample withheld) and 31 to 50 ns at ss
+(four withheld), the rising release 33 to 73 mV at tt and 34 to 72 mV at ss, the falling release 5 to 14 mV at tt
+and 9 to 32 mV at ss. nb's kick on the rising edge is about twice what it was on the circuit before this one (0.54 to
+0.60 mV, commit b7b3727); on this one rectifier A's dead-zone device, gated by nb with its drain on xa, is twice as
+wide, and no run has separated that cause. On an earlier circuit (commit df166c3, the step bench on ten samples at
+ss) the rising onset spanned 42 to 217 ns and the rest tail at 0.5 V was 0.76 to 0.83 of that at 1.3 V; nb's kick
+was 2.2 to 2.9 mV at the five corners. The
 boost lets go while the off side still carries a share of the tail, so its end no longer kicks the loop (design
 review, R4-1 and R4-2). At the fast hot corner the falling slew's current in Rz still throws the output 18 mV past
 final as the slew ends; no locked row bounds it, and the return's stretch row prints it. The plot below is from the
@@ -309,23 +310,23 @@ model's first stage on the block step's inputs; it prints them as p_NAME with th
 takes about 70 s.
 
 Agreement with the transistors on the step bench's step (`signoff sim signoff/driver.toml model` at the five corners
-on commit fb5b50c, the circuit of b7b3727, `--out build/w/model5`, core extracted; model against transistors,
-rising / falling settling to 1 mV):
+on commit 583e77c, `--out build/w21/model`, core extracted; model against transistors, rising / falling settling to
+1 mV):
 
 | corner | model (us) | transistors (us) | settle_err_pct (limit 15) |
 |---|---|---|---|
-| tt_27C_1v80 | 0.981 / 0.885 | 0.696 / 0.931 | 40.9, missed |
-| ss_m20C_1v62 | 1.241 / 0.851 | 0.914 / 0.854 | 35.7, missed |
-| sf_m20C_1v62 | 1.064 / 0.996 | 0.540 / 1.031 | 97.3, missed |
-| ff_85C_1v98 | 0.803 / 0.806 | 0.380 / 0.796 | 111.3, missed |
-| fs_85C_1v98 | 1.027 / 0.958 | 0.942 / 0.958 | 9.0 |
+| tt_27C_1v80 | 0.975 / 0.838 | 0.686 / 0.931 | 42.2, missed |
+| ss_m20C_1v62 | 1.257 / 0.858 | 0.902 / 0.856 | 39.4, missed |
+| sf_m20C_1v62 | 1.057 / 0.968 | 0.530 / 1.031 | 99.4, missed |
+| ff_85C_1v98 | 0.766 / 0.788 | 0.353 / 0.796 | 117.4, missed |
+| fs_85C_1v98 | 0.969 / 0.935 | 0.917 / 0.958 | 5.7 |
 
 **The model misses the agreement row at four corners**; it stays open in signoff/pending. It was fitted and
-tuned on the circuit before this one, where it met the row at tt, ss and fs (9.7, 5.2 and 3.1%) and missed at sf
-and ff (35.6 and 22.3%; see Design failures, items 26 to 29 and 42). The circuit as now settles its rising edge
-20 to 35% faster at tt, ss and ff (the tail keeps its current at 0.5 V input and nb no longer holds the output),
-and the model has neither the tail's local line nor its falling edge's earlier release, so its rising settling
-now runs long. Its falling edge still follows the transistors within 4% at every corner. Use it for the course of
+tuned on an earlier circuit, where it met the row at tt, ss and fs (9.7, 5.2 and 3.1%) and missed at sf and ff
+(35.6 and 22.3%; see Design failures, items 26 to 29 and 42). The circuits since settle their rising edge 20 to 35%
+faster at tt, ss and ff (the tail keeps its current at 0.5 V input and nb no longer holds the output), and the
+model has neither the tail's local line nor its falling edge's earlier release, so its rising settling runs long.
+Its falling edge follows the transistors within 11% at every corner. Use it for the course of
 a step and for trends, not for a 1 mV settling figure, until its next fit.
 
 The model's own settling is a project row (model_settle_rise and model_settle_fall in the results), and the planted
@@ -335,8 +336,8 @@ fault miller_cap_oversized (Cc drawn 68 x 66 um) is aimed at it. Under that faul
 ## Block benches
 
 `signoff sim signoff/driver.toml BENCH` at the five locked corners (tt / ss / sf / ff / fs), run while designing and
-not in CI. The core's benches (blk_core_law, blk_core_step, blk_core_ac) run its extracted netlist, on commit b87ba8f
-(the circuit of b7b3727, `--out build/w/blk5`); the others are schematic, on commit d907267 (`--out
+not in CI. The core's benches (blk_core_law, blk_core_step, blk_core_ac) run its extracted netlist, on commit 583e77c
+(`--out build/w21/blk`); the others are schematic, on commit d907267 (`--out
 build/signoff/blk5`), and their cells (ref, abbias, outstage, the SAR's switch) are unchanged since.
 
 | bench | figure | tt | ss | sf | ff | fs |
@@ -346,23 +347,23 @@ build/signoff/blk5`), and their cells (ref, abbias, outstage, the SAR's switch) 
 | blk_ref_startup | start-up current once running (nA) | 17 | 1.0 | 0.8 | 66 | 59 |
 | blk_abbias | output quiescent current, ideal IU (uA) | 8.34 | 7.45 | 6.86 | 9.36 | 10.33 |
 | blk_abbias | Vsg(MP) (mV) / smallest stack headroom (mV) | 440 / 585 | 613 / 294 | 663 / 217 | 252 / 894 | 199 / 792 |
-| blk_core_law | largest boosted tail (uA) / ratio to rest | 12.5 / 5.76 | 9.69 / 5.72 | 10.4 / 5.74 | 16.9 / 5.77 | 14.8 / 5.74 |
-| blk_core_law | dead zone (mV of input) / core's rest current (uA) | 51 / 5.2 | 44 / 3.8 | 49 / 4.2 | 63 / 7.3 | 57 / 6.5 |
-| blk_core_step | boost build-up / decay (us) | 0.11 / 0.08 | 0.16 / 0.10 | 0.13 / 0.09 | 0.09 / 0.07 | 0.11 / 0.07 |
-| blk_core_ac | gm1 at rest / boosted (uS); mirror pole (MHz) | 15.1 / 33.1; 1.82 | 12.9 / 29.3; 1.67 | 14.5 / 33.0; 1.88 | 17.6 / 37.8; 1.93 | 15.4 / 32.7; 1.71 |
+| blk_core_law | largest boosted tail (uA) / ratio to rest | 12.5 / 5.73 | 9.69 / 5.69 | 10.4 / 5.72 | 16.9 / 5.75 | 14.8 / 5.72 |
+| blk_core_law | dead zone, A / B (mV of input) / core's rest current (uA) | 97 / 51 / 5.2 | 90 / 44 / 3.8 | 89 / 49 / 4.2 | 113 / 63 / 7.3 | 115 / 57 / 6.5 |
+| blk_core_step | boost build-up / decay (us) | 0.11 / 0.09 | 0.20 / 0.11 | 0.13 / 0.10 | 0.08 / 0.07 | 0.10 / 0.07 |
+| blk_core_ac | gm1 at rest / boosted (uS); mirror pole (MHz) | 15.1 / 33.1; 1.84 | 12.9 / 29.3; 1.69 | 14.5 / 32.9; 1.91 | 17.6 / 37.7; 1.96 | 15.4 / 32.7; 1.73 |
 
-The dead zone is the smaller of the two sides' (blk_core_law sweeps the input slowly; A's ratio of 8 needs about
-1.7 times B's input at a ratio of 4).
+blk_core_law sweeps the input slowly; the dead zone is the input at which each rectifier starts to boost: A's,
+at a ratio of 6 over 2 IU, needs about 1.9 times B's input at a ratio of 4 over one IU.
 
 ## Drawn core
 
 layout/core.py (klayout.db; `make layout` writes build/gds/core.gds, not committed) draws the core: the pair and its
 sense units in two common-centroid rows with dummies, the two degeneration resistors side by side, the load
-interdigitated, each detector side about its small sense diodes with its rectifier's sinks beside them (side B's
+interdigitated, each detector side about its small sense diodes with its rectifier's sinks beside them (each side's
 unused sink places hold shorted dummies), the clamp under its hold capacitor with its diode's series strings spread
 among its units, the tail row about its local diode with the tail's local line right of the resistors, tap rings.
-Its cell is 72.8 x 144.6 um, 10,528 um2. `signoff run signoff/core.toml` on commit b7b3727: zero DRC errors (the
-kit's KLayout deck and Magic), LVS match, boost_ratio 5.72 (ss) to 5.77 (ff), the planted layout fault caught. The
+Its cell is 72.8 x 145.6 um, 10,600 um2. `signoff run signoff/core.toml` on commit 583e77c: zero DRC errors (the
+kit's KLayout deck and Magic), LVS match, boost_ratio 5.69 (ss) to 5.75 (ff), the planted layout fault caught. The
 other blocks are schematic; their devices' gate area is in cells/*.spice, and the Miller capacitor alone is 34 x 33
 um.
 

@@ -550,3 +550,15 @@ samples each at tt_27C_1v80, ss_m20C_1v62, sf_m20C_1v62, ff_85C_1v98 and the two
     0.01 V/us or less, no falling slew moved by more than 0.03 V/us, the crossing's ten samples rose to 2.004 V/us
     and over (1.947 before) and the two worst samples at ss hot with rc high stopped firing again (6.7 and 3.0 uA to
     0.029 and 0.128).
+60. **Result on the drawn core.** `signoff run signoff/driver.toml` on commit 94c382e and `signoff run
+    signoff/ranges.toml` on 583e77c (core extracted): slew_rise at ss_85C_1v98_rchigh 2.036 V/us (1.959 before);
+    at the locked corners the rising slew is 3.49 / 2.46 / 3.02 / 5.00 / 3.92 V/us at tt / ss / sf / ff / fs
+    (3.36 / 2.44 / 2.96 / 4.58 / 3.71) and the falling slew, settling, re-fire, lobes and rest tail within 0.01
+    of before or better; tail_peak_ratio up to 1.26 at ff (1.24), which the boost bench's forced tail follows:
+    pm_boost 54.40 deg at sf_m20C_1v62, vcm 1.3 V (54.48), and 53.58 and 54.34 deg at the two ff crossings with low
+    passives (53.62, 54.33). The redrawn core's devices take new mismatch draws, so its samples are other samples:
+    every held mismatch row is met (the least rising and falling slews over the ss and sf samples 2.28 and 2.32
+    V/us; the worst idle sample 19.43 uA), the rising settling's spread reads 14.5 % (10.3 % before; on the draws of
+    item 59, 10.27 to 10.41 %) and the offset's sigma over 40 samples 0.925 mV (1.083). The model bench (commit
+    583e77c) refits the model to the circuit: settle_err_pct 42.2 / 39.4 / 99.4 / 117.4 / 5.7 % (40.9 / 35.7 /
+    97.3 / 111.3 / 9.0). nb's kick on the rising edge doubled to about 1 mV at every corner; no row bounds it.
