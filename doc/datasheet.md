@@ -216,18 +216,18 @@ sign-off run's step bench at the five corners (doc/plots/step.py, core extracted
 
 ![Loop gain and phase at rest and with the tail at its largest boost](plots/loop.png)
 
-From the loop and boost benches at each corner on commit ad0861d (`signoff sim signoff/driver.toml loop boost
+From the loop and boost benches at each corner on commit 583e77c (`signoff sim signoff/driver.toml loop boost
 --corner CORNER --out build/signoff/plots_loop/CORNER`, then doc/plots/loop.py; core extracted), the loop of least
 phase margin among vcm 0.5, 0.9 and 1.3 V and switch closed and open; the red line is the 55 degree limit. The loop
 is measured closed, by a voltage and a current injected at the out-to-inn wire, so that out drives inn's gate as in
 use. Unity-gain frequency (same runs, over vcm and both switch states): at rest 0.89 to 0.92 MHz at tt, 0.71 to 0.72
-at ss, 0.85 to 0.88 at sf, 1.11 to 1.15 at ff, 0.88 to 0.91 at fs; boosted 1.50 to 2.39 MHz at tt, 0.98 to 1.95 at
-ss, 1.46 to 2.29 at sf, 2.07 to 2.85 at ff, 1.43 to 2.21 at fs. The least boosted margin is at sf, vcm 1.3 V, under
+at ss, 0.85 to 0.88 at sf, 1.11 to 1.15 at ff, 0.89 to 0.91 at fs; boosted 1.51 to 2.40 MHz at tt, 0.98 to 1.95 at
+ss, 1.47 to 2.30 at sf, 2.09 to 2.87 at ff, 1.44 to 2.22 at fs. The least boosted margin is at sf, vcm 1.3 V, under
 the limit (characteristics table above).
 
 Two crossings of the supply and temperature ranges with the fast corner's low passives are kept with the rows pm
-and pm_boost in signoff/ranges.toml, which CI runs (`signoff sim signoff/ranges.toml loop boost` on commit ad0861d,
-core extracted):
+and pm_boost in signoff/ranges.toml, which CI runs (`signoff run signoff/ranges.toml` on commit 583e77c, core
+extracted):
 
 | corner | gain at rest (dB) | pm at rest (deg) | pm boosted (deg) |
 |---|---|---|---|
@@ -261,37 +261,36 @@ step from 0.5 V at ss (the sweep's record lists every pair).
 
 ## Crossings of the specification's ranges
 
-`make crossings` (crossings/run.py, not CI and not a sign-off; core extracted), run on commit eb7eb1c (the circuit
-before the tail's local line and the matched clamp): each row bench and block bench once at eight crossings of the
-ranges (ss hot at 1.62 V; ff cold at 1.98 V and hot at 1.62 V; sf hot at 1.62 V; fs cold at 1.62 V; ss cold at 1.62
-V with res and cap low; ff hot at 1.98 V with res and cap high), with tt as the reference column; the crossings'
-record, doc/crossings.md, has every figure of that run. On the circuit as now, only the step bench was run again at
-the seven crossings (`signoff sim crossings/driver.toml step` on commit b87ba8f, the circuit of b7b3727, `--out
-build/w/cross`, and ten mismatch samples at ff hot with res and cap high, `--out build/w/cross_rc10`); the loop,
-boost and block benches were not. Worst over the crossings:
+`make crossings` (crossings/run.py, not CI and not a sign-off; core extracted), run on commit 583e77c: each row bench
+and block bench once at seven crossings of the ranges (ss hot at 1.62 V; ff cold at 1.98 V and hot at 1.62 V; sf
+hot at 1.62 V; fs cold at 1.62 V; ss cold at 1.62 V with res and cap low; ff hot at 1.98 V with res and cap high),
+the step bench also on ten mismatch samples at each, with tt as the reference column; the crossings' record,
+doc/crossings.md, has every figure of that run. Worst over the crossings:
 
-| parameter | limit | circuit of eb7eb1c (make crossings) | circuit as now (step bench) | where |
-|---|---|---|---|---|
-| slew rate, rising | >= 2 V/us | **1.89, missed** | 2.15 | ff_85C_1v98_rchigh |
-| slew rate, falling | >= 2 V/us | 2.43 | 2.27 | ff_85C_1v98_rchigh |
-| settling, rising | <= 2.5 us | 1.28 | 1.12 | ff_85C_1v98_rchigh |
-| settling, falling | <= 2.5 us | 1.15 | 1.11 | ff_85C_1v98_rchigh |
-| open-loop gain | >= 70 dB | 71.1 (ff_85C_1v62) | not run | |
-| phase margin at rest | >= 55 deg | 63.3 (ss_m20C_1v62_rclow) | not run | |
-| phase margin boosted | >= 55 deg | 58.0 (ss_m20C_1v62_rclow) | not run | |
-| NMOS gate recovery | <= 1.0 us | 0.45 | 0.36 | ff_85C_1v98_rchigh |
-| rising slew, 10 mismatch samples | >= 2 V/us | **1.64, missed** | **1.95, missed** | ff_85C_1v98_rchigh |
-| falling slew, 10 mismatch samples | >= 2 V/us | 2.38 | 2.21 | ff_85C_1v98_rchigh |
-| re-fire, 10 mismatch samples | <= 0.2 uA | **0.40, missed** | 0.048 | ff_85C_1v98_rchigh |
-| tail peak over clamp | <= 1.3 | 1.23 (ss_85C_1v62) | 1.26 (ss_m20C_1v62_rclow) | |
-| rest tail at 0.5 V over 1.3 V | >= 0.9 | | 0.98 (sf_85C_1v62) | |
+| parameter | limit | worst | where |
+|---|---|---|---|
+| slew rate, rising | >= 2 V/us | 2.23 | ff_85C_1v98_rchigh |
+| slew rate, falling | >= 2 V/us | 2.26 | ff_85C_1v98_rchigh |
+| settling, rising | <= 2.5 us | 1.07 | ff_85C_1v98_rchigh |
+| settling, falling | <= 2.5 us | 1.11 | ff_85C_1v98_rchigh |
+| open-loop gain | >= 70 dB | 71.0 | ff_85C_1v62, vcm 1.3 V |
+| phase margin at rest | >= 55 deg | 59.3 | ss_m20C_1v62_rclow, vcm 0.5 V |
+| phase margin boosted | >= 55 deg | 56.1 | ss_m20C_1v62_rclow, vcm 1.3 V |
+| NMOS gate recovery | <= 1.0 us | 0.35 | ff_85C_1v98_rchigh |
+| rising slew, 10 mismatch samples | >= 2 V/us | 2.04 | ff_85C_1v98_rchigh |
+| falling slew, 10 mismatch samples | >= 2 V/us | 2.15 | ff_85C_1v98_rchigh |
+| re-fire, 10 mismatch samples | <= 0.2 uA | 0.041 | ss_85C_1v62 |
+| lobes over 1 mV, 10 mismatch samples | <= 1 | **3, missed** | ss_85C_1v62 |
+| tail peak over clamp | <= 1.3 | 1.26 | ss_m20C_1v62_rclow |
+| rest tail at 0.5 V over 1.3 V | >= 0.9 | 0.98 | sf_85C_1v62 |
 
 At ff hot with res and cap high the reference's current is low and Cc and Rs are high, so the ratio test lets go
-with the output short of 1.3 V and the 90% level falls in the slow approach after it. The matched clamp and the
-tail's local line bring the nominal point over the limit and the re-fire well under its row, but one of the ten
-samples still rises at 1.95 V/us there; it stays in signoff/pending (see Design failures, items 41 and 49). The
-phase margins in the table above were taken with the loop broken at inn, before the benches measured it closed (see
-Loop gain at rest and boosted for the two crossings that signoff/ranges.toml keeps).
+nearest the 90% level; with rectifier A at a ratio of 6 over two units the nominal point and all ten samples rise
+at 2 V/us or more. One sample at ss hot, 1.62 V, rings three lobes over 1 mV on its falling edge; the same sample
+with rectifier A as it was before rings the same three (the step deck with the extracted netlist edited in place),
+so it stays in signoff/pending as a finding at a crossing (see Design failures, item 61). A third crossing, ss hot at
+1.98 V with res and cap high, is kept with the row slew_rise in signoff/ranges.toml: 2.036 V/us (`signoff run
+signoff/ranges.toml` on commit 583e77c, core extracted).
 
 ## The behavioural model
 

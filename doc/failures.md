@@ -562,3 +562,13 @@ samples each at tt_27C_1v80, ss_m20C_1v62, sf_m20C_1v62, ff_85C_1v98 and the two
     item 59, 10.27 to 10.41 %) and the offset's sigma over 40 samples 0.925 mV (1.083). The model bench (commit
     583e77c) refits the model to the circuit: settle_err_pct 42.2 / 39.4 / 99.4 / 117.4 / 5.7 % (40.9 / 35.7 /
     97.3 / 111.3 / 9.0). nb's kick on the rising edge doubled to about 1 mV at every corner; no row bounds it.
+61. **The crossing at ff 85 C 1.98 V with res and cap high (items 41 and 49), on this circuit.** `signoff sim
+    crossings/driver.toml step --corner ff_85C_1v98_rchigh --samples 10` on commit dd7215b (core extracted, new
+    draws as item 60 says): rising slew 2.23 V/us nominal and 2.04 to 2.65 V/us over the ten samples, falling 2.15
+    to 2.39, re-fire at most 0.034 uA. Every sample now rises at 2 V/us or more, with 0.04 V/us to spare, and the
+    finding leaves the pending list.
+    `make crossings` on commit 583e77c (the step bench on ten samples at each crossing, doc/crossings.md) met every
+    row at every crossing but one: at ss_85C_1v62 sample 1 the falling edge rings three lobes over 1 mV
+    (lobes_mismatch, limit 1). The step deck of that sample rerun with rectifier A as before (two dummy slots wired
+    back as sinks and XNza one unit wide in the extracted netlist) rings the same three lobes, so this circuit's
+    change is not their cause; no mend was tried, and the finding stays listed.
