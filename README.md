@@ -97,7 +97,8 @@ datasheet's loop section gives their figures). Every mend tried so far took the 
 cap high, where the boost once let go short of the 90% level (doc/failures.md, items 58 to 60). The thinnest met
 margins are that slew, the idle current's worst tt sample and the tail's peak ratio at ff (the datasheet gives
 their figures). What is not met stands in signoff/pending, which CI prints: pm_boost, model_agreement, which the
-model's next fit is to close, and the stretch rows.
+model's next fit is to close, the stretch rows, and one finding of the crossings of the specification's ranges (three
+lobes on one sample's falling edge at ss hot, 1.62 V).
 
 The behavioural model (model/driver.va, compiled by OpenVAF with `make model`) holds the first stage with its
 detector, the output side and the SAR's switch and capacitor. model/fit.py fits every parameter at the corner from
