@@ -6,29 +6,30 @@ Micropower unity-gain ADC driver for a SAR's 5 pF sampling capacitor, SKY130 (sk
 
 Every figure below names the run that made it and says whether it comes from the **extracted** core (the core drawn
 by layout/core.py, extracted with capacitance, inside the otherwise schematic driver), the **schematic**, or the
-**model**. "Sign-off run" is `signoff run signoff/driver.toml` on commit 94c382e, the circuit as now (the locked rows,
-worst over each corner's conditions: vcm 0.5, 0.9 and 1.3 V, switch closed and open). Its model bench gave no figure,
-since the compiled model (build/model/driver.osdi, which `make model` writes) was missing from that tree, and the
-model's figures come from the model bench on commit 583e77c, the same circuit (see The behavioural model). Corners: tt_27C_1v80; ss_m20C_1v62 with res and cap high; sf_m20C_1v62; ff_85C_1v98
-with res and cap low; fs_85C_1v98.
+**model**. "Sign-off run" is `signoff run signoff/driver.toml` on commit 94c382e, the circuit as now (the locked
+rows, worst over each corner's conditions: vcm 0.5, 0.9 and 1.3 V, switch closed and open). Its model bench gave no
+figure, since the compiled model (build/model/driver.osdi, which `make model` writes) was missing from that tree, and
+the model's figures come from the model bench on commit 583e77c, the same circuit (see The behavioural model).
+Corners: tt_27C_1v80; ss_m20C_1v62 with res and cap high; sf_m20C_1v62; ff_85C_1v98 with res and cap low;
+fs_85C_1v98.
 
 ## What it is and how it works
 
 A two-stage Miller amplifier in unity gain, in subthreshold at about 15 uA. Alone it would slew under 1 V/us, so its
 first stage uses **dynamic tail biasing**: a slew detector reads the input pair's imbalance through sense units (a
-fifth of each side's current) and runs a ratio test on the two sense currents. Rectifier A fires while the inp
-side's sense current exceeds 6 times the inn side's, past a dead zone of two bias units, rectifier B while the inn
-side's exceeds 4 times the inp side's, past one unit, and the rectified excess, 24 times over, pulls on the pair's tail,
+fifth of each side's current) and runs a ratio test on the two sense currents. Rectifier A fires while the inp side's
+sense current exceeds 6 times the inn side's, past a dead zone of two bias units, rectifier B while the inn side's
+exceeds 4 times the inp side's, past one unit, and the rectified excess, 24 times over, pulls on the pair's tail,
 bounded by a clamp mirrored from the reference (about 6 times the rest tail) through a diode, feed and mirror built
-for matching, since the slew at the slow corner follows the clamp. The boost flows only while the pair
-is overdriven and lets go while the off side still carries a share of the tail, so it fades before the pair
-balances. At rest the detector is off and the loop is an ordinary two-stage amplifier. The rest tail (2 uA at tt)
-comes from a local gate line whose diode a follower on inp holds at the tail's own drain voltage, so it keeps its
-current at the bottom of the input range, and the tail node's swing stays off the shared bias line. The second stage is a
-push-pull common-source output (PMOS 210/1.5 lvt, NMOS 45/0.75) biased by a floating translinear (Monticelli)
-class-AB pair, compensated by Cc 2.25 pF (cap_mim_m3_1) and Rz 21 kOhm (res_high_po) from the output to the PMOS
-gate, with Cn 0.2 pF (cap_mim_m3_1) from the NMOS gate to the output. A beta-multiplier reference with a start-up that
-turns itself off sets every bias (IU = 0.25 uA at tt).
+for matching, since the slew at the slow corner follows the clamp. The boost flows only while the pair is overdriven
+and lets go while the off side still carries a share of the tail, so it fades before the pair balances. At rest the
+detector is off and the loop is an ordinary two-stage amplifier. The rest tail (2 uA at tt) comes from a local gate
+line whose diode a follower on inp holds at the tail's own drain voltage, so it keeps its current at the bottom of
+the input range, and the tail node's swing stays off the shared bias line. The second stage is a push-pull
+common-source output (PMOS 210/1.5 lvt, NMOS 45/0.75) biased by a floating translinear (Monticelli) class-AB pair,
+compensated by Cc 2.25 pF (cap_mim_m3_1) and Rz 21 kOhm (res_high_po) from the output to the PMOS gate, with Cn 0.2
+pF (cap_mim_m3_1) from the NMOS gate to the output. A beta-multiplier reference with a start-up that turns itself off
+sets every bias (IU = 0.25 uA at tt).
 
 ```
    inp --1k--> [ core: pair + sense units + load + slew detector -> tail ] --o1/pg--> [ abbias ] --pg, ng--> [ outstage ] --> out
@@ -107,10 +108,10 @@ are not the same ones.
 ## Quiescent current at every corner
 
 Idle bench (`signoff sim signoff/driver.toml idle` at the five corners on commit 583e77c, `--out build/w21/blk` for
-tt and `build/w21/idle_CORNER` for the others, core extracted): 16.86 uA at tt_27C_1v80, 12.79 at ss_m20C_1v62, 13.25 at sf_m20C_1v62, 22.94 at ff_85C_1v98, 21.76 at
-fs_85C_1v98. The figure is the mean supply current over the last 10 us of a 50 us
-rest in unity gain at 0.9 V, and the SAR's clock inverters, on their own supply, are not counted. Only tt is a row
-(iq_tt, at most 20 uA). Of the current at tt, the output stage takes 8.3 uA with an ideal bias unit
+tt and `build/w21/idle_CORNER` for the others, core extracted): 16.86 uA at tt_27C_1v80, 12.79 at ss_m20C_1v62, 13.25
+at sf_m20C_1v62, 22.94 at ff_85C_1v98, 21.76 at fs_85C_1v98. The figure is the mean supply current over the last 10
+us of a 50 us rest in unity gain at 0.9 V, and the SAR's clock inverters, on their own supply, are not counted. Only
+tt is a row (iq_tt, at most 20 uA). Of the current at tt, the output stage takes 8.3 uA with an ideal bias unit
 (blk_abbias), and the floating class-AB pair and its stacks, the first stage with its detector and the tail's local
 line (0.5 uA), and the reference the rest. Over ten mismatch samples at tt (sign-off run) the idle current is 15.8 to
 19.4 uA, mean 17.3 uA, sigma 1.1 uA; the worst sample is 0.6 uA under the limit.
