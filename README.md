@@ -137,9 +137,9 @@ of CI.
 into a virtual environment under build/venv, which then comes first on PATH, so a distribution's python3 that refuses
 pip serves as well) and runs `make check`. It needs ngspice, Magic, netgen, KLayout's Python module, OpenVAF, the
 sky130A kit under $PDK_ROOT and `signoff` on the machine. A whole run of `bash .ci/run` on a clean clone of commit
-2db3e47, with an empty HOME, took 33.5 min of wall time (196 CPU-minutes) on 8 cores: the driver's rows 1104 s, with
-the model bench at five corners and the step bench on ten samples at tt, ss, sf and ff, its faults 685 s, and the
-rows of signoff/ranges.toml 165 s.
+691ea6b, with an empty HOME, took 27.9 min of wall time (161 CPU-minutes) on 8 cores: the driver's rows 896 s, with
+the model bench at five corners and the step bench on ten samples at tt, ss, sf and ff, its faults 562 s, and the
+rows of signoff/ranges.toml 161 s.
 
 ## Layout of the repository
 
