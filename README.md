@@ -36,7 +36,7 @@ figure, each with the run that made it.
 |---|---|---|
 | cells/ref.spice | `ref vdd vss nb pb` | beta multiplier on res_high_po (K = 8, 337 kOhm), three-device start-up that turns itself off |
 | cells/pair.spice | `pair vdd vss inp inn o1 s1 s2 nb tail` | M1/M2 four nfet_01v8_lvt units of 14/3.5 um each plus a sense unit per side; Rs res_high_po 14 kOhm a side; pfet_01v8_lvt load 4 x 15/4 a side; tail of 8 N units (2 uA at tt) on a local line whose diode a follower on inp holds at the tail's own Vds |
-| cells/det.spice | `det vdd vss s1 s2 nb tail` | small sense diodes; two ratio tests (A fires while I1s > 6 I2s, less a dead zone of two units; B while I2s > 4 I1s, less one unit), output k = 24 into the tail over a clamp of 46 short units mirrored from a local diode of series-parallel units fed 2 IU (11.8 uA at tt), its gate line held by 1.15 pF |
+| cells/det.spice | `det vdd vss s1 s2 nb tail` | small sense diodes; two ratio tests (A fires while I1s > 6 I2s, less a dead zone of two units; B while I2s > 4 I1s, less one unit), output k = 24 into the tail over a clamp of 46 short units mirrored from a local diode of series-parallel units fed 2 IU, its gate line held by 1.15 pF |
 | cells/core.spice | `core vdd vss inp inn o1 nb tail` | pair and det, the drawn leaf (layout/core.py) |
 | cells/abbias.spice | `abbias vdd vss nb pb o1 pg ng` | Monticelli floating pair (four units, 0.8 uA), P stack of pfet_01v8_lvt and N stack of nfet_01v8, pg source mirrored from a twin of the ng sink |
 | cells/outstage.spice | `outstage vdd vss pg ng out` | MP pfet_01v8_lvt 210/1.5, MN nfet_01v8 45/0.75, Cc cap_mim_m3_1 34 x 33 um and Rz res_high_po 21 kOhm from out to pg, Cn cap_mim_m3_1 10 x 10 um from ng to out |
